@@ -1,0 +1,89 @@
+* =============================================================================
+* spuribias_core.spice    Oguey-Aebischer current reference loop
+* =============================================================================
+
+.subckt spuribias_core VDD VSS pg pc ng n3g
+
+* ---- PMOS mirror, 100 nA a branch ------------------------------------------
+* 100 um^2 a device for P1:P2 matching, near 0.1 V overdrive at 100 nA
+XP1  p1 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XP2  p2 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XP3  p3 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XP4  p4 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* low-voltage cascodes, short so that they cost little headroom
+XPC1 pg  pc p1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC2 ng  pc p2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC3 n3g pc p3 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC4 ncg pc p4 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- N1/N2 cascodes ---------------------------------------------------------
+* NC1 has three times the width of NC2, so that its lower VGS lifts N1's drain
+* by about VS and both pair devices see the same VDS.
+XNC1a pg  ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNC1b pg  ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNC1c pg  ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNC2  ng  ncg n2 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* cascode gate, one diode on its own 100 nA branch, VGS(NC2) + 0.12 V
+XNCD  ncg ncg VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- weak-inversion pair, K1 = 16/4 ------------------------------------------
+* L = 0.15 um is the one bin whose weak-inversion slope and body-effect slope
+* give VS within 3 % of UT ln K1. W = 100 um keeps the pair offset near 0.7 mV.
+XN1_1  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_2  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_3  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_4  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_5  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_6  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_7  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_8  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_9  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_10 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_11 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_12 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_13 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_14 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_15 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_16 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN2_1  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN2_2  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN2_3  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN2_4  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+
+* ---- N3 diode and N4 triode ------------------------------------------------------
+* N3 is eight units in series and N4 two, so K2 = 4 with P3 = P1.
+XN3 n3g VSS spuribias_core_n3
+XN4 vs n3g VSS spuribias_core_n4
+
+* ---- estimated wire loads --------------------------------------------------
+Cw_pg  pg  VSS 10f
+Cw_ng  ng  VSS 10f
+Cw_vs  vs  VSS 5f
+Cw_n3g n3g VSS 5f
+Cw_ncg ncg VSS 5f
+
+.ends spuribias_core
+
+* =============================================================================
+* Group MNB strings, one unit W = 1, L = 13.5 um
+* =============================================================================
+
+* N3 diode, strong inversion near 0.3 V overdrive
+.subckt spuribias_core_n3 d s
+XU1 d  d u1 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2 u1 d u2 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3 u2 d u3 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4 u3 d u4 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU5 u4 d u5 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU6 u5 d u6 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU7 u6 d u7 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU8 u7 d s  s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends spuribias_core_n3
+
+* N4 in triode at VS; L sized from the simulated VS for 100 nA
+.subckt spuribias_core_n4 d g s
+XU1 d  g u1 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2 u1 g s  s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends spuribias_core_n4

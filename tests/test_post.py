@@ -1,0 +1,331 @@
+# =============================================================================
+# test_post.py    bench figures and the post command line
+# =============================================================================
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.constants import Boltzmann, elementary_charge
+
+from measure.post import NOT_FOUND, OUTPUTS, main
+from rawfile import write_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+FINALS = np.array([80e-9, 90e-9, 100e-9, 110e-9, 120e-9, 130e-9])
+TAUS = np.array([1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6])
+
+
+def _run(bench, folder, capsys):
+    code = main([bench, str(folder)])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    figures = []
+    for line in captured.out.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals
+        figures.append((name, float(value)))
+    return figures
+
+
+def _values(figures, name):
+    return [value for key, value in figures if key == name]
+
+
+def _cli(*arguments, env=None):
+    return subprocess.run([sys.executable, "-m", "measure.post", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+
+
+# -----------------------------------------------------------------------------
+# powerup
+# -----------------------------------------------------------------------------
+
+def _powerup_file(path, ramp, length, finals, taus):
+    time = np.linspace(0.0, length, 8001)
+    vstim = 1.8 * np.clip(time / ramp, 0.0, 1.0)
+    start = 0.9 * ramp
+    vectors = {"time": time, "vstim": vstim}
+    for output, final, tau in zip(OUTPUTS, finals, taus):
+        vectors[output] = final * (1.0 - np.exp(-np.maximum(time - start, 0.0) / tau))
+    write_raw(path, vectors)
+
+
+def _powerup(folder, finals=FINALS, taus=TAUS):
+    _powerup_file(folder / "powerup_fast.raw", 10e-6, 200e-6, finals, taus)
+    _powerup_file(folder / "powerup_slow.raw", 1e-3, 1.4e-3, finals, 2 * taus)
+
+
+def test_powerup(tmp_path, capsys):
+    _powerup(tmp_path)
+    figures = _run("powerup", tmp_path, capsys)
+    assert [name for name, _ in figures] == ["iout"] * 12 + ["settle_us"] * 12
+    np.testing.assert_allclose(_values(figures, "iout"), np.tile(FINALS * 1e9, 2), rtol=1e-4)
+    expected = np.concatenate((TAUS, 2 * TAUS)) * math.log(20) * 1e6
+    np.testing.assert_allclose(_values(figures, "settle_us"), expected, rtol=5e-3)
+
+
+def test_powerup_output_order(tmp_path, capsys):
+    forward, backward = tmp_path / "forward", tmp_path / "backward"
+    forward.mkdir()
+    backward.mkdir()
+    _powerup(forward)
+    _powerup(backward, FINALS[::-1], TAUS[::-1])
+    one, other = _run("powerup", forward, capsys), _run("powerup", backward, capsys)
+    for name in ("iout", "settle_us"):
+        assert sorted(_values(one, name)) == pytest.approx(sorted(_values(other, name)), rel=1e-5)
+        assert max(_values(one, name)) == pytest.approx(max(_values(other, name)), rel=1e-5)
+
+
+def test_powerup_stuck_output(tmp_path, capsys):
+    finals = FINALS.copy()
+    finals[3] = 1e-12
+    _powerup(tmp_path, finals)
+    figures = _run("powerup", tmp_path, capsys)
+    assert _values(figures, "iout")[3] == pytest.approx(1e-3, rel=1e-3)
+    assert _values(figures, "settle_us")[3] == NOT_FOUND
+    assert _values(figures, "settle_us")[2] == pytest.approx(3 * math.log(20), rel=5e-3)
+
+
+def test_powerup_stimulus_too_low(tmp_path, capsys):
+    _powerup(tmp_path)
+    _powerup_file(tmp_path / "powerup_slow.raw", 1e-3, 0.85e-3, FINALS, TAUS)
+    assert main(["powerup", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "never reaches" in captured.err
+
+
+# -----------------------------------------------------------------------------
+# step
+# -----------------------------------------------------------------------------
+
+def _step(folder, tau_up, tau_down, ringing=0.0):
+    time = np.linspace(0.0, 300e-6, 12001)
+    first, second = 100e-6, 200e-6
+    vectors = {"time": time, "vstim": 1.8 + 0.1 * ((time > first) & (time <= second))}
+    for output, base in zip(OUTPUTS, FINALS):
+        high = 1.1 * base
+        rise = high + (base - high) * np.exp(-(time - first) / tau_up)
+        at_second = high + (base - high) * np.exp(-(second - first) / tau_up)
+        fall = base + (at_second - base) * np.exp(-(time - second) / tau_down)
+        fall *= 1.0 + ringing * np.sin(2 * np.pi * (time - second) / 10e-6)
+        vectors[output] = np.where(time <= first, base, np.where(time <= second, rise, fall))
+    vectors["tstep1"] = [first]
+    vectors["tstep2"] = [second]
+    write_raw(folder / "step.raw", vectors)
+
+
+def test_step_edges(tmp_path, capsys):
+    _step(tmp_path, 3e-6, 8e-6)
+    figures = _run("step", tmp_path, capsys)
+    up = 3.0 * math.log(0.1 / 0.011)
+    down = 8.0 * math.log(0.1 / 0.01)
+    assert [name for name, _ in figures] == ["settle_us"] * 12
+    np.testing.assert_allclose([value for _, value in figures], [up, down] * 6, rtol=5e-3)
+
+
+def test_step_never_settles(tmp_path, capsys):
+    _step(tmp_path, 3e-6, 8e-6, ringing=0.05)
+    values = [value for _, value in _run("step", tmp_path, capsys)]
+    assert values[1::2] == [NOT_FOUND] * 6
+    assert values[0::2] == pytest.approx([3.0 * math.log(0.1 / 0.011)] * 6, rel=5e-3)
+
+
+# -----------------------------------------------------------------------------
+# line, supply_ac, drift
+# -----------------------------------------------------------------------------
+
+SLOPES = np.array([1, -2, 3, -4, 5, -6]) * 1e-9
+
+
+def _start_check(path, currents, supply=1.8):
+    time = np.linspace(0.0, 300e-6, 31)
+    vectors = {"time": time, "vdd": np.full(31, supply)}
+    for output, current in currents.items():
+        vectors[output] = np.full(31, current)
+    write_raw(path, vectors)
+
+
+def _line(folder, vdd, powered_scale=1.0):
+    vectors = {"vdd": vdd}
+    for output, slope in zip(OUTPUTS, SLOPES):
+        vectors[output] = 100e-9 + slope * (vdd - 1.8)
+    write_raw(folder / "line.raw", vectors, plotname="DC transfer characteristic")
+    _start_check(folder / "line_check.raw", {output: 100e-9 * powered_scale for output in OUTPUTS})
+
+
+def test_line_wrong_operating_point(tmp_path, capsys):
+    _line(tmp_path, np.linspace(1.62, 1.98, 37), powered_scale=1.05)
+    assert main(["line", str(tmp_path)]) == 1
+    assert "after power-up" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_line(tmp_path, capsys, descending):
+    vdd = np.linspace(1.62, 1.98, 37)
+    _line(tmp_path, vdd[::-1] if descending else vdd)
+    figures = _run("line", tmp_path, capsys)
+    assert [name for name, _ in figures] == ["regulation"] * 6
+    np.testing.assert_allclose([value for _, value in figures], np.abs(SLOPES) / 100e-9 * 100)
+
+
+def test_supply_ac(tmp_path, capsys):
+    freq = np.logspace(3, 8, 26)
+    ac = {"frequency": freq}
+    dc = {"time": np.linspace(0.0, 1e-6, 5)}
+    for k, (output, final) in enumerate(zip(OUTPUTS, FINALS)):
+        ac[output] = (k + 1) * 1e-9 * np.log10(freq) * (1 - 1j) / math.sqrt(2)
+        dc[output] = np.full(5, final)
+    write_raw(tmp_path / "supply_ac.raw", ac, plotname="AC Analysis", complex_values=True)
+    write_raw(tmp_path / "supply_dc.raw", dc)
+    _start_check(tmp_path / "supply_check.raw", dict(zip(OUTPUTS, FINALS)))
+    figures = _run("supply_ac", tmp_path, capsys)
+    expected = [100 * (k + 1) * 6e-9 / final for k, final in enumerate(FINALS)]
+    np.testing.assert_allclose([value for _, value in figures], expected, rtol=1e-5)
+
+
+@pytest.mark.parametrize("descending", [False, True])
+@pytest.mark.parametrize("scale", ["temp", "temp-sweep"])
+def test_drift(tmp_path, capsys, descending, scale):
+    temp = np.arange(0.0, 71.0, 1.0)
+    if descending:
+        temp = temp[::-1]
+    vectors = {scale: temp}
+    for k, output in enumerate(OUTPUTS):
+        vectors[output] = 100e-9 * (1.0 + (k + 1) * 1e-3 * (temp - 27.0))
+    write_raw(tmp_path / "drift.raw", vectors)
+    _start_check(tmp_path / "drift_check.raw", {output: 100e-9 for output in OUTPUTS})
+    figures = _run("drift", tmp_path, capsys)
+    np.testing.assert_allclose([value for _, value in figures], [(k + 1) * 7.0 for k in range(6)])
+
+
+# -----------------------------------------------------------------------------
+# mismatch, power, laws
+# -----------------------------------------------------------------------------
+
+def test_mismatch(tmp_path, capsys):
+    time = np.linspace(0.0, 100e-6, 101)
+    write_raw(tmp_path / "mismatch.raw", {"time": time, "isnk0": np.full(101, 97e-9),
+                                          "isrc0": np.where(time < 50e-6, 0.0, 103e-9)})
+    assert _run("mismatch", tmp_path, capsys) == [("isnk", pytest.approx(97.0)),
+                                                  ("isrc", pytest.approx(103.0))]
+
+
+def test_power(tmp_path, capsys):
+    time = np.linspace(0.0, 100e-6, 101)
+    write_raw(tmp_path / "power.raw", {"time": time, "isupply": np.full(101, 1.2e-6),
+                                       "vdd": np.full(101, 1.8), "isrc0": np.full(101, 100e-9),
+                                       "isrc1": np.full(101, 100e-9)})
+    assert _run("power", tmp_path, capsys) == [("supply_uw", pytest.approx(1.8))]
+
+
+def test_laws(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    thermal = Boltzmann * 300.15 / elementary_charge
+    write_raw(tmp_path / "laws_op.raw", {"vs": [1.02 * thermal * math.log(8)], "k1": [8.0],
+                                         "isnk0": [95e-9], "isrc0": [96e-9]},
+                                         plotname="Operating Point")
+    _start_check(tmp_path / "laws_check.raw", {"isnk0": 95e-9, "isrc0": 96e-9})
+
+    # the sweeps start at the op point; points under 0.1 V above it are not fitted
+    vg = np.concatenate(([0.6, 0.65], np.linspace(0.7, 1.0, 7)))
+    square = 1e-4 * (vg - 0.45) ** 2
+    square[:2] = [1e-4 * 0.15 ** 2 / 1.1, 0.0]
+    write_raw(tmp_path / "laws_n3.raw", {"vg": vg, "id": square, "vg_op": [0.6],
+                                         "id_op": [1e-4 * 0.15 ** 2 / 1.1]})
+    triode = 1e-5 * (vg - 0.5)
+    triode[1] = 5e-6
+    write_raw(tmp_path / "laws_n4.raw", {"vg": vg, "id": triode, "vg_op": [0.6], "id_op": [1e-6]})
+    assert _run("laws", tmp_path, capsys) == [("weak_pct", pytest.approx(2.0)),
+                                              ("strong_pct", pytest.approx(10.0)),
+                                              ("strong_pct", pytest.approx(0.0, abs=1e-6))]
+
+
+# -----------------------------------------------------------------------------
+# Command line and failures
+# -----------------------------------------------------------------------------
+
+def test_cli_prints_figures(tmp_path):
+    _line(tmp_path, np.linspace(1.62, 1.98, 5))
+    result = _cli("line", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "regulation = 1"
+
+
+def test_cli_uses_signoff_dir(tmp_path):
+    _line(tmp_path, np.linspace(1.62, 1.98, 5))
+    result = _cli("line", env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert len(result.stdout.splitlines()) == 6
+
+
+def test_cli_missing_file(tmp_path):
+    result = _cli("powerup", str(tmp_path))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "powerup_fast.raw" in result.stderr
+
+
+@pytest.mark.parametrize("case", ["garbled_number.raw", "garbled_truncated.raw",
+                                  "garbled_points.raw", "garbled_no_values.raw"])
+def test_cli_garbled(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "mismatch.raw")
+    result = _cli("mismatch", str(tmp_path))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "mismatch.raw" in result.stderr
+
+
+def test_cli_minimal_case_lacks_isrc0(tmp_path):
+    shutil.copy(CASES / "minimal_tran.raw", tmp_path / "mismatch.raw")
+    result = _cli("mismatch", str(tmp_path))
+    assert result.returncode != 0 and result.stdout == ""
+    assert "isrc0" in result.stderr
+
+
+def test_cli_usage():
+    assert _cli().returncode == 2
+    assert _cli("nosuchbench", ".").returncode == 2
+    assert _cli("line", env={key: value for key, value in os.environ.items()
+                             if key != "SIGNOFF_DIR"}).returncode == 2
+
+
+def test_missing_vector(tmp_path, capsys):
+    write_raw(tmp_path / "line.raw", {"vdd": [1.62, 1.8, 1.98], **{output: [1e-7] * 3
+                                      for output in OUTPUTS[:5]}})
+    _start_check(tmp_path / "line_check.raw", {output: 1e-7 for output in OUTPUTS})
+    assert main(["line", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "isrc1" in captured.err
+
+
+def test_nan_value(tmp_path, capsys):
+    _line(tmp_path, np.linspace(1.62, 1.98, 5))
+    text = (tmp_path / "line.raw").read_text().splitlines()
+    text[-3] = "\tnan"
+    (tmp_path / "line.raw").write_text("\n".join(text) + "\n")
+    assert main(["line", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "NaN" in captured.err
+
+
+def test_empty_window(tmp_path, capsys):
+    write_raw(tmp_path / "mismatch.raw", {"time": [0.0], "isnk0": [1e-7], "isrc0": [1e-7]})
+    assert main(["mismatch", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_drift_range_short(tmp_path, capsys):
+    temp = np.arange(0.0, 61.0, 10.0)
+    write_raw(tmp_path / "drift.raw", {"temp": temp, **{output: np.full(7, 1e-7) for output in OUTPUTS}})
+    _start_check(tmp_path / "drift_check.raw", {output: 1e-7 for output in OUTPUTS})
+    assert main(["drift", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "does not cover" in captured.err
