@@ -1,0 +1,89 @@
+.. ===========================================================================
+.. design_notes.rst    design failures met, with cause and fix
+.. ===========================================================================
+
+======================
+spuribias design notes
+======================
+
+Each failure below was met in simulation on the schematic with the kit's
+models. The numbers are from the run named with each note.
+
+1. Weak-inversion pair
+======================
+
+1.1 VS too far above UT ln K1
+-----------------------------
+
+With units of W = 15, L = 1 um, VS came out at 41.1 mV against UT ln 4 =
+35.8 mV (1.15), and between 1.11 and 1.27 for every geometry from L = 0.5 to
+8 um. The kit's BSIM4 cards have a weak-inversion slope that does not equal
+one plus the body-effect slope. Only the L = 0.15 um bin gives 1.03, with
+both drains at the same VDS. N1/N2 are therefore units of W = 100 um
+(ten fingers), L = 0.15 um. The pair offset is 0.7 mV, and its larger DIBL
+is handled by the cascodes (device sweeps at tt, 27 C, 100 nA).
+
+1.2 Line regulation of 3.7 %/V
+------------------------------
+
+With NC1/NC2 of L = 0.5 um, N1's drain still moved 3 mV over 1.62 to
+1.98 V, and the short N1 turned that into 0.23 mV of VS. Cascodes of
+W = 40, L = 8 um brought the sink output to 1.5 %/V (``line``, tt).
+NC1 is three units and NC2 one, so N1's drain sits about VS above N2's.
+
+2. Loop current
+===============
+
+With N3/N4 units of L = 17.5 um the loop ran at 77 nA, because VS sits 3 %
+above UT ln K1 and n is not the value of the closed form. The units were cut
+to L = 13.5 um, which gives 94.5 nA at tt (``powerup``, tt).
+
+3. Start-up
+===========
+
+3.1 Kick clamped by a lifted ng
+-------------------------------
+
+The first start-up had its pull-up gated from ``ng`` and a four-unit
+shut-off. During the ramp ``ng`` floated up to 0.27 V, the shut-off clamped
+the kick node at 0.5 V, and the weak injector could not pull ``pg`` low
+enough for the uncascoded leg of the cascode bias to pull ``pc`` down. All
+PMOS cascodes stayed off and the outputs stayed at 2 pA (tt, 10 us ramp).
+
+3.2 N3 diode coupled up by the pull-up
+--------------------------------------
+
+The pull-up was then gated from the N3 diode, which is at VSS while the loop
+is off. Its 0.9 pF of gate area, with an inverted channel near the supply,
+coupled the N3 diode to 0.6 V during the ramp. That turned the pull-up off
+until the diode leaked down, and the outputs settled 127 us after the supply
+reached 1.62 V (``powerup``, ss_cold). The pull-up is now a current-limiting
+string with its gates on VSS and a small switch gated from the N3 diode. The
+shut-off is four N2 units, so it holds the kick node below 40 mV against the
+switch at every corner. The injector is W = 1, L = 1 um.
+
+4. Kit and simulator
+====================
+
+4.1 Negative pclm at ss
+-----------------------
+
+pfet_01v8 of W = 0.42, L = 20 um stops ngspice at the ss corner with a
+negative pclm in BSIM4's parameter check. The start-up strings use
+W = 0.5 um.
+
+4.2 Trapezoidal ringing on the load currents
+--------------------------------------------
+
+With the default trapezoidal method the output currents alternated between
+58 and 96 nA from one time point to the next, long after settling. The
+configuration sets ``method=gear`` for every run.
+
+4.3 DC value of a PWL supply
+----------------------------
+
+A PWL source has its value at t = 0 in a DC analysis, so the first ``dc temp``
+sweep ran with no supply and read 1e-32 A. Every supply source now carries
+``dc {vdd}``. Each deck that starts from a DC operating point also runs a
+start-up transient, and its measurement fails when the two currents differ
+by more than 2 %.
