@@ -22,12 +22,15 @@ XNLb    NLm    nb   VSS    VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=
 XNLC    pb     nc   xl     VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- PMOS reference diode on pb ----------------------------------------------
-* pfet_01v8_lvt like the sources, two W = 2, L = 20 units in series, 0.25 V overdrive
-XPRa    PRm    pb   VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPRb    yr     pb   PRm    VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPRC    pb     pc   yr     VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pfet_01v8_lvt like the sources, two W = 1.5, L = 20 units in series, so the
+* drain-end unit keeps 0.2 V of overdrive at ss, 0 C
+XPRa    PRm    pb   VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPRb    yr     pb   PRm    VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPRC    pb     pc   yr     VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- sinks ------------------------------------------------------------------
+* mirror units as the reference, cascodes short and wide to keep the drain
+* small and leave room under the 1.1 V load diode at ss, 0 C
 XNS0a   xs0    nb   NS0m   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS0b   NS0m   nb   VSS    VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNSC0   isnk0  nc   xs0    VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,12 +45,13 @@ XNS3b   NS3m   nb   VSS    VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=
 XNSC3   isnk3  nc   xs3    VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- sources ----------------------------------------------------------------
-XPS0a   PS0m   pb   VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS0b   ys0    pb   PS0m   VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPSC0   isrc0  pc   ys0    VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPS1a   PS1m   pb   VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS1b   ys1    pb   PS1m   VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPSC1   isrc1  pc   ys1    VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* units as the reference diode, cascodes W = 8 um for headroom at ss, 0 C
+XPS0a   PS0m   pb   VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPS0b   ys0    pb   PS0m   VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPSC0   isrc0  pc   ys0    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPS1a   PS1m   pb   VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPS1b   ys1    pb   PS1m   VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPSC1   isrc1  pc   ys1    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- bias filters, 0.8 pF each ----------------------------------------------
 * top plate on the bias net, bottom plate on the rail it is referred to

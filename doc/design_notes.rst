@@ -31,6 +31,16 @@ With NC1/NC2 of L = 0.5 um, N1's drain still moved 3 mV over 1.62 to
 W = 40, L = 8 um brought the sink output to 1.5 %/V (``line``, tt).
 NC1 is three units and NC2 one, so N1's drain sits about VS above N2's.
 
+1.3 Line regulation at ff and 0 C
+---------------------------------
+
+A crossing run outside CI, ``line`` at ff_hot with 0 C, gave 2.38 %/V
+against the 2 %/V of the specification. VS moves 0.12 mV over the supply
+range, because N1's drain still follows ``pg`` by 1.3 mV and the
+L = 0.15 um pair turns that into current. Cascodes of W = 80, L = 16 um
+changed nothing, so the drain movement does not come from NC1's output
+conductance. The case stays on ``signoff/pending`` (``runs/crossings.txt``).
+
 2. Loop current
 ===============
 
@@ -62,24 +72,37 @@ string with its gates on VSS and a small switch gated from the N3 diode. The
 shut-off is four N2 units, so it holds the kick node below 40 mV against the
 switch at every corner. The injector is W = 1, L = 1 um.
 
-4. Kit and simulator
+4. Output mirrors
+=================
+
+4.1 PMOS overdrive short of 0.2 V at ss_cold
+--------------------------------------------
+
+With units of W = 2, L = 20 um the drain-end unit of the PMOS reference
+string ran at 0.193 V of overdrive at ss_cold (``inversion``). The units
+were narrowed to W = 1.5 um, which gives 0.227 V there. That cut the
+reference's headroom margin at ss_cold and 1.62 V to 32 mV, so the PMOS
+cascodes of the reference and the sources were widened from W = 4 to 8 um,
+which restores 52 mV (``headroom``, ss_cold).
+
+5. Kit and simulator
 ====================
 
-4.1 Negative pclm at ss
+5.1 Negative pclm at ss
 -----------------------
 
 pfet_01v8 of W = 0.42, L = 20 um stops ngspice at the ss corner with a
 negative pclm in BSIM4's parameter check. The start-up strings use
 W = 0.5 um.
 
-4.2 Trapezoidal ringing on the load currents
+5.2 Trapezoidal ringing on the load currents
 --------------------------------------------
 
 With the default trapezoidal method the output currents alternated between
 58 and 96 nA from one time point to the next, long after settling. The
 configuration sets ``method=gear`` for every run.
 
-4.3 DC value of a PWL supply
+5.3 DC value of a PWL supply
 ----------------------------
 
 A PWL source has its value at t = 0 in a DC analysis, so the first ``dc temp``

@@ -86,11 +86,15 @@ run on the schematic with the kit's models.
    * - 9
      - The PMOS reference diode on ``pb`` was planned near 0.1 V overdrive,
        which is moderate inversion, while the specification asks for
-       strong-inversion output mirrors.
+       strong-inversion output mirrors. No row of the specification checks
+       it.
      - medium
      - The reference diode and both sources are pfet_01v8_lvt of one unit
-       (two W = 2, L = 20 um in series), at 0.2 to 0.3 V overdrive at tt.
-     - ``headroom`` at ss_cold (``runs/headroom_ss_cold.txt``)
+       (two W = 1.5, L = 20 um in series). The drain-end unit keeps at least
+       0.2 V of overdrive at every corner. Their cascodes are W = 8 um, which
+       leaves 52 mV of margin on the reference at ss_cold and 1.62 V.
+     - own row ``pmos_mirror_overdrive`` (``inversion`` at every corner);
+       ``headroom`` at ss_cold (``runs/headroom_ss_cold.txt``)
 
 2. Cases found later
 ====================

@@ -46,7 +46,7 @@ and the specification's rows on extracted netlists stay open.
 |---|---|---|---|---|---|
 | iout_typical | 70 to 140 nA | 94.5 nA | tt | schematic | `powerup` |
 | iout | 70 to 140 nA | 91.0 nA | ff_hot, 1.62 V | schematic | `powerup` |
-| startup_time | at most 100 us | 53.8 us | ff_hot, 1.62 V | schematic | `powerup` |
+| startup_time | at most 100 us | 53.7 us | ff_hot, 1.62 V | schematic | `powerup` |
 | stability | at most 50 us | 25.6 us | ss_cold | schematic | `step` |
 | line_regulation | at most 2 %/V | 1.82 %/V (1.63 at tt) | ff_hot | schematic | `line` |
 | supply_sensitivity | at most 40 %/V | 28.4 %/V (28.0 at tt) | ss_cold, 1.62 V | schematic | `supply_ac` |
@@ -59,11 +59,18 @@ and the specification's rows on extracted netlists stay open.
 | weak_inversion_law | at most 5 % | 2.3 % | tt | schematic | `laws` |
 | strong_inversion_law | at most 5 % | 2.8 % (N4) | tt | schematic | `laws` |
 | model_agreement | at most 5 % | not measured | | | no model yet |
+| pmos_mirror_overdrive (own row) | at least 0.2 V | 0.226 V | ss_cold | schematic | `inversion` |
 
 The two stretch rows gate nothing and are missed. Every item not yet built,
 the model, the three layouts and their faults among them, is listed in
 `signoff/pending`. The margins of the worst stacks at ss_cold are recorded in
 `runs/headroom_ss_cold.txt`.
+
+Runs outside CI at the crossings of the locked corners with the other end
+of the temperature range are recorded in `runs/crossings.txt`. There, ff at
+0 C misses line regulation with 2.38 %/V, which is listed as open. The
+planted start-up fault, an injector with its gate tied off, leaves the
+outputs at a few pA and fails `iout_typical`.
 
 ## 3. Use
 
