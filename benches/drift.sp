@@ -1,4 +1,8 @@
 * spuribias output current over 0 to 70 C
+* =============================================================================
+* drift.sp      output currents over 0 to 70 C
+* =============================================================================
+
 .include cells/spuribias.spice
 .include benches/loads.spice
 

@@ -1,4 +1,8 @@
 * spuribias headroom of the worst stacks, VDS less VDSsat of each device
+* =============================================================================
+* headroom.sp   VDS less VDSsat in the worst stacks
+* =============================================================================
+
 .include cells/spuribias.spice
 .include benches/loads.spice
 

@@ -1,4 +1,8 @@
 * spuribias overdrive of the PMOS output mirror devices
+* =============================================================================
+* inversion.sp  overdrive of the PMOS output mirror units
+* =============================================================================
+
 .include cells/spuribias.spice
 .include benches/loads.spice
 

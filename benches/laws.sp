@@ -1,4 +1,8 @@
 * spuribias device laws of N1/N2 and N3/N4 at the operating point
+* =============================================================================
+* laws.sp       device laws of N1/N2 and N3/N4 in the loop
+* =============================================================================
+
 .include cells/spuribias.spice
 .include benches/loads.spice
 

@@ -1,4 +1,8 @@
 * spuribias line regulation over 1.62 to 1.98 V
+* =============================================================================
+* line.sp       output currents over 1.62 to 1.98 V
+* =============================================================================
+
 .include cells/spuribias.spice
 .include benches/loads.spice
 

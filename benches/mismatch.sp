@@ -1,4 +1,8 @@
 * spuribias output currents of one mismatch sample
+* =============================================================================
+* mismatch.sp   output currents of one mismatch sample
+* =============================================================================
+
 .include cells/spuribias.spice
 .include benches/loads.spice
 

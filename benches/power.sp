@@ -1,4 +1,8 @@
 * spuribias supply power less the delivered source current
+* =============================================================================
+* power.sp      supply power less the delivered source current
+* =============================================================================
+
 .include cells/spuribias.spice
 .include benches/loads.spice
 

@@ -1,4 +1,8 @@
 * spuribias power-up after a 10 us and a 1 ms supply ramp
+* =============================================================================
+* powerup.sp    outputs after a 10 us and a 1 ms supply ramp
+* =============================================================================
+
 .include cells/spuribias.spice
 .include benches/loads.spice
 

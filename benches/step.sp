@@ -1,4 +1,8 @@
 * spuribias settling after a 0.1 V supply step and back
+* =============================================================================
+* step.sp       settling after a 0.1 V supply step and back
+* =============================================================================
+
 .include cells/spuribias.spice
 .include benches/loads.spice
 

@@ -1,4 +1,8 @@
 * spuribias supply sensitivity of every output at 1 MHz
+* =============================================================================
+* supply_ac.sp  supply sensitivity of every output at 1 MHz
+* =============================================================================
+
 .include cells/spuribias.spice
 .include benches/loads.spice
 

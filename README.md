@@ -11,7 +11,7 @@ ratio, and not on threshold.
 ## 1. Blocks
 
 The IP contains four leaf blocks, wired by the top level `spuribias` as shown
-below. Every block is a hand-written SPICE subcircuit under `cells/`.
+below. Every block is a SPICE subcircuit under `cells/`.
 
 ```
 VDD ──┬───────────────┬────────────────────┬──────────────────────────┐
