@@ -10,23 +10,36 @@ XP1  p1 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.5
 XP2  p2 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP3  p3 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP4  p4 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XP5  p5 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * low-voltage cascodes, short so that they cost little headroom
 XPC1 pg  pc p1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPC2 ng  pc p2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPC3 n3g pc p3 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPC4 ncg pc p4 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC5 ncu pc p5 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- N1/N2 cascodes ---------------------------------------------------------
 * NC1 has three times the width of NC2, so that its lower VGS lifts N1's drain
 * by about VS and both pair devices see the same VDS.
-XNC1a pg  ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XNC1b pg  ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XNC1c pg  ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNC1a n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNC1b n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNC1c n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNC2  ng  ncg n2 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* NC1 alone still lets its drain through by DIBL that does not fall with L,
+* which gave 2.4 %/V at ff, 0 C. A second cascode on ncu shields it from pg.
+XNU1a pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNU1b pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNU1c pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascode gate, one diode on its own 100 nA branch, VGS(NC2) + 0.12 V
 XNCD  ncg ncg VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* upper cascode gate on its own 100 nA branch, two units in series so that
+* NC1 keeps its VDS at ss, 0 C and 1.62 V
+XNCEa ncu ncu nce VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCEb nce ncu VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- weak-inversion pair, K1 = 16/4 ------------------------------------------
 * L = 0.15 um is the one bin whose weak-inversion slope and body-effect slope
@@ -63,6 +76,7 @@ Cw_ng  ng  VSS 10f
 Cw_vs  vs  VSS 5f
 Cw_n3g n3g VSS 5f
 Cw_ncg ncg VSS 5f
+Cw_ncu ncu VSS 5f
 
 .ends spuribias_core
 

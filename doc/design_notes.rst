@@ -30,23 +30,27 @@ With NC1/NC2 of L = 0.5 um, N1's drain still moved 3 mV over 1.62 to
 1.98 V, and the short N1 turned that into 0.23 mV of VS. Cascodes of
 W = 40, L = 8 um brought the sink output to 1.5 %/V (``line``, tt).
 NC1 is three units and NC2 one, so N1's drain sits about VS above N2's.
+Note 1.3 adds a second cascode.
 
 1.3 Line regulation at ff and 0 C
 ---------------------------------
 
 A crossing run outside CI, ``line`` at ff_hot with 0 C, gave 2.38 %/V
-against the 2 %/V of the specification. VS moves 0.12 mV over the supply
-range, because N1's drain still follows ``pg`` by 1.3 mV and the
-L = 0.15 um pair turns that into current. Cascodes of W = 80, L = 16 um
-changed nothing, so the drain movement does not come from NC1's output
-conductance. The case stays on ``signoff/pending`` (``runs/crossings.txt``).
+against the 2 %/V of the specification. N1's drain still followed ``pg`` by
+1.3 mV over 1.62 to 1.98 V, and the L = 0.15 um pair turned that into
+0.12 mV of VS. Cascodes of W = 80, L = 16 um changed nothing, because the
+DIBL of these bins does not fall with L. A second cascode NU1 on its own
+gate ``ncu`` now sits between NC1 and ``pg``. N1's drain moves 0.36 mV, and
+the worst line regulation over the corners is 0.31 %/V (``line``, every
+corner, and ``runs/crossings.txt``). The extra branch costs 0.16 uW.
 
 2. Loop current
 ===============
 
 With N3/N4 units of L = 17.5 um the loop ran at 77 nA, because VS sits 3 %
 above UT ln K1 and n is not the value of the closed form. The units were cut
-to L = 13.5 um, which gives 94.5 nA at tt (``powerup``, tt).
+to L = 13.5 um, which gives 94.5 nA at tt (``powerup``, tt), and 93.8 nA
+once the second N1 cascode of note 1.3 lowered N1's VDS.
 
 3. Start-up
 ===========

@@ -29,8 +29,9 @@ run on the schematic with the kit's models.
        DIBL in weak inversion then moves VS, and the current, which goes as
        VS squared, moves 26 to 37 %/V.
      - high
-     - NC1/NC2 cascodes gated from the core's own diode ``ncg``. The first cut
-       with L = 0.5 um cascodes still gave 3.7 %/V, so they are L = 8 um.
+     - NC1/NC2 cascodes gated from the core's own diode ``ncg``, L = 8 um,
+       and a second cascode NU1 above NC1 on ``ncu``. Worst line regulation
+       over the corners is 0.31 %/V.
      - ``line`` at every corner; ``powerup`` at 1.98 V
    * - 2
      - Every nfet_01v8 and pfet_01v8 bin ends at L = 20.2 um, so a single

@@ -19,7 +19,7 @@ VDD ──┬───────────────┬──────�
  ┌────┴─────┐   pg  ┌─┴──────────────┐  pg ┌┴──────────────┐ pg pc nc ┌┴─────────────────┐
  │ startup  ├──────►│ core           ├────►│ cascode       ├─────────►│ outputs          ├─► isnk0..3
  │          │◄──────┤ N1/N2  N3/N4   │◄────┤ bias          │          │ nb, pb + MIM     ├─◄ isrc0..1
- └────┬─────┘ ng,n3g│ P1..P4 PC1..4  │  pc └┬──────────────┘          └┬─────────────────┘
+ └────┬─────┘ ng,n3g│ P1..P5 PC1..5  │  pc └┬──────────────┘          └┬─────────────────┘
       │             └─┬──────────────┘      │                           │
 VSS ──┴───────────────┴─────────────────────┴───────────────────────────┘
 ```
@@ -28,7 +28,7 @@ The function of each block is given in the next table.
 
 | Block | Ports | Function |
 |---|---|---|
-| `spuribias_core` | VDD VSS pg pc ng n3g | N1 (16 units) and N2 (4 units) of W = 100, L = 0.15 um in weak inversion, under NC1/NC2 cascodes gated from the core's own diode. N3 (eight units) and N4 (two units) of W = 1, L = 13.5 um. P1 to P4 on `pg` with low-voltage cascodes on `pc`. |
+| `spuribias_core` | VDD VSS pg pc ng n3g | N1 (16 units) and N2 (4 units) of W = 100, L = 0.15 um in weak inversion, under NC1/NC2 cascodes gated from the core's own diode, with a second cascode NU1 above NC1. N3 (eight units) and N4 (two units) of W = 1, L = 13.5 um. P1 to P5 on `pg` with low-voltage cascodes on `pc`. |
 | `spuribias_startup` | VDD VSS pg ng n3g | A current-limited pull-up, switched from the N3 diode, turns on an injector that pulls `pg` low. Four N2 units on `ng` shut it off once the loop runs. |
 | `spuribias_cascode` | VDD VSS pg pc nc | An uncascoded leg on `pg` feeds the stacked NMOS diode on `nc`. An NMOS leg on `nc` pulls the stacked PMOS diode on `pc`. |
 | `spuribias_outputs` | VDD VSS pg pc nc isnk0..3 isrc0..1 | Reference diodes on `nb` (nfet_01v8) and `pb` (pfet_01v8_lvt), four cascoded sinks, two cascoded sources and 0.8 pF cap_mim_m3_1 filters on `nb`, `nc`, `pb` and `pc`. |
@@ -44,20 +44,20 @@ and the specification's rows on extracted netlists stay open.
 
 | Row | Limit | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| iout_typical | 70 to 140 nA | 94.5 nA | tt | schematic | `powerup` |
-| iout | 70 to 140 nA | 91.0 nA | ff_hot, 1.62 V | schematic | `powerup` |
-| startup_time | at most 100 us | 53.7 us | ff_hot, 1.62 V | schematic | `powerup` |
-| stability | at most 50 us | 25.6 us | ss_cold | schematic | `step` |
-| line_regulation | at most 2 %/V | 1.82 %/V (1.63 at tt) | ff_hot | schematic | `line` |
-| supply_sensitivity | at most 40 %/V | 28.4 %/V (28.0 at tt) | ss_cold, 1.62 V | schematic | `supply_ac` |
-| supply_sensitivity_stretch | at most 10 %/V | 28.4 %/V, missed | ss_cold, 1.62 V | schematic | `supply_ac` |
-| drift | at most 20 % | 10.4 % | tt, 1.62 V | schematic | `drift` |
-| drift_stretch | at most 10 % | 10.4 %, missed | tt, 1.62 V | schematic | `drift` |
-| mismatch_sink | sigma/mean at most 0.08 | 0.062 | tt, 30 samples | schematic | `mismatch` |
-| mismatch_source | sigma/mean at most 0.08 | 0.066 | tt, 30 samples | schematic | `mismatch` |
-| power | at most 2 uW | 1.38 uW | tt | schematic | `power` |
-| weak_inversion_law | at most 5 % | 2.3 % | tt | schematic | `laws` |
-| strong_inversion_law | at most 5 % | 2.8 % (N4) | tt | schematic | `laws` |
+| iout_typical | 70 to 140 nA | 93.8 nA | tt | schematic | `powerup` |
+| iout | 70 to 140 nA | 90.5 nA | ff_hot, 1.62 V | schematic | `powerup` |
+| startup_time | at most 100 us | 68.7 us | ff_hot, 1.62 V | schematic | `powerup` |
+| stability | at most 50 us | 29.4 us | ss_cold | schematic | `step` |
+| line_regulation | at most 2 %/V | 0.31 %/V (0.22 at tt) | ss_cold | schematic | `line` |
+| supply_sensitivity | at most 40 %/V | 28.7 %/V (28.4 at tt) | ss_cold, 1.62 V | schematic | `supply_ac` |
+| supply_sensitivity_stretch | at most 10 %/V | 28.7 %/V, missed | ss_cold, 1.62 V | schematic | `supply_ac` |
+| drift | at most 20 % | 10.6 % | tt, 1.62 V | schematic | `drift` |
+| drift_stretch | at most 10 % | 10.6 %, missed | tt, 1.62 V | schematic | `drift` |
+| mismatch_sink | sigma/mean at most 0.08 | 0.056 | tt, 30 samples | schematic | `mismatch` |
+| mismatch_source | sigma/mean at most 0.08 | 0.056 | tt, 30 samples | schematic | `mismatch` |
+| power | at most 2 uW | 1.54 uW | tt | schematic | `power` |
+| weak_inversion_law | at most 5 % | 1.9 % | tt | schematic | `laws` |
+| strong_inversion_law | at most 5 % | 2.6 % (N4) | tt | schematic | `laws` |
 | model_agreement | at most 5 % | not measured | | | no model yet |
 | pmos_mirror_overdrive (own row) | at least 0.2 V | 0.226 V | ss_cold | schematic | `inversion` |
 
@@ -67,8 +67,9 @@ the model, the three layouts and their faults among them, is listed in
 `runs/headroom_ss_cold.txt`.
 
 Runs outside CI at the crossings of the locked corners with the other end
-of the temperature range are recorded in `runs/crossings.txt`. There, ff at
-0 C misses line regulation with 2.38 %/V, which is listed as open. The
+of the temperature range are recorded in `runs/crossings.txt`. The first of
+them found line regulation at 2.38 %/V at ff and 0 C, which the second N1
+cascode mends (`doc/design_notes.rst`, note 1.3). The
 planted start-up fault, an injector with its gate tied off, leaves the
 outputs at a few pA and fails `iout_typical`.
 
