@@ -17,7 +17,7 @@ Xload VDD 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_loads
 .control
 set filetype=ascii
 
-* ---- start-up reference at 27 C ------------------------------------------------
+* ---- start-up reference at 27 C ----------------------------------------------
 * The sweep below starts from a DC operating point. This transient shows that
 * the point found is the one the circuit powers up into.
 option temp=27
@@ -30,7 +30,7 @@ let isrc0 = i(v.xload.vsrc0)
 let isrc1 = i(v.xload.vsrc1)
 write drift_check.raw isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
-* ---- temperature sweep ---------------------------------------------------------
+* ---- temperature sweep -------------------------------------------------------
 dc temp 0 70 5
 let isnk0 = i(v.xload.vsnk0)
 let isnk1 = i(v.xload.vsnk1)

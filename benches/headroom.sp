@@ -19,7 +19,7 @@ save @m.xdut.xcore.xp3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xp3.msky130_f
 save @m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoutputs.xns0a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xns0a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xoutputs.xprc.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xoutputs.xprc.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xoutputs.xnlc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xnlc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoutputs.xnla.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xnla.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoutputs.xps0b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xoutputs.xps0b.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[vdsat]
 op
 
-* ---- margins -------------------------------------------------------------------
+* ---- margins -----------------------------------------------------------------
 * PMOS values are negative in BSIM, so the margin is taken on magnitudes.
 * Each series string is judged on its unit at the drain end.
 let n3_branch_p3 = abs(@m.xdut.xcore.xp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xp3.msky130_fd_pr__pfet_01v8[vdsat])

@@ -21,7 +21,7 @@ save @m.xdut.xoutputs.xps1b.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xoutputs.x
 save i(v.xload.vsrc0)
 op
 
-* ---- overdrive of each string's unit at the drain end --------------------------
+* ---- overdrive of each string's unit at the drain end ------------------------
 * A string whose outputs never started reads no current, so it fails the row.
 let started = i(v.xload.vsrc0) gt 50e-9
 let overdrive = started * (abs(@m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vth]))

@@ -25,16 +25,18 @@ XN4 d4 g4 0 spuribias_core_n4
 .control
 set filetype=ascii
 
-* ---- start-up reference --------------------------------------------------------
+* ---- start-up reference ------------------------------------------------------
 tran 0.2u 300u 0 1u
 let isnk0 = i(v.xload.vsnk0)
 let isrc0 = i(v.xload.vsrc0)
 write laws_check.raw isnk0 isrc0
 
-* ---- loop operating point ------------------------------------------------------
+* ---- loop operating point ----------------------------------------------------
 op
 let vs = v(xdut.xcore.vs)
 let vg = v(xdut.n3g)
+
+* K1 of the unit counts, 16 N1 units over 4 N2 units with P1 = P2
 let k1 = vs*0 + 4
 let isnk0 = i(v.xload.vsnk0)
 let isrc0 = i(v.xload.vsrc0)
@@ -44,7 +46,7 @@ set g0 = $&vg
 set g2 = $&g2
 set d0 = $&vs
 
-* ---- N3 from the loop point to 0.4 V more overdrive -----------------------------
+* ---- N3 from the loop point to 0.4 V more overdrive --------------------------
 * The first point is the loop's own. The law is fitted 0.1 V and more above it.
 dc Vg3 $g0 $g2 0.02
 let id = -i(Vg3)
@@ -53,7 +55,7 @@ let vg_op = vg*0 + vg[0]
 let id_op = vg*0 + id[0]
 write laws_n3.raw vg id vg_op id_op
 
-* ---- N4 at the loop's VS, from the loop point to 0.4 V more overdrive -----------
+* ---- N4 at the loop's VS, from the loop point to 0.4 V more overdrive --------
 alter Vd4 dc = $d0
 dc Vg4 $g0 $g2 0.02
 let id = -i(Vd4)

@@ -17,7 +17,7 @@ Xload VDD 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_loads
 .control
 set filetype=ascii
 
-* ---- start-up reference --------------------------------------------------------
+* ---- start-up reference ------------------------------------------------------
 * The sweep below starts from a DC operating point. This transient shows that
 * the point found is the one the circuit powers up into.
 tran 0.2u 300u 0 1u
@@ -30,7 +30,7 @@ let isrc1 = i(v.xload.vsrc1)
 let vdd = v(VDD)
 write line_check.raw vdd isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
-* ---- supply sweep --------------------------------------------------------------
+* ---- supply sweep ------------------------------------------------------------
 dc Vstim 1.62 1.98 0.03
 let isnk0 = i(v.xload.vsnk0)
 let isnk1 = i(v.xload.vsnk1)

@@ -18,7 +18,7 @@ Xload VDD 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_loads
 .control
 set filetype=ascii
 
-* ---- 10 us ramp ----------------------------------------------------------------
+* ---- 10 us ramp --------------------------------------------------------------
 tran 0.1u 400u 0 0.5u
 let vstim = v(vstim)
 let isnk0 = i(v.xload.vsnk0)
@@ -29,7 +29,7 @@ let isrc0 = i(v.xload.vsrc0)
 let isrc1 = i(v.xload.vsrc1)
 write powerup_fast.raw vstim isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
-* ---- 1 ms ramp -----------------------------------------------------------------
+* ---- 1 ms ramp ---------------------------------------------------------------
 alterparam tramp=1m
 reset
 tran 0.5u 1.4m 0 1u

@@ -18,7 +18,7 @@ Xload VDD 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_loads
 .control
 set filetype=ascii
 
-* ---- start-up reference --------------------------------------------------------
+* ---- start-up reference ------------------------------------------------------
 * The ac analysis linearises about a DC operating point. This transient shows
 * that the point found is the one the circuit powers up into.
 tran 0.2u 300u 0 1u
@@ -30,7 +30,7 @@ let isrc0 = i(v.xload.vsrc0)
 let isrc1 = i(v.xload.vsrc1)
 write supply_check.raw isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
-* ---- operating point -----------------------------------------------------------
+* ---- operating point ---------------------------------------------------------
 op
 let isnk0 = i(v.xload.vsnk0)
 let isnk1 = i(v.xload.vsnk1)
@@ -40,7 +40,7 @@ let isrc0 = i(v.xload.vsrc0)
 let isrc1 = i(v.xload.vsrc1)
 write supply_dc.raw isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
-* ---- supply ripple -------------------------------------------------------------
+* ---- supply ripple -----------------------------------------------------------
 ac dec 10 1k 10meg
 let isnk0 = i(v.xload.vsnk0)
 let isnk1 = i(v.xload.vsnk1)

@@ -9,10 +9,11 @@ Xstartup VDD VSS pg ng n3g spuribias_startup
 Xcascode VDD VSS pg pc nc spuribias_cascode
 Xoutputs VDD VSS pg pc nc isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_outputs
 
-* ---- estimated wire loads between blocks --------------------------------------
+* ---- estimated wire loads between blocks -------------------------------------
 Cw_pg pg VSS 15f
 Cw_pc pc VSS 15f
 Cw_nc nc VSS 15f
 Cw_ng ng VSS 5f
+Cw_n3g n3g VSS 5f
 
 .ends spuribias

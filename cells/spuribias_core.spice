@@ -4,8 +4,8 @@
 
 .subckt spuribias_core VDD VSS pg pc ng n3g
 
-* ---- PMOS mirror, 100 nA a branch ------------------------------------------
-* 100 um^2 a device for P1:P2 matching, near 0.1 V overdrive at 100 nA
+* ---- PMOS mirror, 100 nA a branch --------------------------------------------
+* 100 um^2 a device for P1:P2 matching, under 0.1 V overdrive at 100 nA
 XP1  p1 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP2  p2 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP3  p3 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -19,7 +19,7 @@ XPC3 n3g pc p3 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 XPC4 ncg pc p4 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPC5 ncu pc p5 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- N1/N2 cascodes ---------------------------------------------------------
+* ---- N1/N2 cascodes ----------------------------------------------------------
 * NC1 has three times the width of NC2, so that its lower VGS lifts N1's drain
 * by about VS and both pair devices see the same VDS.
 XNC1a n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -27,13 +27,14 @@ XNC1b n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80
 XNC1c n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNC2  ng  ncg n2 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* NC1 alone still lets its drain through by DIBL that does not fall with L,
-* which gave 2.4 %/V at ff, 0 C. A second cascode on ncu shields it from pg.
+* Under NC1 alone, N1's drain still followed pg through NC1's DIBL, which does
+* not fall with L (2.4 %/V at ff, 0 C). NU1 on its own gate shields NC1.
 XNU1a pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNU1b pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNU1c pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* cascode gate, one diode on its own 100 nA branch, VGS(NC2) + 0.12 V
+* cascode gate, one diode on its own 100 nA branch, which puts the drains of
+* N1 and N2 near 0.14 V at tt
 XNCD  ncg ncg VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * upper cascode gate on its own 100 nA branch, two units in series so that
@@ -65,12 +66,12 @@ XN2_2  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 
 XN2_3  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 XN2_4  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
-* ---- N3 diode and N4 triode ------------------------------------------------------
+* ---- N3 diode and N4 triode --------------------------------------------------
 * N3 is eight units in series and N4 two, so K2 = 4 with P3 = P1.
 XN3 n3g VSS spuribias_core_n3
 XN4 vs n3g VSS spuribias_core_n4
 
-* ---- estimated wire loads --------------------------------------------------
+* ---- estimated wire loads ----------------------------------------------------
 Cw_pg  pg  VSS 10f
 Cw_ng  ng  VSS 10f
 Cw_vs  vs  VSS 5f
@@ -96,7 +97,7 @@ XU7 u6 d u7 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps
 XU8 u7 d s  s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends spuribias_core_n3
 
-* N4 in triode at VS; L sized from the simulated VS for 100 nA
+* N4 in triode at VS, unit L set from the simulated loop current
 .subckt spuribias_core_n4 d g s
 XU1 d  g u1 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU2 u1 g s  s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

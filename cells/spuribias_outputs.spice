@@ -15,7 +15,7 @@ XNRa    xr     nb   NRm    VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=
 XNRb    NRm    nb   VSS    VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRC    nb     nc   xr     VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- NMOS leg into the PMOS reference ------------------------------------------
+* ---- NMOS leg into the PMOS reference ----------------------------------------
 * cascoded on nc, so its drain no longer follows the supply
 XNLa    xl     nb   NLm    VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNLb    NLm    nb   VSS    VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,7 +28,7 @@ XPRa    PRm    pb   VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.
 XPRb    yr     pb   PRm    VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPRC    pb     pc   yr     VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- sinks ------------------------------------------------------------------
+* ---- sinks -------------------------------------------------------------------
 * mirror units as the reference, cascodes short and wide to keep the drain
 * small and leave room under the 1.1 V load diode at ss, 0 C
 XNS0a   xs0    nb   NS0m   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,7 +44,7 @@ XNS3a   xs3    nb   NS3m   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=
 XNS3b   NS3m   nb   VSS    VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNSC3   isnk3  nc   xs3    VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- sources ----------------------------------------------------------------
+* ---- sources -----------------------------------------------------------------
 * units as the reference diode, cascodes W = 8 um for headroom at ss, 0 C
 XPS0a   PS0m   pb   VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPS0b   ys0    pb   PS0m   VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -53,7 +53,7 @@ XPS1a   PS1m   pb   VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.
 XPS1b   ys1    pb   PS1m   VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPSC1   isrc1  pc   ys1    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- bias filters, 0.8 pF each ----------------------------------------------
+* ---- bias filters, 0.8 pF each -----------------------------------------------
 * top plate on the bias net, bottom plate on the rail it is referred to
 XCnb nb VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCnc nc VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20

@@ -4,7 +4,7 @@
 
 .subckt spuribias_startup VDD VSS pg ng n3g
 
-* ---- starved pull-up -------------------------------------------------------
+* ---- starved pull-up ---------------------------------------------------------
 * Eight long units with their gates on VSS set a current of a few tens of nA.
 * W = 0.5 um because the ss model of W = 0.42 um, L = 20 um has a negative
 * pclm and stops ngspice.
@@ -22,7 +22,7 @@ XMU8 sw   VSS su7  VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145
 * N3 diode up through it and turn it off before the loop has started.
 XMW  kick n3g sw   VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- shut-off on ng --------------------------------------------------------
+* ---- shut-off on ng ----------------------------------------------------------
 * four N2 units copy the N2 current, about 100 nA once the loop runs, which
 * holds kick low against the switch at ff, 70 C and 1.98 V
 XMS1 kick ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
@@ -30,11 +30,11 @@ XMS2 kick ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 
 XMS3 kick ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 XMS4 kick ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
-* ---- injector --------------------------------------------------------------
+* ---- injector ----------------------------------------------------------------
 * pulls pg far enough that the uncascoded leg of the cascode bias starts pc
 XMI  pg kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- estimated wire loads --------------------------------------------------
+* ---- estimated wire loads ----------------------------------------------------
 Cw_kick kick VSS 3f
 
 .ends spuribias_startup

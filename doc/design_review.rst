@@ -32,13 +32,13 @@ run on the schematic with the kit's models.
      - NC1/NC2 cascodes gated from the core's own diode ``ncg``, L = 8 um,
        and a second cascode NU1 above NC1 on ``ncu``. Worst line regulation
        over the corners is 0.31 %/V.
-     - ``line`` at every corner; ``powerup`` at 1.98 V
+     - ``line`` at every corner, ``powerup`` at 1.98 V
    * - 2
      - Every nfet_01v8 and pfet_01v8 bin ends at L = 20.2 um, so a single
        long N4, N3 or output device has no model.
      - high
      - Series strings of one unit of at most 20 um (N3 eight units, N4 two,
-       each W = 1, L = 13.5 um; output devices two units of L = 20 um).
+       each W = 1, L = 13.5 um, and output devices two units of L = 20 um).
      - every bench run
    * - 3
      - VS comes out 12 to 20 % above UT ln K1 for most pair geometries, so
@@ -52,7 +52,7 @@ run on the schematic with the kit's models.
        both sources moved 1.7 to 3.9 %/V from that leg alone.
      - high
      - The leg is cascoded on ``nc``. The reference diode is pfet_01v8_lvt.
-     - ``line`` on isrc0 and isrc1; ``headroom`` at ss_cold
+     - ``line`` on isrc0 and isrc1, ``headroom`` at ss_cold
    * - 5
      - ``pg`` carried N1's drain and 1 pF of PMOS gates, so 14 % of the
        1 MHz ripple reached the output reference leg.
@@ -66,7 +66,7 @@ run on the schematic with the kit's models.
      - low
      - Settling is timed from the stimulus, 1 uV below 1.62 V. A stuck or
        missing output prints a failing value.
-     - ``powerup`` at 1.62 V; ``tests/test_settle.py``, ``tests/test_post.py``
+     - ``powerup`` at 1.62 V, ``tests/test_settle.py``, ``tests/test_post.py``
    * - 7
      - The mismatch budget booked P3 at 0.5 %, missed the kit's width factor
        at W = 1 um and gave the sources one mirror stage where they have
@@ -83,7 +83,7 @@ run on the schematic with the kit's models.
      - ``weak_pct`` is 100 x abs(VS / (UT ln K1) - 1), with VS read in the
        running loop. The N1/N2 geometry was chosen against it before N4
        was sized (finding 3).
-     - ``laws`` at tt; ``tests/test_laws.py``
+     - ``laws`` at tt, ``tests/test_laws.py``
    * - 9
      - The PMOS reference diode on ``pb`` was planned near 0.1 V overdrive,
        which is moderate inversion, while the specification asks for
@@ -94,7 +94,7 @@ run on the schematic with the kit's models.
        (two W = 1.5, L = 20 um in series). The drain-end unit keeps at least
        0.2 V of overdrive at every corner. Their cascodes are W = 8 um, which
        leaves 52 mV of margin on the reference at ss_cold and 1.62 V.
-     - own row ``pmos_mirror_overdrive`` (``inversion`` at every corner);
+     - own row ``pmos_mirror_overdrive`` (``inversion`` at every corner),
        ``headroom`` at ss_cold (``runs/headroom_ss_cold.txt``)
 
 2. Cases found later
