@@ -66,6 +66,15 @@ the model, the three layouts and their faults among them, is listed in
 `signoff/pending`. The margins of the worst stacks at ss_cold are recorded in
 `runs/headroom_ss_cold.txt`.
 
+The curves below come from the `powerup` and `drift` benches at tt on the
+schematic (`make plots`). After the kick the outputs overshoot to about
+0.9 uA for some 10 us while the filter capacitors charge, which no row of
+the specification bounds.
+
+![Power-up at tt](doc/powerup_tt.png)
+
+![Drift at tt](doc/drift_tt.png)
+
 Runs outside CI at the crossings of the locked corners with the other end
 of the temperature range are recorded in `runs/crossings.txt`. The first of
 them found line regulation at 2.38 %/V at ff and 0 C, which the second N1
@@ -82,6 +91,8 @@ The commands below are run from the project's root.
 | `make` | powers the whole circuit up at tt and prints the six output currents and settling times |
 | `make test` | runs pytest on the measurements, then `signoff run` on every configuration in `signoff/` |
 | `make headroom` | records the stack margins at ss_cold in `runs/headroom_ss_cold.txt` |
+| `make crossings` | records the locked corners at the other end of the temperature range in `runs/crossings.txt` |
+| `make plots` | draws `doc/powerup_tt.png` and `doc/drift_tt.png` from fresh tt runs |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
 `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -96,6 +107,7 @@ The project needs the following tools, all found on the PATH.
 | ngspice 45 | every simulation |
 | SKY130 kit in `$PDK_ROOT` | device models |
 | Python 3 with numpy, scipy and pytest | the measurements in `measure/` and their tests |
+| matplotlib | `make plots` only |
 | GNU make, patch | the build and the planted faults |
 
 `.ci/run` installs the Python packages and the Debian packages it needs, runs
