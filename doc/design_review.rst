@@ -57,8 +57,8 @@ run on the schematic with the kit's models.
      - ``pg`` carried N1's drain and 1 pF of PMOS gates, so 14 % of the
        1 MHz ripple reached the output reference leg.
      - medium
-     - NC1 leaves only its own drain on ``pg``. ``nb``, ``nc``, ``pb`` and
-       ``pc`` carry 0.8 pF MIM filters to their reference rails.
+     - The N1 cascodes leave only NU1's drain on ``pg``. ``nb``, ``nc``,
+       ``pb`` and ``pc`` carry 0.8 pF MIM filters to their reference rails.
      - ``supply_ac`` at every corner
    * - 6
      - At 1.62 V the pin settles microvolts short of 1.62 V behind the 1 ohm
@@ -72,8 +72,10 @@ run on the schematic with the kit's models.
        at W = 1 um and gave the sources one mirror stage where they have
        three.
      - low
-     - Budget corrected. The L = 0.15 um pair has a larger offset than
-       planned, and the 30-sample run is the figure of record.
+     - The plan's budget was corrected to 3.7 % for sinks and 4.0 % for
+       sources. The L = 0.15 um pair of finding 3 has a larger offset than
+       that budget assumed, and its recomputed budget waits for the
+       datasheet. The 30-sample run reads 5.6 % for both.
      - ``mismatch``, 30 samples at tt
    * - 8
      - A weak-inversion figure that fits an exponential to N1 or N2 at the
