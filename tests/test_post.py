@@ -273,8 +273,8 @@ def test_cli_missing_file(tmp_path):
     assert "powerup_fast.raw" in result.stderr
 
 
-@pytest.mark.parametrize("case", ["garbled_number.raw", "garbled_truncated.raw",
-                                  "garbled_points.raw", "garbled_no_values.raw"])
+@pytest.mark.parametrize("case", ["garbled_number.txt", "garbled_truncated.txt",
+                                  "garbled_points.txt", "garbled_no_values.txt"])
 def test_cli_garbled(tmp_path, case):
     shutil.copy(CASES / case, tmp_path / "mismatch.raw")
     result = _cli("mismatch", str(tmp_path))
@@ -284,7 +284,7 @@ def test_cli_garbled(tmp_path, case):
 
 
 def test_cli_minimal_case_lacks_isrc0(tmp_path):
-    shutil.copy(CASES / "minimal_tran.raw", tmp_path / "mismatch.raw")
+    shutil.copy(CASES / "minimal_tran.txt", tmp_path / "mismatch.raw")
     result = _cli("mismatch", str(tmp_path))
     assert result.returncode != 0 and result.stdout == ""
     assert "isrc0" in result.stderr

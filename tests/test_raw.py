@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_minimal_transient():
-    raw = read_raw(CASES / "minimal_tran.raw")
+    raw = read_raw(CASES / "minimal_tran.txt")
     assert raw.plotname == "Transient Analysis"
     assert raw.names == ["time", "v(vstim)", "i(isnk0)"]
     np.testing.assert_allclose(raw.scale, [0.0, 1e-6, 2e-6])
@@ -49,16 +49,16 @@ def test_several_plots(tmp_path):
 
 
 def test_missing_vector_names_the_vector():
-    raw = read_raw(CASES / "minimal_tran.raw")
+    raw = read_raw(CASES / "minimal_tran.txt")
     with pytest.raises(RawError, match="isrc1"):
         raw["isrc1"]
 
 
 @pytest.mark.parametrize("name, message", [
-    ("garbled_number.raw", "bad number"),
-    ("garbled_truncated.raw", "point 2 of 3"),
-    ("garbled_points.raw", "data after"),
-    ("garbled_no_values.raw", "Values:"),
+    ("garbled_number.txt", "bad number"),
+    ("garbled_truncated.txt", "point 2 of 3"),
+    ("garbled_points.txt", "data after"),
+    ("garbled_no_values.txt", "Values:"),
 ])
 def test_garbled_cases(name, message):
     with pytest.raises(RawError, match=message):
@@ -75,7 +75,7 @@ def test_raw_error_is_value_error():
 
 
 def _edited(tmp_path, old, new):
-    text = (CASES / "minimal_tran.raw").read_text()
+    text = (CASES / "minimal_tran.txt").read_text()
     assert old in text
     path = tmp_path / "edited.raw"
     path.write_text(text.replace(old, new, 1))
