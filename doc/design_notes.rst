@@ -7,7 +7,9 @@ spuribias design notes
 ======================
 
 Each failure below was met in simulation on the schematic with the kit's
-models. The numbers are from the run named with each note.
+models. A note that names a bench was run with ``signoff sim`` at the
+corner given. A note that names no bench was a one-off ngspice deck of the
+same netlists at tt, 1.8 V and 27 C, which is not kept in the project.
 
 1. Weak-inversion pair
 ======================
@@ -21,7 +23,7 @@ With units of W = 15, L = 1 um, VS came out at 41.1 mV against UT ln 4 =
 one plus the body-effect slope. Only the L = 0.15 um bin gives 1.03, with
 both drains at the same VDS. N1/N2 are therefore units of W = 100 um
 (ten fingers), L = 0.15 um. The pair offset is 0.7 mV, and its larger DIBL
-is handled by the cascodes (device sweeps at tt, 27 C, 100 nA).
+is handled by the cascodes (one-off device sweeps at 100 nA).
 
 1.2 Line regulation of 3.7 %/V
 ------------------------------
@@ -49,7 +51,7 @@ corner, and ``runs/crossings.txt``). The extra branch costs 0.16 uW.
 
 With N3/N4 units of L = 17.5 um the loop ran at 77 nA, because VS sits 3 %
 above UT ln K1 and n is not the value of the closed form. The units were cut
-to L = 13.5 um, which gives 94.5 nA at tt (``powerup``, tt), and 93.8 nA
+to L = 13.5 um, which gives 94.5 nA (``powerup``, tt), and 93.8 nA
 once the second N1 cascode of note 1.3 lowered N1's VDS.
 
 3. Start-up
@@ -62,7 +64,8 @@ The first start-up had its pull-up gated from ``ng`` and a four-unit
 shut-off. During the ramp ``ng`` floated up to 0.27 V, the shut-off clamped
 the kick node at 0.5 V, and the weak injector could not pull ``pg`` low
 enough for the uncascoded leg of the cascode bias to pull ``pc`` down. All
-PMOS cascodes stayed off and the outputs stayed at 2 pA (tt, 10 us ramp).
+PMOS cascodes stayed off and the outputs stayed at 2 pA (one-off deck,
+10 us ramp).
 
 3.2 N3 diode coupled up by the pull-up
 --------------------------------------
@@ -96,7 +99,8 @@ which restores 52 mV (``headroom``, ss_cold).
 -----------------------
 
 pfet_01v8 of W = 0.42, L = 20 um stops ngspice at the ss corner with a
-negative pclm in BSIM4's parameter check. The start-up strings use
+negative pclm in BSIM4's parameter check (one-off deck at ss, 0 C). The
+start-up strings use
 W = 0.5 um.
 
 5.2 Trapezoidal ringing on the load currents
