@@ -100,8 +100,7 @@ which restores 52 mV (``headroom``, ss_cold).
 
 pfet_01v8 of W = 0.42, L = 20 um stops ngspice at the ss corner with a
 negative pclm in BSIM4's parameter check (one-off deck at ss, 0 C). The
-start-up strings use
-W = 0.5 um.
+start-up strings use W = 0.5 um.
 
 5.2 Trapezoidal ringing on the load currents
 --------------------------------------------
