@@ -5,6 +5,7 @@
 
 .include cells/spuribias.spice
 .include benches/loads.spice
+.include benches/units.spice
 
 .param vdd=1.8
 
@@ -15,12 +16,12 @@ Xdut  VDD 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias
 Xload VDD 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_loads
 
 * ---- copies of N3 and N4 for the law fits ------------------------------------
-* Same strings as in the core, biased by sources set from the loop's own point
+* biased by sources set from the loop's own point
 Vg3 g3 0 0.9
-XN3 g3 0 spuribias_core_n3
+XN3 g3 0 law_n3_string
 Vg4 g4 0 0.9
 Vd4 d4 0 0.036
-XN4 d4 g4 0 spuribias_core_n4
+XN4 d4 g4 0 law_n4_string
 
 .control
 set filetype=ascii

@@ -210,6 +210,21 @@ def laws(folder):
     return [("weak_pct", weak), ("strong_pct", saturation), ("strong_pct", triode)]
 
 
+# Margins of the worst stacks, VDS less VDSsat of each device, in volts
+HEADROOM = ("n3_branch_p3", "n3_branch_pc3", "n3_branch_n3_top", "n1_branch_p1",
+            "n1_branch_pc1", "n1_branch_nc1", "n1_branch_nu1", "n1_branch_n1", "sink_load",
+            "sink_nsc0", "sink_ns0", "pmos_ref_pr", "pmos_ref_prc", "pmos_ref_nlc",
+            "pmos_ref_nl", "source_ps0", "source_psc0")
+
+
+def headroom(folder):
+    raw = read_raw(folder / "headroom.raw")
+    with _reading("headroom.raw"):
+        _check_start(folder, "headroom_check.raw",
+                     {output: _constant(raw, output) for output in ("isnk0", "isrc0")})
+        return [(name, _constant(raw, name)) for name in HEADROOM]
+
+
 BENCHES = {
     "powerup": powerup,
     "step": step,
@@ -219,6 +234,7 @@ BENCHES = {
     "mismatch": mismatch,
     "power": power,
     "laws": laws,
+    "headroom": headroom,
 }
 
 

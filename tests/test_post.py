@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 from scipy.constants import Boltzmann, elementary_charge
 
-from measure.post import NOT_FOUND, OUTPUTS, main
+from measure.post import HEADROOM, NOT_FOUND, OUTPUTS, main
 from rawfile import write_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -246,6 +246,29 @@ def test_laws(tmp_path, capsys, monkeypatch):
     assert _run("laws", tmp_path, capsys) == [("weak_pct", pytest.approx(2.0)),
                                               ("strong_pct", pytest.approx(10.0)),
                                               ("strong_pct", pytest.approx(0.0, abs=1e-6))]
+
+
+def _headroom(folder, powered):
+    margins = {name: [0.01 * (k + 1)] for k, name in enumerate(HEADROOM)}
+    write_raw(folder / "headroom.raw", {"isnk0": [95e-9], "isrc0": [96e-9], **margins},
+              plotname="Operating Point")
+    _start_check(folder / "headroom_check.raw", powered)
+
+
+def test_headroom(tmp_path, capsys):
+    _headroom(tmp_path, {"isnk0": 95e-9, "isrc0": 96e-9})
+    figures = _run("headroom", tmp_path, capsys)
+    assert [name for name, _ in figures] == list(HEADROOM)
+    np.testing.assert_allclose([value for _, value in figures],
+                               [0.01 * (k + 1) for k in range(len(HEADROOM))])
+
+
+def test_headroom_point_not_powered(tmp_path, capsys):
+    # a DC point that the circuit does not power up into prints no margins
+    _headroom(tmp_path, {"isnk0": 2e-12, "isrc0": 96e-9})
+    assert main(["headroom", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "isnk0" in captured.err
 
 
 # -----------------------------------------------------------------------------
