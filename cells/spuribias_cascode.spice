@@ -32,8 +32,4 @@ XPS2 ps2 pc ps1 VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.
 XPS3 ps3 pc ps2 VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPS4 pc  pc ps3 VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* ---- estimated wire loads ----------------------------------------------------
-Cw_nc nc VSS 5f
-Cw_pc pc VSS 5f
-
 .ends spuribias_cascode
