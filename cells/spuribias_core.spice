@@ -21,17 +21,18 @@ XPC5 ncu pc p5 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 
 * ---- N1/N2 cascodes ----------------------------------------------------------
 * NC1 has three times the width of NC2, so that its lower VGS lifts N1's drain
-* by about VS and both pair devices see the same VDS.
-XNC1a n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XNC1b n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XNC1c n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XNC2  ng  ncg n2 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* by about VS and both pair devices see the same VDS. Each unit is two 20 um
+* fingers on a shared drain, which keeps it within reach of the p-taps.
+XNC1a n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XNC1b n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XNC1c n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XNC2  ng  ncg n2 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * Under NC1 alone, N1's drain still followed pg through NC1's DIBL, which does
 * not fall with L (2.4 %/V at ff, 0 C). NU1 on its own gate shields NC1.
-XNU1a pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XNU1b pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XNU1c pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNU1a pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XNU1b pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XNU1c pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * cascode gate, one diode on its own 100 nA branch, which puts the drains of
 * N1 and N2 near 0.14 V at tt
@@ -45,39 +46,31 @@ XNCEb nce ncu VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2
 * ---- weak-inversion pair, K1 = 16/4 ------------------------------------------
 * L = 0.15 um is the one bin whose weak-inversion slope and body-effect slope
 * give VS within 3 % of UT ln K1. W = 100 um keeps the pair offset near 0.7 mV.
-XN1_1  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_2  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_3  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_4  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_5  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_6  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_7  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_8  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_9  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_10 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_11 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_12 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_13 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_14 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_15 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN1_16 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN2_1  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN2_2  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN2_3  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XN2_4  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XN1_1  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_2  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_3  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_4  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_5  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_6  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_7  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_8  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_9  n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_10 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_11 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_12 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_13 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_14 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_15 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN1_16 n1 ng vs VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN2_1  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN2_2  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN2_3  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
+XN2_4  n2 ng VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=16.5 as=19.4 pd=103.3 ps=123.88
 
 * ---- N3 diode and N4 triode --------------------------------------------------
 * N3 is eight units in series and N4 two, so K2 = 4 with P3 = P1.
 XN3 n3g VSS spuribias_core_n3
 XN4 vs n3g VSS spuribias_core_n4
-
-* ---- estimated wire loads ----------------------------------------------------
-Cw_pg  pg  VSS 10f
-Cw_ng  ng  VSS 10f
-Cw_vs  vs  VSS 5f
-Cw_n3g n3g VSS 5f
-Cw_ncg ncg VSS 5f
-Cw_ncu ncu VSS 5f
 
 .ends spuribias_core
 
