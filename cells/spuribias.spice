@@ -5,7 +5,7 @@
 .subckt spuribias VDD VSS isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
 Xcore    VDD VSS pg pc ng n3g spuribias_core
-Xstartup VDD VSS pg ng n3g spuribias_startup
+Xstartup VDD VSS pg n3g spuribias_startup
 Xcascode VDD VSS pg pc nc spuribias_cascode
 Xoutputs VDD VSS pg pc nc isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_outputs
 
@@ -13,7 +13,6 @@ Xoutputs VDD VSS pg pc nc isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_outputs
 Cw_pg pg VSS 15f
 Cw_pc pc VSS 15f
 Cw_nc nc VSS 15f
-Cw_ng ng VSS 5f
 Cw_n3g n3g VSS 5f
 
 .ends spuribias

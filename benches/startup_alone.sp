@@ -1,0 +1,50 @@
+* spuribias start-up alone, kick into pg and release on n3g
+* =============================================================================
+* startup_alone.sp    injector current and idle current of the start-up
+* =============================================================================
+
+.param vdd=1.8
+
+* ---- supply ------------------------------------------------------------------
+Vstim vstim 0 dc {vdd} pwl(0 0 10u {vdd})
+Rfeed vstim VDD 1
+
+* ---- pg from a core-mirror diode ---------------------------------------------
+XPD  pdio pdio VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vpg  pdio pg 0
+
+* ---- n3g from a copy of the N3 string ----------------------------------------
+* no current until 100 us, then 100 nA from a 1 GOhm Norton source
+In3  VDD n3g pwl(0 0 100u 0 110u 100n)
+Rn3  n3g 0 1g
+XN3a n3g n3g n3_1 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3b n3_1 n3g n3_2 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3c n3_2 n3g n3_3 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3d n3_3 n3g n3_4 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3e n3_4 n3g n3_5 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3f n3_5 n3g n3_6 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3g n3_6 n3g n3_7 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3h n3_7 n3g 0    0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- device ------------------------------------------------------------------
+Xdut    su_vdd 0 pg n3g spuribias_startup
+Vsu_vdd VDD su_vdd 0
+
+.control
+save vpg#branch vsu_vdd#branch
+tran 0.2u 300u 0 1u
+
+* ---- kick with the loop off --------------------------------------------------
+meas tran kick_avg avg i(vpg) from=60u to=100u
+let inject = kick_avg * 1e9
+print inject
+
+* ---- idle once n3g runs ------------------------------------------------------
+meas tran supply_end avg i(vsu_vdd) from=250u to=300u
+meas tran pg_end     avg i(vpg)     from=250u to=300u
+let idle = abs(supply_end) * 1e9
+print idle
+let idle = abs(pg_end) * 1e9
+print idle
+.endc
+.end
