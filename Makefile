@@ -61,6 +61,14 @@ crossings:
 	            --out build/crossings/$$bench | tee -a runs/crossings.txt; \
 	    done; \
 	done
+	@set -e; for block in core:core_alone startup:startup_alone cascode:cascode_alone; do \
+	    set -- $$(echo $$block | tr : ' '); \
+	    for cross in "ss_cold temp=70" "ff_hot temp=0"; do \
+	        echo "== $$2 --corner $${cross% *} --at $${cross#* }" | tee -a runs/crossings.txt; \
+	        $(SIGNOFF) sim signoff/spuribias_$$1.toml $$2 --corner $${cross% *} --at $${cross#* } \
+	            --out build/crossings/$$2 | tee -a runs/crossings.txt; \
+	    done; \
+	done
 	echo "# make crossings: ss with low res and cap, ff with high; each run names its netlists" > runs/crossings_cap.txt
 	@set -e; for bench in powerup line step supply_ac; do \
 	    for corner in ss_cold_lowcap ff_hot_highcap; do \

@@ -6,10 +6,12 @@
 spuribias design notes
 ======================
 
-Each failure below was met in simulation on the schematic with the kit's
-models. A note that names a bench was run with ``signoff sim`` at the
-corner given. A note that names no bench was a one-off ngspice deck of the
-same netlists at tt, 1.8 V and 27 C, which is not kept in the project.
+Each failure below was met in simulation with the kit's models, on the
+schematic unless the note says otherwise, or while drawing a block. A note
+that names a bench was run with ``signoff sim`` at the corner given. A note
+that names no bench was a one-off ngspice deck of the same netlists, which is
+not kept in the project, at tt, 1.8 V and 27 C unless the note names a
+corner.
 
 1. Weak-inversion pair
 ======================
@@ -74,10 +76,46 @@ The pull-up was then gated from the N3 diode, which is at VSS while the loop
 is off. Its 0.9 pF of gate area, with an inverted channel near the supply,
 coupled the N3 diode to 0.6 V during the ramp. That turned the pull-up off
 until the diode leaked down, and the outputs settled 127 us after the supply
-reached 1.62 V (``powerup``, ss_cold). The pull-up is now a current-limiting
-string with its gates on VSS and a small switch gated from the N3 diode. The
-shut-off is four N2 units, so it holds the kick node below 40 mV against the
-switch at every corner. The injector is W = 1, L = 1 um.
+reached 1.62 V (``powerup``, ss_cold). The pull-up then became a
+current-limiting string with its gates on VSS and a small switch gated from
+the N3 diode, held down by a shut-off of four N2 units on ``ng``.
+
+3.3 Pull-up that never shut off
+-------------------------------
+
+The N3 diode sits near 0.87 V while the loop runs, so the switch of note 3.2
+still had 0.9 to 1.1 V of gate drive and the starved string kept conducting
+into the shut-off. It drew 11.7 nA at tt and 50 nA at ff_hot and 1.98 V
+(one-off deck, current through the switch after power-up). No node of the
+running loop is high enough to turn a PMOS off from VDD, so the start-up was
+made a latch that removes its own pull-up. While the loop is off, a starved
+string holds the latch node ``y`` at VDD, and ``y`` keeps the injector on
+through two inverters. Two N3 units on ``n3g`` pull ``y`` low once N3 carries
+25 to 60 nA, and the first inverter's output then turns the string's switch
+off. The start-up draws 0.002 to 0.012 nA once the loop runs (own row
+``startup_idle``, every corner and both supply ends).
+
+3.4 Latch armed the wrong way
+-----------------------------
+
+The first latch held ``y`` low through a weak NMOS and sensed the loop with a
+PMOS copy on ``pg``. The 10 us ramp coupled ``y`` to 0.4 to 0.6 V before the
+starved pull-up had charged the kick node, so the inverter held the injector
+off. The loop did not start within 400 us at tt and ss_cold, and the
+half-on inverter drew 74 nA (one-off deck). The latch was turned over, so it
+is armed with ``y`` at VDD, where the ramp pushes it, and released by the N3
+copy.
+
+3.5 Latch node lagging the supply
+---------------------------------
+
+Without gate capacitors on ``y`` (to VDD) and on the first inverter's output
+(to VSS), the latch came up half released. The outputs settled 335 us after
+1.62 V at ss_cold on the 10 us ramp and 156 us at ff_hot on the 1 ms ramp,
+with up to 2.5 uA through the inverters (one-off decks). MOS capacitors of
+W = 2, L = 2 um arm the latch at every corner, and half their size still
+does. One-off decks outside the project also started the loop after 10 ms
+ramps and after 1 ms dips to 0 to 1.2 V at every corner.
 
 4. Output mirrors
 =================
@@ -117,3 +155,15 @@ sweep ran with no supply and read 1e-32 A. Every supply source now carries
 ``dc {vdd}``. Each deck that starts from a DC operating point also runs a
 start-up transient, and its measurement fails when the two currents differ
 by more than 2 %.
+
+6. Drawn blocks
+===============
+
+6.1 Gate contacts of the start-up's short devices
+-------------------------------------------------
+
+The switch and the inverters of the start-up were first drawn with
+L = 0.5 um. A via1 on the gate contact of so short a device could not keep
+its spacing to the source and drain metal beside it, so the five devices
+were lengthened to L = 1 um. The start-up was then simulated again at every
+corner (``powerup``, ``startup_idle`` and ``step``).

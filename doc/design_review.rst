@@ -9,11 +9,13 @@ spuribias design review table
 1. Findings
 ===========
 
-The plan was worked through by hand at its worst corners before any circuit
-was drawn, and later by a second pass over the plan and the specification.
-Each finding below was fixed in the circuit or the benches. The last column
-names the bench and corner in this project that shows the fix, all of them
-run on the schematic with the kit's models.
+The plan was worked through at its worst corners before any circuit was
+drawn, by reading it against the specification, the locked rows and the
+kit's model cards and computing each case from the model parameters. A
+second pass read the plan against the specification again. Each finding
+below was fixed in the circuit or the benches. The last column names the
+bench and corner in this project that shows the fix, all of them run on the
+schematic with the kit's models.
 
 .. list-table::
    :header-rows: 1
@@ -99,14 +101,94 @@ run on the schematic with the kit's models.
      - own row ``pmos_mirror_overdrive`` (``inversion`` at every corner),
        ``headroom`` at ss_cold (``runs/headroom_ss_cold.txt``)
 
-2. Cases found later
+2. Drawing, extraction and the model
+====================================
+
+The plan for the drawn blocks, their extraction and the model was read
+against the specification, the first-cut netlists and the sign-off tool's
+help. Cases 14 and 15 came from simulations of the first cut on the
+schematic. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A model of the loop with n squared fitted on N1/N2. The pair's slope
+       factor on the L = 0.15 um bin follows the effective length (about
+       1.23, 1.34 and 1.09 at tt, ss and ff) while the loop current does
+       not, so the model's error would move by a factor of 1.23 to 1.51
+       between ss and ff.
+     - high
+     - The model takes the N3/N4 slope factor and beta4 fitted on the N3
+       and N4 strings alone, the slope factor to the first power, and only
+       the ratio of VS to UT ln K1 from the pair.
+     - not built yet: the model and ``model_agreement`` are in
+       ``signoff/pending``
+   * - 11
+     - ``laws.sp`` instantiated the core's own string subcircuits and
+       ``headroom.sp`` probes devices by hierarchical name. Once the core
+       is simulated from its extracted layout, which is one flat
+       subcircuit, both decks stop.
+     - high
+     - The law fits use copies of the N3 and N4 strings built from kit
+       devices in ``benches/units.spice``. The headroom bench runs on the
+       schematic (``make headroom`` passes ``--schematic``), and its record
+       says so.
+     - ``laws`` at tt on the extracted core, ``make headroom``
+   * - 12
+     - The start-up fault patched the start-up's schematic only. With the
+       start-up drawn, its rows run on the netlist extracted from the
+       layout, which the patch does not touch, so the fault escapes.
+     - high
+     - The patch changes both the schematic and the layout script, and the
+       fault rebuilds the layout before the row is run. The fault that must
+       move the model (14 N1 units in place of 16) waits for the model.
+     - the ``[[fault]]`` entry of ``signoff/spuribias.toml``
+   * - 13
+     - A 4 x 5 array of W = 100 um units with taps only in the outer ring,
+       and unfingered W = 40 um cascodes side by side, put their middle
+       diffusions 17 to 27 um from a tap, beyond the 15 um of LU.2.
+     - medium
+     - P-tap strips run between the four rows of the N1/N2 array, which
+       keeps both centroids. NC1, NC2 and NU1 are drawn as two 20 um
+       fingers a unit, and the schematic takes the same nf and junction
+       areas.
+     - DRC of ``signoff/spuribias_core.toml``
+   * - 14
+     - The start-up's pull-up never shut off. Its switch was gated from
+       ``n3g``, near 0.87 V while the loop runs, so the starved string kept
+       conducting into the shut-off devices, 11.7 nA at tt and 50 nA at
+       ff_hot and 1.98 V.
+     - medium
+     - The start-up is a latch that turns its own pull-up off. Two N3
+       units on ``n3g`` release it once N3 carries 25 to 60 nA, and it then
+       draws 0.002 to 0.012 nA (design notes 3.3 to 3.5).
+     - own row ``startup_idle`` at every corner and both supply ends
+   * - 15
+     - ``headroom.sp`` took its margins from an operating point with no
+       start-up transient beside it, so a zero-current solution would have
+       printed the margins of a circuit that is off.
+     - low
+     - The deck also runs a power-up transient, and its measurement fails
+       when the currents of the two differ by more than 2 %.
+     - ``make headroom`` at ss_cold, ``tests/test_post.py``
+
+3. Cases found later
 ====================
 
 The start-up of the plan gated its pull-up from ``ng``. In the first cut the
 supply ramp lifted the floating ``ng``, the shut-off clamped the kick node at
 0.5 V and ``pc`` stayed at the supply, so the loop never started. The
 pull-up was then gated from the N3 diode, whose gate area coupled that node
-up during the ramp and delayed the start at ss_cold to 127 us. The current
-start-up is described in ``doc/design_notes.rst``. It adds the port ``n3g``
-to the core and the start-up. The ``[[fault]]`` with the injector's gate
-tied off shows that the loop does not start without it.
+up during the ramp and delayed the start at ss_cold to 127 us. The start-up
+of this cut, a latch released from the N3 diode, is described in
+``doc/design_notes.rst`` (notes 3.3 to 3.5). It takes the port ``n3g`` from
+the core and no longer uses ``ng``. The ``[[fault]]`` with the injector's
+gates tied off, in the schematic and in the layout, shows that the loop does
+not start without it.
