@@ -39,9 +39,9 @@ proc via2  {x y} { square $x $y 0.14; sky130::via2_draw }
 proc stack {x y} { via1 $x $y; via2 $x $y }
 proc mcon  {x1 x2 y} { area $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]; sky130::mcon_draw }
 
-proc place {cell name x y} {
+proc place {cell name x y {turn {}}} {
     area $x $y $x $y
-    getcell $cell child 0 0
+    getcell $cell {*}$turn child 0 0
     identify $name
     select clear
 }
@@ -53,35 +53,43 @@ proc place {cell name x y} {
 # the gate bars below cover them out to 0.5 um.
 proc contact {x l side} { return [expr {$x + $side * ($l / 2.0 + 0.145)}] }
 
-# ---- metal3 trunks on the left ------------------------------------------------
-# every horizontal metal2 track ends on the trunk of its net
-set column 1.0
-foreach net {pc pg ng n3g ncg ncu n1 n2 vs VSS VDD} {
+# ---- metal3 trunks in the middle ----------------------------------------------
+# The bus sits between the N1/N2 array and the cascodes. Trunks n1 to VSS stop
+# below the n-well, which leaves room for the first PMOS cascode riser above.
+set column 42.0
+foreach net {n1 n2 vs VSS ng VDD pc pg n3g ncg ncu} {
     set trunk($net) $column
     set reach($net) {}
     set column [expr {$column + 1.0}]
 }
 
+# every horizontal metal2 track ends on the trunk of its net, from either side
 proc track {net y x2} {
     global trunk reach
-    hwire metal2 [expr {$trunk($net) - 0.2}] $x2 $y 0.15
+    if {$x2 > $trunk($net)} {
+        set x1 [expr {$trunk($net) - 0.2}]
+    } else {
+        set x1 [expr {$trunk($net) + 0.2}]
+    }
+    hwire metal2 $x1 $x2 $y 0.15
     via2 $trunk($net) $y
     lappend reach($net) $y
 }
 
 # ---- floorplan, um ------------------------------------------------------------
-set left   12.5
-set right  190.0
-set top    100.5
+set left   1.0
+set right  150.8
+set top    72.3
 set rowA   7.0
 set pitchA 13.0
-set rowB   55.1
-set rowC   69.2
-set ringP  81.2
-set wellY1 82.765
-set rowP   86.765
-set rowPC  92.765
-set wellY2 99.365
+set rowC   13.0
+set rowU   36.5
+set rowE   49.6
+set ringP  53.0
+set wellY1 54.565
+set rowP   58.565
+set rowPC  64.565
+set wellY2 71.165
 
 # =============================================================================
 # N1/N2 common centroid, 4 rows of 5 between dummies
@@ -90,10 +98,10 @@ set wellY2 99.365
 # N2 takes columns 2 and 4 of the two middle rows. Fingers alternate source
 # and drain at a 0.48 um pitch, with sources at both ends.
 set columnA {}
-for {set c 0} {$c <= 6} {incr c} { lappend columnA [expr {16.0 + 5.6 * $c}] }
+for {set c 0} {$c <= 6} {incr c} { lappend columnA [expr {4.5 + 5.6 * $c}] }
 set x1 [lindex $columnA 1]
 set x5 [lindex $columnA 5]
-set endA [expr {[lindex $columnA 6] + 2.0}]
+set startA [expr {[lindex $columnA 0] - 2.40}]
 
 for {set r 0} {$r < 4} {incr r} {
     set y [expr {$rowA + $pitchA * $r}]
@@ -124,117 +132,179 @@ for {set r 0} {$r < 4} {incr r} {
     wire metal1 [expr {$x1 - 1.825}] [expr {$y + 5.16}] [expr {$x5 + 2.305}] [expr {$y + 5.5}]
     wire metal1 [expr {$x1 - 2.305}] [expr {$y - 5.5}] [expr {$x5 + 1.825}] [expr {$y - 5.16}]
 
-    track ng  [expr {$y + 5.33}] $endA
-    track n1  [expr {$y + 3.0}]  $endA
-    track n2  [expr {$y + 1.0}]  $endA
-    track vs  [expr {$y - 1.0}]  $endA
-    track VSS [expr {$y - 3.0}]  $endA
-    track ng  [expr {$y - 5.33}] $endA
+    track ng  [expr {$y + 5.33}] $startA
+    track n1  [expr {$y + 3.0}]  $startA
+    track n2  [expr {$y + 1.0}]  $startA
+    track vs  [expr {$y - 1.0}]  $startA
+    track VSS [expr {$y - 3.0}]  $startA
+    track ng  [expr {$y - 5.33}] $startA
 }
+
+# =============================================================================
+# NMOS cascodes
+# =============================================================================
+
+# NC1 and NC2 share ncg in the lower row, NU1 sits above them on ncu. Each
+# unit has its drain on the middle column and its sources 8.29 um out on
+# either side. Track heights on the right of the bus stay clear of the
+# array's tracks that run to trunks further right.
+set columnC {}
+for {set c 0} {$c < 4} {incr c} { lappend columnC [expr {61.5 + 17.47 * $c}] }
+set xc0 [lindex $columnC 0]
+set xc2 [lindex $columnC 2]
+set xc3 [lindex $columnC 3]
+
+foreach name {nc1a nc1b nc2 nc1c} x $columnC {
+    place $unit(casc) $name $x $rowC
+}
+foreach name {nu1a nu1b nu1c} x [lrange $columnC 0 2] {
+    place $unit(casc) $name $x $rowU
+}
+
+# NC row, drains on n1c and ng, sources on n1 and n2
+foreach x $columnC {drain source} {19 7  19 7  11 9  19 7} {
+    via1 $x $drain
+    via1 [expr {$x - 8.29}] $source
+    via1 [expr {$x + 8.29}] $source
+}
+wire metal1 [expr {$xc0 - 8.125}] [expr {$rowC + 10.16}] [expr {$xc3 + 8.125}] [expr {$rowC + 10.5}]
+via1 $xc0 [expr {$rowC + 10.33}]
+vwire metal2 $xc0 22.0 [expr {$rowC + 10.33}] 0.13
+
+track n1  7.0  [expr {$xc3 + 8.29}]
+track n2  9.0  [expr {$xc2 + 8.29}]
+track ng  11.0 $xc2
+track ncg 22.0 $xc0
+hwire metal2 $xc0 $xc3 19.0 0.15
+
+# NU row, drains on pg, sources on n1c
+foreach x [lrange $columnC 0 2] {
+    via1 $x 44.0
+    via1 [expr {$x - 8.29}] 39.5
+    via1 [expr {$x + 8.29}] 39.5
+}
+wire metal1 [expr {$xc0 - 8.125}] [expr {$rowU + 10.16}] [expr {$xc2 + 8.125}] [expr {$rowU + 10.5}]
+hwire metal2 [expr {$xc0 - 8.29}] [expr {$xc2 + 8.29}] 39.5 0.15
+track pg 44.0 $xc2
+
+# n1c riser between the rows
+via2 $xc0 19.0
+via2 $xc0 39.5
+vwire metal3 $xc0 19.0 39.5 0.2
+
+# =============================================================================
+# Cascode gate diodes
+# =============================================================================
+
+set xDiode  58.0
+set xTie    63.0
+set xUpperA 74.5
+set xUpperB 95.68
+
+place $unit(diode) ncd $xDiode $rowE
+place $unit(upper) ncea $xUpperA $rowE
+place $unit(upper) nceb $xUpperB $rowE
+
+# ncg, NCD diode on its top gate bar
+vwire metal1 [contact $xDiode 6 1] $rowE [expr {$rowE + 1.0}] 0.115
+wire metal1 [expr {$xDiode - 2.98}] [expr {$rowE + 0.66}] [expr {[contact $xDiode 6 1] + 0.115}] [expr {$rowE + 1.0}]
+via1 $xDiode [expr {$rowE + 0.83}]
+track ncg [expr {$rowE + 0.83}] $xDiode
+
+# ncu, NCEa diode and NU1 gate bar joined on the bottom bar of NCEa and NCEb
+vwire metal1 [contact $xUpperA 20 -1] [expr {$rowE - 1.0}] $rowE 0.115
+wire metal1 [expr {$xTie - 0.15}] [expr {$rowE - 1.0}] [expr {$xUpperB + 9.98}] [expr {$rowE - 0.66}]
+vwire metal1 $xTie [expr {$rowU + 10.16}] [expr {$rowE - 0.66}] 0.15
+hwire metal1 [expr {[contact $xUpperA 20 1] - 0.115}] [expr {[contact $xUpperB 20 -1] + 0.115}] $rowE 0.3
+via1 $xTie 48.0
+track ncu 48.0 $xTie
+
+# sources of NCD and NCEb
+via1 [contact $xDiode 6 -1] $rowE
+via1 [contact $xUpperB 20 1] $rowE
+track VSS $rowE [contact $xUpperB 20 1]
 
 # =============================================================================
 # N3/N4 row, N4 in the middle between four N3 units each side
 # =============================================================================
 
+# The units are turned 90 degrees together, so the row stands 15 um tall
+# beside NU1 in place of a 176 um strip. Current runs downwards in every unit,
+# and each link climbs from one unit's bottom to the next unit's top.
 set columnB {}
-for {set c 0} {$c <= 11} {incr c} { lappend columnB [expr {20.34 + 14.68 * $c}] }
-proc leftB  {c} { global columnB; return [contact [lindex $columnB $c] 13.5 -1] }
-proc rightB {c} { global columnB; return [contact [lindex $columnB $c] 13.5 1] }
+for {set c 0} {$c <= 11} {incr c} { lappend columnB [expr {106.6 + 2.6 * $c}] }
+set yTop [expr {$rowU + 6.895}]
+set yBot [expr {$rowU - 6.895}]
+proc xb {c} { global columnB; return [lindex $columnB $c] }
 
 for {set c 0} {$c <= 11} {incr c} {
-    place $unit(mnb) mnb_$c [lindex $columnB $c] $rowB
+    place $unit(mnb) mnb_$c [xb $c] $rowU 90
 }
 
-# dummies, the left one tied to the tap strip below
+# dummies on the VSS track
 foreach c {0 11} {
-    set x [lindex $columnB $c]
-    wire metal1 [expr {$x - 7.01}] [expr {$rowB - 1.0}] [expr {$x + 7.01}] [expr {$rowB + 1.0}]
+    set x [xb $c]
+    wire metal1 [expr {$x - 1.0}] [expr {$rowU - 7.01}] [expr {$x + 1.0}] [expr {$rowU + 7.01}]
+    via1 $x 29.9
+    vwire metal2 $x 29.0 29.9 0.13
 }
-set x0 [lindex $columnB 0]
-vwire metal1 $x0 [expr {$rowB - 2.6}] $rowB 0.3
-mcon [expr {$x0 - 0.3}] [expr {$x0 + 0.3}] [expr {$rowB - 2.6}]
 
-# series links, the last N3 unit into the right dummy
-foreach c {1 2 3 5 7 8 9 10} {
-    hwire metal1 [expr {[rightB $c] - 0.115}] [expr {[leftB [expr {$c + 1}]] + 0.115}] $rowB 0.3
+# series links, metal3 risers between the units
+proc link {c} {
+    global yTop yBot
+    set x [xb $c]
+    set xr [expr {$x + 1.3}]
+    via1 $x $yBot
+    hwire metal2 $x $xr $yBot 0.15
+    via2 $xr $yBot
+    vwire metal3 $xr $yBot $yTop 0.2
+    via2 $xr $yTop
+    hwire metal2 $xr [xb [expr {$c + 1}]] $yTop 0.15
+    via1 [xb [expr {$c + 1}]] $yTop
 }
+foreach c {1 2 3 7 8 9} { link $c }
+
+# N4 link on metal2, so that the N3 string crosses it on metal3
+set xr [expr {[xb 5] + 1.3}]
+via1 [xb 5] $yBot
+hwire metal2 [xb 5] $xr $yBot 0.15
+vwire metal2 $xr $yBot $yTop 0.15
+hwire metal2 $xr [xb 6] $yTop 0.15
+via1 [xb 6] $yTop
 
 # N3 string over N4
-stack [rightB 4] $rowB
-stack [leftB 7] $rowB
-hwire metal3 [rightB 4] [leftB 7] $rowB 0.2
+set xl [expr {[xb 4] + 1.3}]
+set xr [expr {[xb 6] + 1.3}]
+via1 [xb 4] $yBot
+hwire metal2 [xb 4] $xl $yBot 0.15
+via2 $xl $yBot
+vwire metal3 $xl $yBot [expr {$rowU + 0.2}] 0.2
+hwire metal3 [expr {$xl - 0.2}] [expr {$xr + 0.2}] $rowU 0.2
+vwire metal3 $xr [expr {$rowU - 0.2}] $yTop 0.2
+via2 $xr $yTop
+hwire metal2 $xr [xb 7] $yTop 0.15
+via1 [xb 7] $yTop
 
-# n3g gate bars and the diode tie
-wire metal1 [expr {[leftB 1] - 0.115}] [expr {$rowB + 0.66}] [expr {[rightB 10] + 0.115}] [expr {$rowB + 1.0}]
-wire metal1 [expr {[leftB 1] - 0.115}] [expr {$rowB - 1.0}] [expr {[rightB 10] + 0.115}] [expr {$rowB - 0.66}]
-vwire metal1 [leftB 1] [expr {$rowB - 1.0}] [expr {$rowB + 1.0}] 0.115
-via1 [lindex $columnB 1] [expr {$rowB + 0.83}]
-track n3g [expr {$rowB + 0.83}] [lindex $columnB 1]
+# n3g gate bars, the top bus and the diode tie
+for {set c 1} {$c <= 10} {incr c} {
+    set x [xb $c]
+    wire metal1 [expr {$x - 1.0}] [expr {$rowU - 7.01}] [expr {$x - 0.66}] [expr {$yTop + 0.94}]
+    wire metal1 [expr {$x + 0.66}] [expr {$rowU - 7.01}] [expr {$x + 1.0}] [expr {$yTop + 0.94}]
+}
+wire metal1 [expr {[xb 1] - 1.0}] [expr {$yTop + 0.6}] [expr {[xb 10] + 1.0}] [expr {$yTop + 0.94}]
+vwire metal1 [xb 1] $yTop [expr {$yTop + 0.94}] 0.115
+via1 [expr {[xb 1] - 0.83}] 33.0
+track n3g 33.0 [expr {[xb 1] - 0.83}]
 
 # N4 drain on vs, N4 and N3 sources on VSS
-via1 [leftB 5] [expr {$rowB - 0.2}]
-vwire metal2 [leftB 5] [expr {$rowB - 0.83}] [expr {$rowB - 0.2}] 0.13
-track vs [expr {$rowB - 0.83}] [leftB 5]
-foreach x [list [rightB 6] [leftB 11]] {
-    via1 $x [expr {$rowB - 0.2}]
-    vwire metal2 $x [expr {$rowB - 1.6}] [expr {$rowB - 0.2}] 0.13
+via1 [xb 5] $yTop
+vwire metal2 [xb 5] 31.0 $yTop 0.15
+track vs 31.0 [xb 5]
+foreach c {6 10} {
+    via1 [xb $c] $yBot
+    vwire metal2 [xb $c] 29.0 $yBot 0.15
 }
-track VSS [expr {$rowB - 1.6}] [leftB 11]
-
-# =============================================================================
-# NMOS cascodes and their gate diodes
-# =============================================================================
-
-# NC1 and NC2 share ncg, and NU1 sits beside them on ncu. Each unit has its
-# drain on the middle column and its sources 8.29 um out on either side.
-set xDiode 16.6
-set columnC {}
-for {set c 0} {$c < 7} {incr c} { lappend columnC [expr {29.6 + 17.47 * $c}] }
-set xUpperA 154.5
-set xUpperB 175.68
-set xGateC [expr {[lindex $columnC 0] - 9.2}]
-set xGateU [expr {[lindex $columnC 6] + 9.19}]
-
-place $unit(diode) ncd $xDiode $rowC
-foreach name {nc1a nc1b nc2 nc1c nu1a nu1b nu1c} x $columnC {
-    place $unit(casc) $name $x $rowC
-}
-place $unit(upper) ncea $xUpperA $rowC
-place $unit(upper) nceb $xUpperB $rowC
-
-# ncg, NCD diode into the gate bar of NC1 and NC2
-vwire metal1 [contact $xDiode 6 1] $rowC [expr {$rowC + 1.0}] 0.115
-wire metal1 [expr {$xDiode - 2.98}] [expr {$rowC + 0.66}] [expr {$xGateC + 0.15}] [expr {$rowC + 1.0}]
-vwire metal1 $xGateC [expr {$rowC + 0.66}] [expr {$rowC + 10.5}] 0.15
-wire metal1 [expr {$xGateC - 0.15}] [expr {$rowC + 10.16}] [expr {[lindex $columnC 3] + 8.125}] [expr {$rowC + 10.5}]
-
-# ncu, NCEa diode into the gate bar of NU1
-vwire metal1 [contact $xUpperA 20 -1] $rowC [expr {$rowC + 1.0}] 0.115
-wire metal1 [expr {$xGateU - 0.15}] [expr {$rowC + 0.66}] [expr {$xUpperB + 9.98}] [expr {$rowC + 1.0}]
-vwire metal1 $xGateU [expr {$rowC + 0.66}] [expr {$rowC + 10.5}] 0.15
-wire metal1 [expr {[lindex $columnC 4] - 8.125}] [expr {$rowC + 10.16}] [expr {$xGateU + 0.15}] [expr {$rowC + 10.5}]
-hwire metal1 [expr {[contact $xUpperA 20 1] - 0.115}] [expr {[contact $xUpperB 20 -1] + 0.115}] $rowC 0.3
-
-# drain and source track heights of each unit
-foreach x $columnC {drain source} {2 -6  2 -6  -2 -4  2 -6  4 2  4 2  4 2} {
-    via1 $x [expr {$rowC + $drain}]
-    via1 [expr {$x - 8.29}] [expr {$rowC + $source}]
-    via1 [expr {$x + 8.29}] [expr {$rowC + $source}]
-}
-via1 [contact $xDiode 6 -1] $rowC
-via1 [contact $xUpperB 20 1] $rowC
-via1 [lindex $columnC 0] [expr {$rowC + 10.33}]
-via1 [lindex $columnC 4] [expr {$rowC + 10.33}]
-vwire metal2 [lindex $columnC 4] [expr {$rowC + 10.33}] [expr {$rowC + 11.0}] 0.13
-
-track n1  [expr {$rowC - 6.0}]   [expr {[lindex $columnC 3] + 8.29}]
-track n2  [expr {$rowC - 4.0}]   [expr {[lindex $columnC 2] + 8.29}]
-track ng  [expr {$rowC - 2.0}]   [lindex $columnC 2]
-track VSS $rowC                  [contact $xUpperB 20 1]
-track pg  [expr {$rowC + 4.0}]   [lindex $columnC 6]
-track ncg [expr {$rowC + 10.33}] [lindex $columnC 0]
-track ncu [expr {$rowC + 11.0}]  [lindex $columnC 4]
-hwire metal2 [lindex $columnC 0] [expr {[lindex $columnC 6] + 8.29}] [expr {$rowC + 2.0}] 0.15
+track VSS 29.0 [xb 11]
 
 # =============================================================================
 # PMOS mirror and its cascodes in one n-well
@@ -243,7 +313,7 @@ hwire metal2 [lindex $columnC 0] [expr {[lindex $columnC 6] + 8.29}] [expr {$row
 # Order P4 P3 P1 P2 P5 between dummies. Each cascode stands on its mirror
 # device's drain, and its own drain rises to a channel track under VDD.
 set columnP {}
-for {set c 0} {$c <= 6} {incr c} { lappend columnP [expr {23.79 + 21.2 * $c}] }
+for {set c 0} {$c <= 6} {incr c} { lappend columnP [expr {12.29 + 21.2 * $c}] }
 set outputs {{} ncg n3g pg ng ncu {}}
 set channel {pc pg ng n3g ncg ncu}
 
@@ -277,6 +347,7 @@ set x5 [lindex $columnP 5]
 wire metal1 [expr {$x1 - 9.98}] [expr {$rowP - 3.0}] [expr {$x5 + 9.98}] [expr {$rowP - 2.66}]
 via1 $x1 [expr {$rowP - 2.83}]
 track pg  [expr {$rowP - 2.83}] $x1
+track VDD [expr {$rowP + 1.0}] [contact [lindex $columnP 0] 20 -1]
 track VDD [expr {$rowP + 1.0}] [contact [lindex $columnP 6] 20 -1]
 
 set xp1 [expr {[contact $x1 20 1] + 0.395}]
@@ -291,11 +362,11 @@ track pc [expr {$rowPC + 2.2}] $xpc
 # Taps, rails and ports
 # =============================================================================
 
-# p-tap ring with strips between the NMOS rows
+# p-tap ring, strips between the array rows and between the cascode rows
 area $left 0.5 $right $ringP
 sky130::subconn_guard_draw
-foreach y {13.5 26.5 39.5 52.5 57.7} {
-    area $left [expr {$y - 0.085}] $right [expr {$y + 0.085}]
+foreach {x1 x2 y} [list $left 41.3 13.5  $left 41.3 26.5  $left 41.3 39.5  53.0 $right 24.5] {
+    area $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     sky130::subconn_draw
 }
 
@@ -304,9 +375,9 @@ area $left $wellY1 $right $wellY2
 sky130::nwell_draw
 
 # rails over the ring edges
-wire metal1 0.8 0.0 $right 1.0
+wire metal1 0.3 0.0 $right 1.0
 mcon [expr {$left + 0.5}] [expr {$right - 0.5}] 0.5
-wire metal1 0.8 [expr {$wellY2 - 0.5}] $right [expr {$wellY2 + 0.5}]
+wire metal1 0.3 [expr {$wellY2 - 0.5}] $right [expr {$wellY2 + 0.5}]
 mcon [expr {$left + 0.5}] [expr {$right - 0.5}] $wellY2
 stack $trunk(VSS) 0.5
 lappend reach(VSS) 0.5
@@ -324,9 +395,9 @@ foreach net {pc pg ng n3g} {
     square $trunk($net) [expr {$top - 0.2}] 0.15
     label $net c metal3
 }
-area 0.8 0.0 1.8 1.0
+area 0.3 0.0 1.3 1.0
 label VSS c metal1
-area 0.8 [expr {$wellY2 - 0.5}] 1.8 [expr {$wellY2 + 0.5}]
+area 0.3 [expr {$wellY2 - 0.5}] 1.3 [expr {$wellY2 + 0.5}]
 label VDD c metal1
 
 gds write spuribias_core.gds
