@@ -33,8 +33,11 @@ XIN2 kick w   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 
 * ---- power-up state ----------------------------------------------------------
 * Gate capacitors tie y to VDD and w to VSS during the ramp. Without them y
 * lagged the supply, and the latch came up released at ss, 0 C on the 10 us
-* ramp and at ff, 70 C on the 1 ms ramp. Half their size still arms it.
-XCY  VDD  y   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ramp and at ff, 70 C on the 1 ms ramp.
+* After a short outage n3g keeps about 0.35 V at ss, 0 C, and the N3 copy
+* then leaks against the arming of y. The y capacitor is sized for that case
+* (36 um2, against the 7 to 9 um2 that just arm it on a 1 ms ramp back).
+XCY  VDD  y   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCW  VSS  w   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- injector ----------------------------------------------------------------

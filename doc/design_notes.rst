@@ -117,6 +117,22 @@ W = 2, L = 2 um arm the latch at every corner, and half their size still
 does. One-off decks outside the project also started the loop after 10 ms
 ramps and after 1 ms dips to 0 to 1.2 V at every corner.
 
+3.6 No restart after a short outage
+-----------------------------------
+
+With the supply dropped from 1.62 V to 0 V for 2 ms and brought back over
+1 ms at ss_cold, the outputs settled 298 us after the supply reached 1.62 V
+on the extracted blocks, and 568 us after a 3 ms outage. Only the
+subthreshold N3 string discharges the N3 diode, so ``n3g`` kept about
+0.35 V through the outage, and the N3 copy leaked more than the y capacitor
+of W = 2, L = 2 um could couple in on the 1 ms ramp back. The latch stayed
+released and the loop restarted on its own 400 to 600 us later (one-off
+decks). The y capacitor was raised to W = 2, L = 18 um. Capacitors of 7 to
+9 um2 just arm the latch in that case, and the 36 um2 one also re-arms it
+with a 10 ms ramp back (one-off decks at ss_cold). The own row
+``restart_time`` (``restart``, every corner and both supply ends) now holds
+the 2 ms outage with a 1 ms and a 10 us ramp back to 100 us.
+
 4. Output mirrors
 =================
 

@@ -179,7 +179,37 @@ schematic. The findings are listed in the table below.
        when the currents of the two differ by more than 2 %.
      - ``make headroom`` at ss_cold, ``tests/test_post.py``
 
-3. Cases found later
+3. The start-up latch
+=====================
+
+The start-up latch of design notes 3.3 to 3.5 changes the plan's start-up,
+so it was reviewed again against the specification and the plan, by
+simulation of the whole circuit on the schematic and the extracted blocks.
+Power-up from 1 us to 100 ms ramps, the release threshold (21 to 55 nA of
+N3 current against a final 90 to 96 nA), the injector current, the idle
+current, supply steps and dips to 0 to 1.0 V held. The one finding is given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - At ss_cold, a 2 ms outage to 0 V and a 1 ms ramp back. ``n3g``
+       keeps about 0.35 V through the outage, so the N3 copy holds the
+       latch released, and the outputs settle 298 us after the supply
+       reaches 1.62 V (568 us after a 3 ms outage) against 100 us.
+     - high
+     - The capacitor that arms the latch node was raised from 4 to
+       36 um2 (design notes 3.6).
+     - own row ``restart_time`` at every corner and both supply ends
+
+4. Cases found later
 ====================
 
 The start-up of the plan gated its pull-up from ``ng``. In the first cut the

@@ -87,7 +87,7 @@ set cells {
     string   pfet 0.5 20   {topc 0 botc 1}
     string_d pfet 0.5 20   {topc 1 botc 0}
     pinv     pfet 0.5 1    {topc 0 botc 1}
-    pcap     pfet 2   2    {topc 0 botc 1}
+    pcap     pfet 2   18   {topc 0 botc 1}
 }
 foreach {key type w l contacts} $cells {
     set unit($key) [device sky130_fd_pr__${type}_01v8 w $w l $l nf 1 guard 0 {*}$contacts]
@@ -115,9 +115,9 @@ set y_pmos   6.8
 set y_vdd    9.8      ;# n-tap ring top, VDD rail
 set rail     0.4      ;# half width of the rails
 set x_ring0  -11.8
-set x_ring1  152.5
+set x_ring1  169.0
 set xmin     -12.4
-set xmax     153.1
+set xmax     169.6
 
 # ---- NMOS row ----------------------------------------------------------------
 # injector pair and N3 copies, each between dummies, then the small devices
@@ -126,7 +126,7 @@ set x_sense  {83 98 113 128}
 set x_inv1   139
 set x_inv2   143
 set x_ncap   148
-set x_pcap   149.5
+set x_pcap   158.0
 set x_switch 123
 
 foreach name {DI0 MIb MIa DI1} x $x_inj {

@@ -105,6 +105,31 @@ def powerup(folder):
     return finals + settles
 
 
+def _return_crossing(t, y, level):
+    # the first rise, the lowest point after it, and the rise after that
+    up = np.flatnonzero(y >= level)
+    if len(up) == 0:
+        raise ValueError(f"stimulus never reaches {level:.6g} V")
+    low = up[0] + int(np.argmin(y[up[0]:]))
+    if not y[low] < level:
+        raise ValueError(f"stimulus never falls back below {level:.6g} V")
+    return _first_crossing(t[low:], y[low:], level)
+
+
+def restart(folder):
+    finals, settles = [], []
+    for name in ("restart_slow.raw", "restart_fast.raw"):
+        raw = read_raw(folder / name)
+        with _reading(name):
+            time = _vector(raw, "time")
+            start = _return_crossing(time, _vector(raw, "vstim"), VDD_MIN - 1e-6)
+            for output in OUTPUTS:
+                current = _vector(raw, output)
+                finals.append(("iout", final_value(time, current) * 1e9))
+                settles.append(("settle_us", _failing(settle_time(time, current, start, 0.05) * 1e6)))
+    return finals + settles
+
+
 def step(folder):
     raw = read_raw(folder / "step.raw")
     figures = []
@@ -227,6 +252,7 @@ def headroom(folder):
 
 BENCHES = {
     "powerup": powerup,
+    "restart": restart,
     "step": step,
     "line": line,
     "supply_ac": supply_ac,

@@ -207,6 +207,52 @@ def test_drift(tmp_path, capsys, descending, scale):
 
 
 # -----------------------------------------------------------------------------
+# restart
+# -----------------------------------------------------------------------------
+
+def _restart_file(path, ramp, taus, finals=FINALS, fall=True):
+    # up at 10 us, down at 150 us, back up over ramp from 2.151 ms
+    time = np.linspace(0.0, 2.151e-3 + ramp + 400e-6, 40001)
+    up = 1.8 * np.clip(time / 10e-6, 0.0, 1.0)
+    back = 1.8 * np.clip((time - 2.151e-3) / ramp, 0.0, 1.0)
+    vstim = np.where(time < 150e-6, up, back) if fall else up
+    restart_at = 2.151e-3 + 0.9 * ramp
+    vectors = {"time": time, "vstim": vstim}
+    for output, final, tau in zip(OUTPUTS, finals, taus):
+        first = final * (1.0 - np.exp(-np.maximum(time - 20e-6, 0.0) / 5e-6)) * (time < 150e-6)
+        second = final * (1.0 - np.exp(-np.maximum(time - restart_at, 0.0) / tau))
+        vectors[output] = np.where(time < 150e-6, first, second)
+    write_raw(path, vectors)
+
+
+def test_restart(tmp_path, capsys):
+    _restart_file(tmp_path / "restart_slow.raw", 1e-3, TAUS)
+    _restart_file(tmp_path / "restart_fast.raw", 10e-6, 2 * TAUS)
+    figures = _run("restart", tmp_path, capsys)
+    np.testing.assert_allclose(_values(figures, "iout"), np.tile(FINALS * 1e9, 2), rtol=1e-4)
+
+    # timed from the supply's return through 1.62 V, 0.9 of the way up the ramp
+    expected = np.concatenate((TAUS, 2 * TAUS)) * math.log(20) * 1e6
+    np.testing.assert_allclose(_values(figures, "settle_us"), expected, rtol=5e-3)
+
+
+def test_restart_without_outage(tmp_path, capsys):
+    _restart_file(tmp_path / "restart_slow.raw", 1e-3, TAUS, fall=False)
+    _restart_file(tmp_path / "restart_fast.raw", 10e-6, TAUS, fall=False)
+    assert main(["restart", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "never falls back" in captured.err
+
+
+def test_restart_stuck_output(tmp_path, capsys):
+    finals = FINALS.copy()
+    finals[5] = 1e-12
+    _restart_file(tmp_path / "restart_slow.raw", 1e-3, TAUS, finals)
+    _restart_file(tmp_path / "restart_fast.raw", 10e-6, TAUS)
+    assert NOT_FOUND in _values(_run("restart", tmp_path, capsys), "settle_us")
+
+
+# -----------------------------------------------------------------------------
 # mismatch, power, laws
 # -----------------------------------------------------------------------------
 
