@@ -113,9 +113,10 @@ Without gate capacitors on ``y`` (to VDD) and on the first inverter's output
 (to VSS), the latch came up half released. The outputs settled 335 us after
 1.62 V at ss_cold on the 10 us ramp and 156 us at ff_hot on the 1 ms ramp,
 with up to 2.5 uA through the inverters (one-off decks). MOS capacitors of
-W = 2, L = 2 um arm the latch at every corner, and half their size still
-does. One-off decks outside the project also started the loop after 10 ms
-ramps and after 1 ms dips to 0 to 1.2 V at every corner.
+W = 2, L = 2 um armed the latch at every corner from a discharged circuit,
+and half their size still did. One-off decks also started the loop after
+10 ms ramps and after 1 ms dips to 0 to 1.2 V at every corner. The y
+capacitor was later raised for the restart of note 3.6.
 
 3.6 No restart after a short outage
 -----------------------------------
