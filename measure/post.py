@@ -89,22 +89,6 @@ def _corner_temperature():
 # Benches
 # -----------------------------------------------------------------------------
 
-def powerup(folder):
-    finals, settles = [], []
-    for name in ("powerup_fast.raw", "powerup_slow.raw"):
-        raw = read_raw(folder / name)
-        with _reading(name):
-            time = _vector(raw, "time")
-
-            # 1 uV below the minimum absorbs rounding of the ramp end
-            start = _first_crossing(time, _vector(raw, "vstim"), VDD_MIN - 1e-6)
-            for output in OUTPUTS:
-                current = _vector(raw, output)
-                finals.append(("iout", final_value(time, current) * 1e9))
-                settles.append(("settle_us", _failing(settle_time(time, current, start, 0.05) * 1e6)))
-    return finals + settles
-
-
 def _return_crossing(t, y, level):
     # the first rise, the lowest point after it, and the rise after that
     up = np.flatnonzero(y >= level)
@@ -116,18 +100,28 @@ def _return_crossing(t, y, level):
     return _first_crossing(t[low:], y[low:], level)
 
 
-def restart(folder):
+def _ramp_settling(folder, names, crossing):
     finals, settles = [], []
-    for name in ("restart_slow.raw", "restart_fast.raw"):
+    for name in names:
         raw = read_raw(folder / name)
         with _reading(name):
             time = _vector(raw, "time")
-            start = _return_crossing(time, _vector(raw, "vstim"), VDD_MIN - 1e-6)
+
+            # 1 uV below the minimum absorbs rounding of the ramp end
+            start = crossing(time, _vector(raw, "vstim"), VDD_MIN - 1e-6)
             for output in OUTPUTS:
                 current = _vector(raw, output)
                 finals.append(("iout", final_value(time, current) * 1e9))
                 settles.append(("settle_us", _failing(settle_time(time, current, start, 0.05) * 1e6)))
     return finals + settles
+
+
+def powerup(folder):
+    return _ramp_settling(folder, ("powerup_fast.raw", "powerup_slow.raw"), _first_crossing)
+
+
+def restart(folder):
+    return _ramp_settling(folder, ("restart_slow.raw", "restart_fast.raw"), _return_crossing)
 
 
 def step(folder):
