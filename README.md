@@ -11,7 +11,8 @@ ratio, and not on threshold.
 ## 1. Blocks
 
 The IP contains four leaf blocks, wired by the top level `spuribias` as shown
-below. Every block is a SPICE subcircuit under `cells/`.
+below. Every block is a SPICE subcircuit under `cells/`. The core, the
+start-up and the cascode bias are also drawn in Magic (`layout/`).
 
 ```
 VDD ──┬───────────────┬────────────────────┬──────────────────────────┐
@@ -19,7 +20,7 @@ VDD ──┬───────────────┬──────�
  ┌────┴─────┐   pg  ┌─┴──────────────┐  pg ┌┴──────────────┐ pg pc nc ┌┴─────────────────┐
  │ startup  ├──────►│ core           ├────►│ cascode       ├─────────►│ outputs          ├─► isnk0..3
  │          │◄──────┤ N1/N2  N3/N4   │◄────┤ bias          │          │ nb, pb + MIM     ├─◄ isrc0..1
- └────┬─────┘ ng,n3g│ P1..P5 PC1..5  │  pc └┬──────────────┘          └┬─────────────────┘
+ └────┬─────┘   n3g │ P1..P5 PC1..5  │  pc └┬──────────────┘          └┬─────────────────┘
       │             └─┬──────────────┘      │                           │
 VSS ──┴───────────────┴─────────────────────┴───────────────────────────┘
 ```
@@ -28,101 +29,159 @@ The function of each block is given in the next table.
 
 | Block | Ports | Function |
 |---|---|---|
-| `spuribias_core` | VDD VSS pg pc ng n3g | N1 (16 units) and N2 (4 units) of W = 100, L = 0.15 um in weak inversion, under NC1/NC2 cascodes gated from the core's own diode, with a second cascode NU1 above NC1. N3 (eight units) and N4 (two units) of W = 1, L = 13.5 um. P1 to P5 on `pg` with low-voltage cascodes on `pc`. |
-| `spuribias_startup` | VDD VSS pg ng n3g | A current-limited pull-up, switched from the N3 diode, turns on an injector that pulls `pg` low. Four N2 units on `ng` shut it off once the loop runs. |
+| `spuribias_core` | VDD VSS pg pc ng n3g | N1 (16 units) and N2 (4 units) of W = 100, L = 0.15 um in weak inversion, under NC1/NC2 cascodes gated from the core's own diode, with a second cascode NU1 above NC1. N3 (eight units) and N4 (two units) of W = 1, L = 13.5 um. P1 to P5 on `pg` with low-voltage cascodes on `pc`. `ng` is brought out for probing only. |
+| `spuribias_startup` | VDD VSS pg n3g | A latch, held armed by a current-starved pull-up, keeps an injector on `pg` until two N3 units on `n3g` release it. Released, it has turned its own pull-up off and draws leakage only. |
 | `spuribias_cascode` | VDD VSS pg pc nc | An uncascoded leg on `pg` feeds the stacked NMOS diode on `nc`. An NMOS leg on `nc` pulls the stacked PMOS diode on `pc`. |
 | `spuribias_outputs` | VDD VSS pg pc nc isnk0..3 isrc0..1 | Reference diodes on `nb` (nfet_01v8) and `pb` (pfet_01v8_lvt), four cascoded sinks, two cascoded sources and 0.8 pF cap_mim_m3_1 filters on `nb`, `nc`, `pb` and `pc`. |
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/spuribias.toml` on the
-schematic netlists, with junction areas and estimated wire loads, at the
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high cap) and ff_hot
-(ff, 1.98 V, 70 C, low cap). Each output is loaded by a diode-connected
-W = 4, L = 4 um device. No block is drawn yet, so no figure is extracted,
-and the specification's rows on extracted netlists stay open.
+The figures below come from `signoff run signoff/spuribias.toml` at the
+corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high res and cap) and
+ff_hot (ff, 1.98 V, 70 C, low res and cap). The core, the start-up and the
+cascode bias are simulated from the netlists that signoff extracts from
+their layouts (capacitance only). The output block is not drawn, so it is
+simulated from its schematic with junction areas and estimated wire loads,
+as are the wires between the blocks. signoff therefore reports every row as
+met "on the schematic". Each output is loaded by a diode-connected
+W = 4, L = 4 um device.
 
 | Row | Limit | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| iout_typical | 70 to 140 nA | 93.8 nA | tt | schematic | `powerup` |
-| iout | 70 to 140 nA | 90.5 nA | ff_hot, 1.62 V | schematic | `powerup` |
-| startup_time | at most 100 us | 68.7 us | ff_hot, 1.62 V | schematic | `powerup` |
-| stability | at most 50 us | 29.4 us | ss_cold | schematic | `step` |
-| line_regulation | at most 2 %/V | 0.31 %/V (0.22 at tt) | ss_cold | schematic | `line` |
-| supply_sensitivity | at most 40 %/V | 28.7 %/V (28.4 at tt) | ss_cold, 1.62 V | schematic | `supply_ac` |
-| supply_sensitivity_stretch | at most 10 %/V | 28.7 %/V, missed | ss_cold, 1.62 V | schematic | `supply_ac` |
-| drift | at most 20 % | 10.6 % | tt, 1.62 V | schematic | `drift` |
-| drift_stretch | at most 10 % | 10.6 %, missed | tt, 1.62 V | schematic | `drift` |
-| mismatch_sink | sigma/mean at most 0.08 | 0.056 | tt, 30 samples | schematic | `mismatch` |
-| mismatch_source | sigma/mean at most 0.08 | 0.056 | tt, 30 samples | schematic | `mismatch` |
-| power | at most 2 uW | 1.54 uW | tt | schematic | `power` |
-| weak_inversion_law | at most 5 % | 1.9 % | tt | schematic | `laws` |
-| strong_inversion_law | at most 5 % | 2.6 % (N4) | tt | schematic | `laws` |
+| iout_typical | 70 to 140 nA | 93.9 nA | tt | extracted | `powerup` |
+| iout | 70 to 140 nA | 90.6 nA | ff_hot, 1.62 V | extracted | `powerup` |
+| startup_time | at most 100 us | 67.9 us | ff_hot, 1.62 V | extracted | `powerup` |
+| stability | at most 50 us | 31.9 us | ss_cold | extracted | `step` |
+| line_regulation | at most 2 %/V | 0.32 %/V (0.24 at tt) | ss_cold | extracted | `line` |
+| supply_sensitivity | at most 40 %/V | 28.6 %/V (28.2 at tt) | ss_cold, 1.62 V | extracted | `supply_ac` |
+| supply_sensitivity_stretch | at most 10 %/V | 28.6 %/V, missed | ss_cold, 1.62 V | extracted | `supply_ac` |
+| drift | at most 20 % | 10.6 % | tt, 1.62 V | extracted | `drift` |
+| drift_stretch | at most 10 % | 10.6 %, missed | tt, 1.62 V | extracted | `drift` |
+| mismatch_sink | sigma/mean at most 0.08 | 0.047 | tt, 30 samples | extracted | `mismatch` |
+| mismatch_source | sigma/mean at most 0.08 | 0.051 | tt, 30 samples | extracted | `mismatch` |
+| power | at most 2 uW | 1.52 uW | tt | extracted | `power` |
+| weak_inversion_law | at most 5 % | 1.9 % | tt | extracted | `laws` |
+| strong_inversion_law | at most 5 % | 2.8 % (N4) | tt | extracted | `laws` |
 | model_agreement | at most 5 % | not measured | | | no model yet |
-| pmos_mirror_overdrive (own row) | at least 0.2 V | 0.226 V | ss_cold | schematic | `inversion` |
+| pmos_mirror_overdrive (own row) | at least 0.2 V | 0.226 V | ss_cold | extracted | `inversion` |
+| startup_idle (own row) | at most 1 nA | 0.011 nA | ss_cold, 1.98 V | extracted | `startup_idle` |
+| restart_time (own row) | at most 100 us | 68.2 us | ff_hot, 1.62 V | extracted | `restart` |
 
-The two stretch rows gate nothing and are missed. Every item not yet built,
-the model, the three layouts and their faults among them, is listed in
-`signoff/pending`. The margins of the worst stacks at ss_cold are recorded in
-`runs/headroom_ss_cold.txt`.
+The two stretch rows gate nothing and are missed. The own row
+`restart_time` drops the supply to 0 V for 2 ms and brings it back over
+1 ms and over 10 us, timed like `startup_time`. The mismatch rows read 0.056
+on the schematic of the first cut and 0.047 and 0.051 here. Each is an estimate
+from 30 samples, whose own standard error is about 13 %, and the extracted
+netlist draws every finger of a unit on its own. Every item not yet built,
+the model and its fault among them, is listed in `signoff/pending`. The
+margins of the worst stacks at ss_cold, taken on the schematic, are recorded
+in `runs/headroom_ss_cold.txt`.
 
-The curves below come from the `powerup` and `drift` benches at tt on the
-schematic (`make plots`). After the kick the outputs overshoot to about
-0.9 uA for some 10 us while the filter capacitors charge, which no row of
-the specification bounds.
+The curves below come from the `powerup` and `drift` benches at tt, with the
+three drawn blocks extracted (`make plots`). After the kick the outputs
+overshoot to about 0.7 uA and fall back within 10 % of their final value
+some 45 us later, while the filter capacitors charge. No row of the
+specification bounds the overshoot.
 
 ![Power-up at tt](doc/powerup_tt.png)
 
 ![Drift at tt](doc/drift_tt.png)
 
-Runs outside CI at the crossings of the locked corners with the other end
-of the temperature range are recorded in `runs/crossings.txt`. The first of
-them found line regulation at 2.38 %/V at ff and 0 C, which the second N1
-cascode mends (`doc/design_notes.rst`, note 1.3). The
-planted start-up fault, an injector with its gate tied off, leaves the
-outputs at a few pA and fails `iout_typical`.
+Runs outside CI are recorded under `runs/`. `runs/crossings.txt` holds the
+locked corners at the other end of the temperature range, for the whole
+circuit and for each drawn block's own bench, and `runs/crossings_cap.txt`
+holds ss with low and ff with high res and cap. The first temperature
+crossing found line regulation at 2.38 %/V at ff and 0 C, which the second
+N1 cascode mends (`doc/design_notes.rst`, note 1.3). `runs/mismatch_corners.txt`
+holds 30 mismatch samples of the power-up at ss_cold and at ff_hot, with the
+least and greatest current and the settling time of each. Every sample
+started, within 84 to 106 nA at ss_cold and 81 to 99 nA at ff_hot, and
+settled within 69.2 us. The planted
+start-up fault, an injector with its gates tied off in the schematic and the
+layout, leaves the outputs at a few pA and fails `iout_typical`.
 
-## 3. Use
+## 3. Drawn blocks
+
+Each drawn block is a Magic Tcl script under `layout/` that places the kit's
+generated devices and joins them with straight wires. `make layout` writes
+the GDS files under `build/layout/`. Each block has its own configuration
+`signoff/CELL.toml` of kind analog, which runs the kit's KLayout deck and
+Magic's full rules, LVS against the schematic, the extraction and one row on
+the block alone at the three corners. The figures of the last run are given
+below.
+
+| Block | Area | Wiring | Own row | Worst |
+|---|---|---|---|---|
+| `spuribias_core` | 10 900 um² | 1 223 fF | `loop_current`, 70 to 140 nA | 90.6 nA (ff_hot) |
+| `spuribias_startup` | 2 478 um² | 259 fF | `startup_kick`, at least 300 nA, and `startup_release`, at most 1 nA | 642 nA, 0.011 nA |
+| `spuribias_cascode` | 5 264 um² | 351 fF | `cascode_headroom`, at least 0.05 V | 0.114 V (ss_cold) |
+
+In the core, the 20 pair units form a common centroid of 4 rows of 5, with
+the four N2 units in the two inner positions of the two middle rows, a dummy
+at each row end and p-tap strips between the rows. The cascodes and the
+N3/N4 row sit beside the array. The N3/N4 units are turned together, with
+N4's two units in the middle and a dummy at each end, and P1 and P2 sit side
+by side in the middle of the PMOS row. The planted layout fault, a wire across
+one N4 unit in the core's script alone, is caught by the core's LVS. The
+pictures below are drawn by `make layout-plots`.
+
+![Core layout](doc/layout_core.png)
+
+![Start-up layout](doc/layout_startup.png)
+
+![Cascode bias layout](doc/layout_cascode.png)
+
+## 4. Use
 
 The commands below are run from the project's root.
 
 | Command | Action |
 |---|---|
 | `make` | powers the whole circuit up at tt and prints the six output currents and settling times |
-| `make test` | runs pytest on the measurements, then `signoff run` on every configuration in `signoff/` |
-| `make headroom` | records the stack margins at ss_cold in `runs/headroom_ss_cold.txt` |
-| `make crossings` | records the locked corners at the other end of the temperature range in `runs/crossings.txt` |
+| `make layout` | draws the core, the start-up and the cascode bias into `build/layout/` |
+| `make test` | draws the blocks, runs pytest on the measurements, then `signoff run` on every configuration in `signoff/` |
+| `make headroom` | records the stack margins at ss_cold, on the schematic, in `runs/headroom_ss_cold.txt` |
+| `make crossings` | records the temperature and passive crossings in `runs/crossings.txt` and `runs/crossings_cap.txt` |
+| `make mismatch-corners` | records 30 mismatch samples of the power-up at ss_cold and ff_hot in `runs/mismatch_corners.txt` |
 | `make plots` | draws `doc/powerup_tt.png` and `doc/drift_tt.png` from fresh tt runs |
+| `make layout-plots` | draws `doc/layout_*.png` from the GDS files |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
-`SIGNOFF OPEN` means that every failure is on the pending list.
+`SIGNOFF OPEN` means that every failure is on the pending list. The three
+analog configurations end in `SIGNOFF PASS`, and `signoff/spuribias.toml`
+ends in `SIGNOFF OPEN` while the model is missing. On an eight-core machine
+whose packages were already installed, `.ci/run` in a clean clone took 96 s.
 
-## 4. Tools
+## 5. Tools
 
 The project needs the following tools, all found on the PATH.
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off: runs the benches at every corner and judges each row |
+| signoff | the project's sign-off: runs the benches at every corner and judges each row, DRC, LVS and extraction |
 | ngspice 45 | every simulation |
-| SKY130 kit in `$PDK_ROOT` | device models |
+| Magic | draws the blocks from the kit's device generators |
+| Netgen, KLayout | LVS and DRC, run by signoff |
+| SKY130 kit in `$PDK_ROOT` | device models, device generators and rule decks |
 | Python 3 with numpy, scipy and pytest | the measurements in `measure/` and their tests |
 | matplotlib | `make plots` only |
+| Python with the klayout module (`$PYTHON_EXE`) | `make layout-plots` only |
 | GNU make, patch | the build and the planted faults |
 
 `.ci/run` installs the Python packages and the Debian packages it needs, runs
 `make test`, prints `signoff/pending`, and fails on `SIGNOFF FAIL`.
 
-## 5. Layout of the project
+## 6. Layout of the project
 
 The folders of the project are listed below.
 
 | Folder | Contents |
 |---|---|
 | `cells/` | the four leaf blocks and the top level |
-| `benches/` | ngspice decks, one for each figure family, and the standard loads |
+| `layout/` | the Magic scripts of the drawn blocks |
+| `benches/` | ngspice decks, one for each figure family, the standard loads and the copies of the N3/N4 strings for the law fits |
 | `measure/` | Python measurements run after each deck |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design notes |
-| `runs/` | records of runs made outside CI |
+| `doc/` | the design review table, the design notes and the pictures |
+| `runs/` | records of runs made outside CI, and the configuration of the passive crossings |
