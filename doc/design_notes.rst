@@ -93,7 +93,7 @@ string holds the latch node ``y`` at VDD, and ``y`` keeps the injector on
 through two inverters. Two N3 units on ``n3g`` pull ``y`` low once N3 carries
 25 to 60 nA, and the first inverter's output then turns the string's switch
 off. The start-up draws 0.002 to 0.012 nA once the loop runs (own row
-``startup_idle``, every corner and both supply ends).
+``startup_idle``, every corner and both supply ends, extracted blocks).
 
 3.4 Latch armed the wrong way
 -----------------------------

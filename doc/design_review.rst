@@ -185,10 +185,14 @@ schematic. The findings are listed in the table below.
 The start-up latch of design notes 3.3 to 3.5 changes the plan's start-up,
 so it was reviewed again against the specification and the plan, by
 simulation of the whole circuit on the schematic and the extracted blocks.
-Power-up from 1 us to 100 ms ramps, the release threshold (21 to 55 nA of
-N3 current against a final 90 to 96 nA), the injector current, the idle
-current, supply steps and dips to 0 to 1.0 V held. The one finding is given
-below.
+These cases held: power-up after ramps of 1 us and 1 ms at every corner and
+both supply ends, of 10 ms at every corner at 1.62 V and of 100 ms at tt and
+ss_cold, the release threshold (21 to 55 nA of N3 current against a final
+90 to 96 nA), the injector current, the idle current, supply steps, and
+20 us dips to 0 to 1.0 V. They were run with the first arming capacitor.
+After the fix below, the benches of every row and the outage cases of
+design note 3.6 were run again, and the other cases were not. The one
+finding is given below.
 
 .. list-table::
    :header-rows: 1
