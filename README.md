@@ -94,10 +94,10 @@ holds ss with low and ff with high res and cap. The first temperature
 crossing found line regulation at 2.38 %/V at ff and 0 C, which the second
 N1 cascode mends (`doc/design_notes.rst`, note 1.3). `runs/mismatch_corners.txt`
 holds 30 mismatch samples of the power-up at ss_cold and at ff_hot, with the
-least and greatest current and the settling time of each. Every sample
-started, within 84 to 106 nA at ss_cold and 81 to 99 nA at ff_hot, and
-settled within 69.2 us. The planted
-start-up fault, an injector with its gates tied off in the schematic and the
+least and greatest current and the settling time of each. On the extracted
+core, start-up and cascode bias, every sample started, within 84 to 106 nA
+at ss_cold and 81 to 99 nA at ff_hot, and settled within 69.2 us. The
+planted start-up fault, an injector with its gates tied off in the schematic and the
 layout, leaves the outputs at a few pA and fails `iout_typical`.
 
 ## 3. Drawn blocks
@@ -107,8 +107,8 @@ generated devices and joins them with straight wires. `make layout` writes
 the GDS files under `build/layout/`. Each block has its own configuration
 `signoff/CELL.toml` of kind analog, which runs the kit's KLayout deck and
 Magic's full rules, LVS against the schematic, the extraction and one row on
-the block alone at the three corners. The figures of the last run are given
-below.
+the block alone at the three corners on its extracted netlist. The figures
+of the last run are given below.
 
 | Block | Area | Wiring | Own row | Worst |
 |---|---|---|---|---|
