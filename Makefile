@@ -10,14 +10,23 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_LAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test pytest signoff layout layout-plots headroom crossings mismatch-corners plots clean
+.PHONY: all test pytest signoff model layout layout-plots headroom budget crossings mismatch-corners \
+        laws-corners plots clean
 
 # ---- whole circuit at tt ----------------------------------------------------
-all:
+all: layout model
 	$(SIGNOFF) sim signoff/spuribias.toml powerup --corner tt
 	$(PYTHON) -m measure.post powerup $(RUNS)/tt
+	$(SIGNOFF) sim signoff/spuribias.toml model --corner tt --at temp=27
 
-# ---- drawn blocks -------------------------------------------------------------
+# ---- Verilog-A model --------------------------------------------------------
+model: build/model/spuribias.osdi
+
+build/model/spuribias.osdi: model/spuribias.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# ---- drawn blocks -----------------------------------------------------------
 # Each script draws its block in the current folder and writes CELL.gds there.
 layout: $(LAYOUTS)
 
@@ -31,7 +40,7 @@ layout-plots: layout
 	$(PYTHON_LAYOUT) doc/layout_png.py build/layout doc
 
 # ---- tests and sign-off -----------------------------------------------------
-test: layout pytest signoff
+test: layout model pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -42,11 +51,31 @@ signoff:
 	    $(SIGNOFF) run $$config; \
 	done
 
-# ---- records outside CI -------------------------------------------------------
+# ---- records outside CI -----------------------------------------------------
+# VDS, VDSsat and margin of each device of the worst stacks, as post.log lists
+# them, folded into one row a device
 headroom:
-	mkdir -p runs
-	echo "# make headroom: headroom bench at ss_cold, schematic netlists" > runs/headroom_ss_cold.txt
-	$(SIGNOFF) sim signoff/spuribias.toml headroom --corner ss_cold --schematic | tee -a runs/headroom_ss_cold.txt
+	mkdir -p runs build/headroom
+	$(SIGNOFF) sim signoff/spuribias.toml headroom --corner ss_cold --schematic \
+	    --out build/headroom/ss_cold > build/headroom/ss_cold.log
+	{ echo "# make headroom: headroom bench at ss_cold, schematic netlists"; \
+	  cat build/headroom/ss_cold.log; \
+	  awk 'BEGIN { printf "\n%-20s%10s%10s%10s\n", "device", "vds_V", "vdsat_V", "margin_V" } \
+	       $$2 != "=" { next } \
+	       $$1 ~ /_vdsat$$/ { vdsat = $$3; next } \
+	       $$1 ~ /_vds$$/ { vds = $$3; next } \
+	       { printf "%-20s%10.4f%10.4f%10.4f\n", $$1, vds, vdsat, $$3 }' \
+	      build/headroom/ss_cold/spec/headroom/ss_cold/post.log; } > runs/headroom_ss_cold.txt
+	cat runs/headroom_ss_cold.txt
+
+# mismatch budget at tt on the schematic, beside 30 Monte Carlo samples of the
+# same netlists
+budget:
+	mkdir -p runs build/budget
+	$(SIGNOFF) sim signoff/spuribias.toml mismatch --corner tt --samples 30 -j 2 --schematic \
+	    --out build/budget/mc_schematic > build/budget/mc_schematic.log
+	$(PYTHON) -m measure.budget runs/mismatch_budget.txt \
+	    --mc build/budget/mc_schematic/spec/values.csv
 
 # the locked corners crossed with the other end of the temperature range, and
 # with the other end of the passive corners
@@ -91,10 +120,31 @@ mismatch-corners:
 	        | tee -a runs/mismatch_corners.txt || status=1; \
 	done; exit $$status
 
+# the law fits at each corner and temperature. The rows bind at tt only, so a
+# missed row elsewhere is recorded, while a run without its three figures fails.
+laws-corners:
+	mkdir -p runs build/laws_corners
+	echo "# make laws-corners: bench laws at each corner and temperature, extracted core, start-up and cascode, outputs schematic (each run names its netlists)" > runs/laws_corners.txt
+	echo "# post.log order: weak_pct, strong_pct of N3 (saturation), strong_pct of N4 (triode)" >> runs/laws_corners.txt
+	@set -e; for corner in tt ss_cold ff_hot; do \
+	    for temp in 0 27 70; do \
+	        out=build/laws_corners/$${corner}_$$temp; \
+	        echo "== laws --corner $$corner --at temp=$$temp" | tee -a runs/laws_corners.txt; \
+	        $(SIGNOFF) sim signoff/spuribias.toml laws --corner $$corner --at temp=$$temp -j 1 \
+	            --out $$out > $$out.log 2>&1 || true; \
+	        cat $$out.log $$out/spec/laws/*/post.log | tee -a runs/laws_corners.txt; \
+	        test "$$(grep -cE '^(weak|strong)_pct = ' $$out/spec/laws/*/post.log)" = 3; \
+	    done; \
+	done
+
+# ---- datasheet plots --------------------------------------------------------
+# tt runs at 1.8 V, the drift at each supply and the laws at each temperature
 plots:
-	$(SIGNOFF) sim signoff/spuribias.toml powerup --corner tt
-	$(SIGNOFF) sim signoff/spuribias.toml drift --corner tt
-	$(PYTHON) doc/plots.py build/signoff doc
+	$(SIGNOFF) sim signoff/spuribias.toml powerup --corner tt --at vdd=1.8 -j 1 --out build/plots/powerup
+	$(SIGNOFF) sim signoff/spuribias.toml drift --corner tt -j 1 --out build/plots/drift
+	$(SIGNOFF) sim signoff/spuribias.toml supply_ac --corner tt --at vdd=1.8 -j 1 --out build/plots/supply_ac
+	$(SIGNOFF) sim signoff/spuribias.toml laws --corner tt --at temp=0,27,70 -j 1 --out build/plots/laws
+	$(PYTHON) doc/plots.py build/plots doc
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * spuribias headroom of the worst stacks, VDS less VDSsat of each device
 * =============================================================================
-* headroom.sp   VDS less VDSsat in the worst stacks
+* headroom.sp   VDS, VDSsat and their margin in the worst stacks
 * =============================================================================
 
 .include cells/spuribias.spice
@@ -26,33 +26,85 @@ let isrc0 = i(v.xload.vsrc0)
 write headroom_check.raw isnk0 isrc0
 
 * ---- operating point ---------------------------------------------------------
-save @m.xdut.xcore.xp3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xp3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xpc3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xpc3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xn3.xu1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xn3.xu1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xpc1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xpc1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xnc1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xnc1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xnu1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xnu1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xn1_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xn1_1.msky130_fd_pr__nfet_01v8[vdsat] @m.xload.xls0.msky130_fd_pr__pfet_01v8[vds] @m.xload.xls0.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoutputs.xns0a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xns0a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xoutputs.xprc.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xoutputs.xprc.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xoutputs.xnlc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xnlc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoutputs.xnla.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xnla.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoutputs.xps0b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xoutputs.xps0b.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xpc1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xpc1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xnu1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xnu1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xnc1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xnc1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xn1_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xn1_1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xn4.xu1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xn4.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xp3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xp3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xpc3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xpc3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xn3.xu1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xn3.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xload.xls0.msky130_fd_pr__pfet_01v8[vds] @m.xload.xls0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoutputs.xns0a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xns0a.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xoutputs.xprc.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xoutputs.xprc.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xoutputs.xnlc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xnlc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoutputs.xnla.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xoutputs.xnla.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xoutputs.xps0b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xoutputs.xps0b.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[vdsat]
 save i(v.xload.vsnk0) i(v.xload.vsrc0)
 op
 
 * ---- margins -----------------------------------------------------------------
-* PMOS values are negative in BSIM, so the margin is taken on magnitudes.
-* Each series string is judged on its unit at the drain end.
-let n3_branch_p3 = abs(@m.xdut.xcore.xp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xp3.msky130_fd_pr__pfet_01v8[vdsat])
-let n3_branch_pc3 = abs(@m.xdut.xcore.xpc3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xpc3.msky130_fd_pr__pfet_01v8[vdsat])
-let n3_branch_n3_top = abs(@m.xdut.xcore.xn3.xu1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xn3.xu1.msky130_fd_pr__nfet_01v8[vdsat])
-let n1_branch_p1 = abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8[vdsat])
-let n1_branch_pc1 = abs(@m.xdut.xcore.xpc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xpc1.msky130_fd_pr__pfet_01v8[vdsat])
-let n1_branch_nc1 = abs(@m.xdut.xcore.xnc1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xnc1a.msky130_fd_pr__nfet_01v8[vdsat])
-let n1_branch_nu1 = abs(@m.xdut.xcore.xnu1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xnu1a.msky130_fd_pr__nfet_01v8[vdsat])
-let n1_branch_n1 = abs(@m.xdut.xcore.xn1_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xn1_1.msky130_fd_pr__nfet_01v8[vdsat])
-let sink_load = abs(@m.xload.xls0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xload.xls0.msky130_fd_pr__pfet_01v8[vdsat])
-let sink_nsc0 = abs(@m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[vdsat])
-let sink_ns0 = abs(@m.xdut.xoutputs.xns0a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xoutputs.xns0a.msky130_fd_pr__nfet_01v8[vdsat])
-let pmos_ref_pr = abs(@m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let pmos_ref_prc = abs(@m.xdut.xoutputs.xprc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xoutputs.xprc.msky130_fd_pr__pfet_01v8[vdsat])
-let pmos_ref_nlc = abs(@m.xdut.xoutputs.xnlc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xoutputs.xnlc.msky130_fd_pr__nfet_01v8[vdsat])
-let pmos_ref_nl = abs(@m.xdut.xoutputs.xnla.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xoutputs.xnla.msky130_fd_pr__nfet_01v8[vdsat])
-let source_ps0 = abs(@m.xdut.xoutputs.xps0b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoutputs.xps0b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let source_psc0 = abs(@m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[vdsat])
+* PMOS values are negative in BSIM, so every figure is a magnitude. Each
+* series string is judged on its unit at the drain end. N4 is in triode by
+* design, so its margin comes out negative.
+
+* N1 branch, top to bottom
+let n1_branch_p1_vds       = abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8[vds])
+let n1_branch_p1_vdsat     = abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8[vdsat])
+let n1_branch_p1           = n1_branch_p1_vds - n1_branch_p1_vdsat
+let n1_branch_pc1_vds      = abs(@m.xdut.xcore.xpc1.msky130_fd_pr__pfet_01v8[vds])
+let n1_branch_pc1_vdsat    = abs(@m.xdut.xcore.xpc1.msky130_fd_pr__pfet_01v8[vdsat])
+let n1_branch_pc1          = n1_branch_pc1_vds - n1_branch_pc1_vdsat
+let n1_branch_nu1_vds      = abs(@m.xdut.xcore.xnu1a.msky130_fd_pr__nfet_01v8[vds])
+let n1_branch_nu1_vdsat    = abs(@m.xdut.xcore.xnu1a.msky130_fd_pr__nfet_01v8[vdsat])
+let n1_branch_nu1          = n1_branch_nu1_vds - n1_branch_nu1_vdsat
+let n1_branch_nc1_vds      = abs(@m.xdut.xcore.xnc1a.msky130_fd_pr__nfet_01v8[vds])
+let n1_branch_nc1_vdsat    = abs(@m.xdut.xcore.xnc1a.msky130_fd_pr__nfet_01v8[vdsat])
+let n1_branch_nc1          = n1_branch_nc1_vds - n1_branch_nc1_vdsat
+let n1_branch_n1_vds       = abs(@m.xdut.xcore.xn1_1.msky130_fd_pr__nfet_01v8[vds])
+let n1_branch_n1_vdsat     = abs(@m.xdut.xcore.xn1_1.msky130_fd_pr__nfet_01v8[vdsat])
+let n1_branch_n1           = n1_branch_n1_vds - n1_branch_n1_vdsat
+let n1_branch_n4_top_vds   = abs(@m.xdut.xcore.xn4.xu1.msky130_fd_pr__nfet_01v8[vds])
+let n1_branch_n4_top_vdsat = abs(@m.xdut.xcore.xn4.xu1.msky130_fd_pr__nfet_01v8[vdsat])
+let n1_branch_n4_top       = n1_branch_n4_top_vds - n1_branch_n4_top_vdsat
+
+* N3 branch
+let n3_branch_p3_vds       = abs(@m.xdut.xcore.xp3.msky130_fd_pr__pfet_01v8[vds])
+let n3_branch_p3_vdsat     = abs(@m.xdut.xcore.xp3.msky130_fd_pr__pfet_01v8[vdsat])
+let n3_branch_p3           = n3_branch_p3_vds - n3_branch_p3_vdsat
+let n3_branch_pc3_vds      = abs(@m.xdut.xcore.xpc3.msky130_fd_pr__pfet_01v8[vds])
+let n3_branch_pc3_vdsat    = abs(@m.xdut.xcore.xpc3.msky130_fd_pr__pfet_01v8[vdsat])
+let n3_branch_pc3          = n3_branch_pc3_vds - n3_branch_pc3_vdsat
+let n3_branch_n3_top_vds   = abs(@m.xdut.xcore.xn3.xu1.msky130_fd_pr__nfet_01v8[vds])
+let n3_branch_n3_top_vdsat = abs(@m.xdut.xcore.xn3.xu1.msky130_fd_pr__nfet_01v8[vdsat])
+let n3_branch_n3_top       = n3_branch_n3_top_vds - n3_branch_n3_top_vdsat
+
+* sink 0 under its load
+let sink_load_vds   = abs(@m.xload.xls0.msky130_fd_pr__pfet_01v8[vds])
+let sink_load_vdsat = abs(@m.xload.xls0.msky130_fd_pr__pfet_01v8[vdsat])
+let sink_load       = sink_load_vds - sink_load_vdsat
+let sink_nsc0_vds   = abs(@m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[vds])
+let sink_nsc0_vdsat = abs(@m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_nsc0       = sink_nsc0_vds - sink_nsc0_vdsat
+let sink_ns0_vds    = abs(@m.xdut.xoutputs.xns0a.msky130_fd_pr__nfet_01v8[vds])
+let sink_ns0_vdsat  = abs(@m.xdut.xoutputs.xns0a.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_ns0        = sink_ns0_vds - sink_ns0_vdsat
+
+* PMOS reference leg
+let pmos_ref_pr_vds    = abs(@m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vds])
+let pmos_ref_pr_vdsat  = abs(@m.xdut.xoutputs.xprb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pmos_ref_pr        = pmos_ref_pr_vds - pmos_ref_pr_vdsat
+let pmos_ref_prc_vds   = abs(@m.xdut.xoutputs.xprc.msky130_fd_pr__pfet_01v8[vds])
+let pmos_ref_prc_vdsat = abs(@m.xdut.xoutputs.xprc.msky130_fd_pr__pfet_01v8[vdsat])
+let pmos_ref_prc       = pmos_ref_prc_vds - pmos_ref_prc_vdsat
+let pmos_ref_nlc_vds   = abs(@m.xdut.xoutputs.xnlc.msky130_fd_pr__nfet_01v8[vds])
+let pmos_ref_nlc_vdsat = abs(@m.xdut.xoutputs.xnlc.msky130_fd_pr__nfet_01v8[vdsat])
+let pmos_ref_nlc       = pmos_ref_nlc_vds - pmos_ref_nlc_vdsat
+let pmos_ref_nl_vds    = abs(@m.xdut.xoutputs.xnla.msky130_fd_pr__nfet_01v8[vds])
+let pmos_ref_nl_vdsat  = abs(@m.xdut.xoutputs.xnla.msky130_fd_pr__nfet_01v8[vdsat])
+let pmos_ref_nl        = pmos_ref_nl_vds - pmos_ref_nl_vdsat
+
+* source 0
+let source_ps0_vds    = abs(@m.xdut.xoutputs.xps0b.msky130_fd_pr__pfet_01v8_lvt[vds])
+let source_ps0_vdsat  = abs(@m.xdut.xoutputs.xps0b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let source_ps0        = source_ps0_vds - source_ps0_vdsat
+let source_psc0_vds   = abs(@m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[vds])
+let source_psc0_vdsat = abs(@m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[vdsat])
+let source_psc0       = source_psc0_vds - source_psc0_vdsat
+
 let isnk0 = i(v.xload.vsnk0)
 let isrc0 = i(v.xload.vsrc0)
-write headroom.raw isnk0 isrc0 n3_branch_p3 n3_branch_pc3 n3_branch_n3_top n1_branch_p1 n1_branch_pc1 n1_branch_nc1 n1_branch_nu1 n1_branch_n1 sink_load sink_nsc0 sink_ns0 pmos_ref_pr pmos_ref_prc pmos_ref_nlc pmos_ref_nl source_ps0 source_psc0
+write headroom.raw isnk0 isrc0 n1_branch_p1_vds n1_branch_p1_vdsat n1_branch_p1 n1_branch_pc1_vds n1_branch_pc1_vdsat n1_branch_pc1 n1_branch_nu1_vds n1_branch_nu1_vdsat n1_branch_nu1 n1_branch_nc1_vds n1_branch_nc1_vdsat n1_branch_nc1 n1_branch_n1_vds n1_branch_n1_vdsat n1_branch_n1 n1_branch_n4_top_vds n1_branch_n4_top_vdsat n1_branch_n4_top n3_branch_p3_vds n3_branch_p3_vdsat n3_branch_p3 n3_branch_pc3_vds n3_branch_pc3_vdsat n3_branch_pc3 n3_branch_n3_top_vds n3_branch_n3_top_vdsat n3_branch_n3_top sink_load_vds sink_load_vdsat sink_load sink_nsc0_vds sink_nsc0_vdsat sink_nsc0 sink_ns0_vds sink_ns0_vdsat sink_ns0 pmos_ref_pr_vds pmos_ref_pr_vdsat pmos_ref_pr pmos_ref_prc_vds pmos_ref_prc_vdsat pmos_ref_prc pmos_ref_nlc_vds pmos_ref_nlc_vdsat pmos_ref_nlc pmos_ref_nl_vds pmos_ref_nl_vdsat pmos_ref_nl source_ps0_vds source_ps0_vdsat source_ps0 source_psc0_vds source_psc0_vdsat source_psc0
 .endc
 .end

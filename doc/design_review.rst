@@ -76,9 +76,12 @@ schematic with the kit's models.
      - low
      - The plan's budget was corrected to 3.7 % for sinks and 4.0 % for
        sources. The L = 0.15 um pair of finding 3 has a larger offset than
-       that budget assumed, and its recomputed budget waits for the
-       datasheet. The 30-sample run reads 5.6 % for both.
-     - ``mismatch``, 30 samples at tt
+       that budget assumed. The budget was recomputed from simulated
+       sensitivities and the kit's coefficients, with the kit's geometry
+       factor on nfet_01v8, and gives 4.9 % for sinks and 5.0 % for
+       sources (datasheet section 5).
+     - ``mismatch``, 30 samples at tt, ``make budget``
+       (``runs/mismatch_budget.txt``)
    * - 8
      - A weak-inversion figure that fits an exponential to N1 or N2 at the
        same VDS and VSB cancels the body-effect error that raises VS, and
@@ -128,8 +131,9 @@ schematic. The findings are listed in the table below.
      - The model takes the N3/N4 slope factor and beta4 fitted on the N3
        and N4 strings alone, the slope factor to the first power, and only
        the ratio of VS to UT ln K1 from the pair.
-     - not built yet: the model and ``model_agreement`` are in
-       ``signoff/pending``
+     - ``model`` at every corner and at 0, 27 and 70 C
+       (``model_agreement``, worst 2.5 % at ff_hot, 70 C),
+       ``tests/test_model.py``
    * - 11
      - ``laws.sp`` instantiated the core's own string subcircuits and
        ``headroom.sp`` probes devices by hierarchical name. Once the core
@@ -148,8 +152,9 @@ schematic. The findings are listed in the table below.
      - high
      - The patch changes both the schematic and the layout script, and the
        fault rebuilds the layout before the row is run. The fault that must
-       move the model (14 N1 units in place of 16) waits for the model.
-     - the ``[[fault]]`` entry of ``signoff/spuribias.toml``
+       move the model (14 N1 units in place of 16) patches both views in
+       the same way.
+     - the ``[[fault]]`` entries of ``signoff/spuribias.toml``
    * - 13
      - A 4 x 5 array of W = 100 um units with taps only in the outer ring,
        and unfingered W = 40 um cascodes side by side, put their middle

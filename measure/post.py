@@ -229,19 +229,31 @@ def laws(folder):
     return [("weak_pct", weak), ("strong_pct", saturation), ("strong_pct", triode)]
 
 
-# Margins of the worst stacks, VDS less VDSsat of each device, in volts
-HEADROOM = ("n3_branch_p3", "n3_branch_pc3", "n3_branch_n3_top", "n1_branch_p1",
-            "n1_branch_pc1", "n1_branch_nc1", "n1_branch_nu1", "n1_branch_n1", "sink_load",
+# Devices of the worst stacks, each stack from the top. Each prints VDS, VDSsat
+# and its margin VDS less VDSsat, in volts.
+HEADROOM = ("n1_branch_p1", "n1_branch_pc1", "n1_branch_nu1", "n1_branch_nc1", "n1_branch_n1",
+            "n1_branch_n4_top", "n3_branch_p3", "n3_branch_pc3", "n3_branch_n3_top", "sink_load",
             "sink_nsc0", "sink_ns0", "pmos_ref_pr", "pmos_ref_prc", "pmos_ref_nlc",
             "pmos_ref_nl", "source_ps0", "source_psc0")
+
+# margin against VDS less VDSsat, for rounding in the deck
+HEADROOM_MATCH = 1e-6
 
 
 def headroom(folder):
     raw = read_raw(folder / "headroom.raw")
+    figures = []
     with _reading("headroom.raw"):
         _check_start(folder, "headroom_check.raw",
                      {output: _constant(raw, output) for output in ("isnk0", "isrc0")})
-        return [(name, _constant(raw, name)) for name in HEADROOM]
+        for name in HEADROOM:
+            vds, vdsat = _constant(raw, f"{name}_vds"), _constant(raw, f"{name}_vdsat")
+            margin = _constant(raw, name)
+            if not abs(margin - (vds - vdsat)) <= HEADROOM_MATCH:
+                raise ValueError(f"{name} is {margin:.6g} V, but VDS {vds:.6g} V less "
+                                 f"VDSsat {vdsat:.6g} V is {vds - vdsat:.6g} V")
+            figures += [(f"{name}_vds", vds), (f"{name}_vdsat", vdsat), (name, margin)]
+    return figures
 
 
 BENCHES = {

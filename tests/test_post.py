@@ -294,9 +294,14 @@ def test_laws(tmp_path, capsys, monkeypatch):
                                               ("strong_pct", pytest.approx(0.0, abs=1e-6))]
 
 
-def _headroom(folder, powered):
-    margins = {name: [0.01 * (k + 1)] for k, name in enumerate(HEADROOM)}
-    write_raw(folder / "headroom.raw", {"isnk0": [95e-9], "isrc0": [96e-9], **margins},
+def _headroom(folder, powered, margins=None):
+    vectors = {}
+    for k, name in enumerate(HEADROOM):
+        vds, vdsat = 0.3 + 0.01 * k, 0.1
+        vectors[f"{name}_vds"] = [vds]
+        vectors[f"{name}_vdsat"] = [vdsat]
+        vectors[name] = [vds - vdsat if margins is None else margins[k]]
+    write_raw(folder / "headroom.raw", {"isnk0": [95e-9], "isrc0": [96e-9], **vectors},
               plotname="Operating Point")
     _start_check(folder / "headroom_check.raw", powered)
 
@@ -304,9 +309,22 @@ def _headroom(folder, powered):
 def test_headroom(tmp_path, capsys):
     _headroom(tmp_path, {"isnk0": 95e-9, "isrc0": 96e-9})
     figures = _run("headroom", tmp_path, capsys)
-    assert [name for name, _ in figures] == list(HEADROOM)
-    np.testing.assert_allclose([value for _, value in figures],
-                               [0.01 * (k + 1) for k in range(len(HEADROOM))])
+    names = [name for name, _ in figures]
+    assert names[:3] == ["n1_branch_p1_vds", "n1_branch_p1_vdsat", "n1_branch_p1"]
+    assert names[2::3] == list(HEADROOM)
+    np.testing.assert_allclose([value for _, value in figures[2::3]],
+                               [0.2 + 0.01 * k for k in range(len(HEADROOM))])
+    np.testing.assert_allclose([value for _, value in figures[1::3]], 0.1)
+
+
+def test_headroom_margin_not_vds_less_vdsat(tmp_path, capsys):
+    # a margin written from another device's vectors is refused
+    margins = [0.2 + 0.01 * k for k in range(len(HEADROOM))]
+    margins[3] = 0.5
+    _headroom(tmp_path, {"isnk0": 95e-9, "isrc0": 96e-9}, margins)
+    assert main(["headroom", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and HEADROOM[3] in captured.err
 
 
 def test_headroom_point_not_powered(tmp_path, capsys):

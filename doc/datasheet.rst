@@ -1,0 +1,847 @@
+.. ===========================================================================
+.. datasheet.rst    spuribias 100 nA bias generator datasheet
+.. ===========================================================================
+
+===================================
+spuribias 100 nA bias generator IP
+===================================
+
+1. Design
+=========
+
+spuribias is a resistorless bias generator for SKY130. It runs from one
+supply of 1.62 to 1.98 V over 0 to 70 C, sinks about 94 nA into each of
+four NMOS outputs and sources the same from each of two PMOS outputs, and
+draws 1.52 uW at 1.8 V. The current is set by an Oguey-Aebischer loop. Two
+weak-inversion devices N1 and N2, of W/L ratio K1 = 4, force their source
+difference VS to about UT ln K1, and the resistor that would turn VS into a
+current is nfet_01v8 N4 in triode, gated by the diode-connected N3. With
+a the slope factor of N3/N4, beta4 the gain factor of N4 and
+K2 = (SN4 SP3) / (SN3 SP1) = 4, the loop current is
+
+.. code-block:: text
+
+   i1 = a * beta4 * VS^2 * [K2 - 0.5 + sqrt(K2 (K2 - 1))],   VS = rho * UT * ln K1
+
+in which rho is the ratio of VS to UT ln K1 in the kit's devices (1.02 at
+tt, 27 C). No threshold voltage enters, and the current rises as UT squared
+times the fall of beta4 with temperature.
+
+The IP contains four leaf blocks. Every block is a SPICE subcircuit under
+``cells/``, and the core, the start-up and the cascode bias are drawn in
+Magic. The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Block
+     - Ports
+     - Contents
+   * - ``spuribias_core``
+     - VDD VSS pg pc ng n3g
+     - N1 (16 units) and N2 (4 units) of W = 100, L = 0.15 um, each with
+       two stacked NMOS cascodes on N1 and one on N2. N3 (eight units in
+       series) and N4 (two units in series) of W = 1, L = 13.5 um. P1 to
+       P5 of W = 5, L = 20 um on ``pg`` with cascodes on ``pc``.
+   * - ``spuribias_startup``
+     - VDD VSS pg n3g
+     - A latch that drives an injector on ``pg`` until two N3 units on
+       ``n3g`` release it, and then turns its own pull-up off.
+   * - ``spuribias_cascode``
+     - VDD VSS pg pc nc
+     - The gate voltages of the NMOS and PMOS output cascodes.
+   * - ``spuribias_outputs``
+     - VDD VSS pg pc nc isnk0..3 isrc0..1
+     - Reference diodes on ``nb`` and ``pb``, four cascoded sinks, two
+       cascoded sources and 0.8 pF MIM filters on ``nb``, ``nc``, ``pb``
+       and ``pc``.
+
+The pins of the top level ``spuribias`` are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - substrate and return
+   * - isnk0 to isnk3
+     - output
+     - cascoded NMOS sinks, 100 nA nominal
+   * - isrc0, isrc1
+     - output
+     - cascoded PMOS sources, 100 nA nominal
+
+2. Electrical characteristics
+=============================
+
+Every figure in this section comes from ``signoff run
+signoff/spuribias.toml`` at the corners tt (tt, 1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and
+cap). The core, the start-up and the cascode bias are simulated from the
+netlists that signoff extracts from their layouts (capacitance only). The
+output block is not drawn, so it is simulated from its schematic with
+junction areas and estimated wire loads. Every output is loaded by a
+diode-connected W = 4, L = 4 um device on a supply that follows VDD. The
+rows of the specification are listed below with their worst value and the
+corner where it occurs. The two stretch rows gate nothing and are missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 14 18 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Bench
+   * - iout_typical
+     - 70 to 140 nA
+     - 93.9 nA
+     - tt
+     - ``powerup``
+   * - iout
+     - 70 to 140 nA
+     - 90.6 nA
+     - ff_hot, 1.62 V
+     - ``powerup``
+   * - startup_time
+     - at most 100 us
+     - 67.9 us
+     - ff_hot, 1.62 V
+     - ``powerup``
+   * - stability
+     - at most 50 us
+     - 31.9 us
+     - ss_cold
+     - ``step``
+   * - line_regulation
+     - at most 2 %/V
+     - 0.32 %/V
+     - ss_cold
+     - ``line``
+   * - supply_sensitivity
+     - at most 40 %/V
+     - 28.6 %/V
+     - ss_cold, 1.62 V
+     - ``supply_ac``
+   * - supply_sensitivity_stretch
+     - at most 10 %/V
+     - 28.6 %/V, missed
+     - ss_cold, 1.62 V
+     - ``supply_ac``
+   * - drift
+     - at most 20 %
+     - 10.6 %
+     - tt, 1.62 V
+     - ``drift``
+   * - drift_stretch
+     - at most 10 %
+     - 10.6 %, missed
+     - tt, 1.62 V
+     - ``drift``
+   * - mismatch_sink
+     - sigma/mean at most 0.08
+     - 0.047
+     - tt, 30 samples
+     - ``mismatch``
+   * - mismatch_source
+     - sigma/mean at most 0.08
+     - 0.051
+     - tt, 30 samples
+     - ``mismatch``
+   * - power
+     - at most 2 uW
+     - 1.52 uW
+     - tt
+     - ``power``
+   * - weak_inversion_law
+     - at most 5 %
+     - 1.9 %
+     - tt
+     - ``laws``
+   * - strong_inversion_law
+     - at most 5 %
+     - 2.8 % (N4)
+     - tt
+     - ``laws``
+   * - model_agreement
+     - at most 5 %
+     - 2.5 %
+     - ff_hot, 70 C
+     - ``model``
+   * - pmos_mirror_overdrive (own row)
+     - at least 0.2 V
+     - 0.226 V
+     - ss_cold
+     - ``inversion``
+   * - startup_idle (own row)
+     - at most 1 nA
+     - 0.011 nA
+     - ss_cold, 1.98 V
+     - ``startup_idle``
+   * - restart_time (own row)
+     - at most 100 us
+     - 68.2 us
+     - ff_hot, 1.62 V
+     - ``restart``
+
+signoff labels every row "met on the schematic", because the output block
+has no layout. The own rows hold what the specification leaves to the
+design: the overdrive of the PMOS output mirror, the current that the
+start-up draws once the loop runs, and the restart after a 2 ms outage of
+the supply. Both planted faults of the configuration are caught. The
+start-up with its injector tied off leaves the outputs at 0.0016 nA and
+fails ``iout_typical``, and 14 N1 units in place of 16 move the circuit
+18.7 to 24.2 % away from the model and fail ``model_agreement``.
+
+The power-up at tt after the 10 us and the 1 ms ramp is shown below (bench
+``powerup``, tt, 1.8 V, extracted core, start-up and cascode). The outputs
+overshoot to about 0.7 uA after the kick and fall back within 10 % of their
+final value some 45 us later, while the filter capacitors charge. No row of
+the specification bounds the overshoot.
+
+.. image:: powerup_tt.png
+
+.. image:: powerup_slow_tt.png
+
+The current over 0 to 70 C is shown below (bench ``drift``, tt, 1.62, 1.8
+and 1.98 V, extracted core, start-up and cascode).
+
+.. image:: drift_tt.png
+
+3. Model
+========
+
+3.1 Equation and parameters
+---------------------------
+
+``model/spuribias.va`` is a Verilog-A module, compiled by OpenVAF
+(``make model``), with the pins of the top level. It evaluates the loop
+equation of section 1 at the simulator's temperature and drives the six
+outputs through the output mirrors. K1, K2 and the mirror ratios are taken
+from the design's unit counts, which are the module's parameter defaults.
+a, beta4 and rho follow the laws below, whose reference is the 27 C fit.
+
+.. code-block:: text
+
+   a(T)     = a_ref   * (1 + a_tc   * (T - Tref))
+   beta4(T) = beta4_ref * (T / Tref)^(-m)
+   rho(T)   = rho_ref * (1 + rho_tc * (T - Tref))
+
+The ``model`` bench fits them at the corner of its run. It simulates copies
+of the N3 and N4 strings and of the N1/N2 units alone (``benches/units.spice``)
+at 0, 27 and 70 C. N3 is swept as a diode, N4 over its gate voltage and a
+drain voltage of 20 to 55 mV, and the pair with both units at a VDS of
+0.14 V and N1 forced to carry N2's current. At each temperature the fit
+starts from 100 nA and iterates to the model's own operating point. rho is
+read from the pair at that current, and a, beta4 and one threshold are
+fitted to both strings together, over the N3 gate voltage of that current
+plus or minus 0.1 V and N4 drain voltages within 5 mV of VS. The laws are
+fitted through the 27 C values, and the loop's own current is never used.
+The fitted values at each corner are given in the next table (bench
+``model``, kit devices alone).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 12 14 14 14
+
+   * - Corner
+     - a (27 C)
+     - beta4 (27 C)
+     - m
+     - a_tc
+     - rho (27 C)
+     - rho_tc
+   * - tt
+     - 1.165
+     - 8.58 uA/V2
+     - 1.49
+     - 202 ppm/K
+     - 1.024
+     - -232 ppm/K
+   * - ss_cold
+     - 1.173
+     - 8.09 uA/V2
+     - 1.51
+     - 200 ppm/K
+     - 1.088
+     - -213 ppm/K
+   * - ff_hot
+     - 1.153
+     - 9.05 uA/V2
+     - 1.46
+     - 150 ppm/K
+     - 0.948
+     - -330 ppm/K
+
+3.2 Model against the circuit
+-----------------------------
+
+The bench then runs the model and the whole circuit at the run's
+temperature, under the standard loads, and prints the error of each output.
+The sinks and the sources are compared in the next table (bench ``model``,
+extracted core, start-up and cascode, schematic outputs). The worst error is
+2.5 % at ff_hot and 70 C, against 5 % for ``model_agreement``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 14 14 14 14 14
+
+   * - Corner
+     - Temp
+     - Model
+     - Sink
+     - Source
+     - Sink error
+     - Source error
+   * - tt
+     - 0 C
+     - 90.18 nA
+     - 90.11 nA
+     - 90.17 nA
+     - 0.08 %
+     - 0.01 %
+   * - tt
+     - 27 C
+     - 93.94 nA
+     - 93.90 nA
+     - 93.96 nA
+     - 0.04 %
+     - 0.03 %
+   * - tt
+     - 70 C
+     - 99.40 nA
+     - 100.03 nA
+     - 100.10 nA
+     - 0.63 %
+     - 0.70 %
+   * - ss_cold
+     - 0 C
+     - 96.57 nA
+     - 95.66 nA
+     - 95.69 nA
+     - 0.95 %
+     - 0.92 %
+   * - ss_cold
+     - 27 C
+     - 100.50 nA
+     - 99.75 nA
+     - 99.78 nA
+     - 0.75 %
+     - 0.72 %
+   * - ss_cold
+     - 70 C
+     - 106.22 nA
+     - 106.07 nA
+     - 106.11 nA
+     - 0.14 %
+     - 0.11 %
+   * - ff_hot
+     - 0 C
+     - 81.02 nA
+     - 82.52 nA
+     - 82.61 nA
+     - 1.82 %
+     - 1.92 %
+   * - ff_hot
+     - 27 C
+     - 84.09 nA
+     - 85.37 nA
+     - 85.45 nA
+     - 1.50 %
+     - 1.59 %
+   * - ff_hot
+     - 70 C
+     - 88.40 nA
+     - 90.61 nA
+     - 90.70 nA
+     - 2.44 %
+     - 2.53 %
+
+A corner's supply stays at its own value (1.8, 1.62 and 1.98 V) at every
+temperature of this table. The model has no supply term, which a line
+regulation of at most 0.32 %/V allows.
+
+4. Device laws
+==============
+
+N1/N2 must follow the weak-inversion law and N3/N4 the strong-inversion
+law. The weak-inversion figure is 100 x abs(VS / (UT ln K1) - 1), with VS
+read in the running loop. The strong-inversion figures compare the N3 and N4
+currents at the loop's operating point with a square law (N3) and a triode
+line (N4) fitted 0.1 V and more above that point, on copies of the strings.
+The rows bind at tt, 27 C. The table below gives every corner at 0, 27 and
+70 C (``make laws-corners``, bench ``laws``, extracted core, start-up and
+cascode, schematic outputs, recorded in ``runs/laws_corners.txt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - Corner
+     - Temp
+     - N1/N2 weak law
+     - N3 square law
+     - N4 triode law
+   * - tt
+     - 0 C
+     - 2.56 %
+     - 0.59 %
+     - 2.68 %
+   * - tt
+     - 27 C
+     - 1.93 %
+     - 1.05 %
+     - 2.77 %
+   * - tt
+     - 70 C
+     - 1.25 %
+     - 1.53 %
+     - 2.84 %
+   * - ss_cold
+     - 0 C
+     - 8.53 %, over 5 %
+     - 0.79 %
+     - 2.61 %
+   * - ss_cold
+     - 27 C
+     - 7.96 %, over 5 %
+     - 1.18 %
+     - 2.64 %
+   * - ss_cold
+     - 70 C
+     - 7.25 %, over 5 %
+     - 1.58 %
+     - 2.66 %
+   * - ff_hot
+     - 0 C
+     - 4.13 %
+     - 0.30 %
+     - 2.78 %
+   * - ff_hot
+     - 27 C
+     - 5.13 %, over 5 %
+     - 0.73 %
+     - 2.74 %
+   * - ff_hot
+     - 70 C
+     - 6.06 %, over 5 %
+     - 1.43 %
+     - 3.12 %
+
+The strong-inversion laws hold within 3.2 % everywhere. The weak-inversion
+figure passes 5 % at every ss_cold point and at ff_hot above 0 C. On the
+L = 0.15 um bin the pair's weak-inversion slope and its body-effect slope
+move apart with the process corner, so VS sits 7 to 9 % above UT ln K1 at
+ss and 4 to 6 % below it at ff (design note 1.1 gives the choice of the
+bin at tt). The loop current goes as VS squared, so that shift is the
+largest term of the current's spread over the process corners. At 27 C the
+model gives 100.5 nA at ss and 84.1 nA at ff against 93.9 nA at tt, and
+rho squared alone accounts for +12.9 % and -14.3 % of that (section 3.1).
+The model takes rho from the same pair, so it follows the shift.
+
+The fits at tt are shown below (bench ``laws``, tt, 1.8 V, extracted core,
+start-up and cascode).
+
+.. image:: laws_strong_tt.png
+
+.. image:: laws_weak_tt.png
+
+5. Mismatch budget
+==================
+
+The kit models device mismatch as a threshold shift of sigma = A / sqrt(W L)
+a device, with A = 3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8 and
+10.89 mV um for pfet_01v8_lvt. The kit multiplies the whole nfet_01v8
+threshold term, its mismatch draw included, by a geometry factor, which is
+1.38 for the pair units and 1.21 for the W = 1 um units, and the budget
+takes that factor in. Each term is the simulated sensitivity of the output
+current to a threshold shift times the sigma of its devices. The
+sensitivity is taken by moving the gates of one group by +1 and -1 mV in a
+copy of the schematic netlists, at tt, 1.8 V and 27 C, and reading the
+current at the end of the 300 us power-up of the ``mismatch`` bench. Units
+in parallel share every node, so they take one common shift with sigma
+divided by the square root of their count. Units in series are shifted one
+at a time. The terms and their root sum of squares are given in the next
+table (``make budget``, recorded in ``runs/mismatch_budget.txt``), beside
+the Monte Carlo figures of the ``mismatch`` bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 15 15
+
+   * - Term
+     - Devices
+     - Sink
+     - Source
+   * - Weak-inversion pair
+     - N1 (16 units), N2 (4 units)
+     - 0.0300
+     - 0.0300
+   * - N3/N4 beta ratio
+     - N3 (8 units in series), N4 (2 units in series)
+     - 0.0071
+     - 0.0071
+   * - Core mirror ratio
+     - P1, P2, P3
+     - 0.0357
+     - 0.0357
+   * - Output mirrors
+     - PO, NR, NS (sink), PO, NR, NL, PR, PS (source)
+     - 0.0124
+     - 0.0173
+   * - Root sum of squares
+     - schematic, tt
+     - 0.0488
+     - 0.0503
+   * - Monte Carlo, 30 samples
+     - schematic, tt
+     - 0.0549
+     - 0.0542
+   * - Monte Carlo, 30 samples
+     - extracted core, start-up and cascode, tt
+     - 0.0466
+     - 0.0506
+
+A sigma estimated from 30 samples has a standard error of about 13 %, and
+the root sum of squares lies within it of both Monte Carlo runs. The other
+devices (cascodes, cascode-gate branches and the cascode bias) add 0.0009 in
+quadrature. The largest single terms of the sink are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Group
+     - Sigma
+     - Sensitivity
+     - Contribution
+   * - P1
+     - 0.586 mV
+     - -5.40 %/mV
+     - 0.0316
+   * - N2 (4 units)
+     - 0.596 mV
+     - +4.49 %/mV
+     - 0.0268
+   * - N1 (16 units)
+     - 0.298 mV
+     - -4.50 %/mV
+     - 0.0134
+   * - P2
+     - 0.586 mV
+     - +2.20 %/mV
+     - 0.0129
+   * - P3
+     - 0.586 mV
+     - +1.80 %/mV
+     - 0.0105
+   * - PO
+     - 0.586 mV
+     - +1.39 %/mV
+     - 0.0082
+
+P1 is the largest term because it is the diode of the core mirror, which
+P2, P3 and PO all follow, and its sensitivity is the sum of theirs. The
+pair's offset sigma is 0.67 mV, and the current moves by 4.5 % a millivolt
+of it, because the current goes as VS squared and VS is only 36 mV.
+
+
+6. Headroom
+===========
+
+The stack of the N1 branch (P1, PC1, NU1, NC1, N1 and N4) is the tallest of
+the core. The table below gives VDS, VDSsat and their difference for each
+device of the core branches and of the worst output stacks at ss, 0 C and
+1.62 V (``make headroom``, bench ``headroom``, ss_cold, schematic, recorded in
+``runs/headroom_ss_cold.txt``). PMOS values are magnitudes, and a series
+string is given by its unit at the drain end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Device
+     - VDS
+     - VDSsat
+     - Margin
+   * - N1 branch, P1
+     - 0.290 V
+     - 0.101 V
+     - 0.189 V
+   * - N1 branch, PC1
+     - 0.875 V
+     - 0.050 V
+     - 0.824 V
+   * - N1 branch, NU1
+     - 0.184 V
+     - 0.037 V
+     - 0.147 V
+   * - N1 branch, NC1
+     - 0.106 V
+     - 0.037 V
+     - 0.070 V
+   * - N1 branch, N1
+     - 0.129 V
+     - 0.039 V
+     - 0.091 V
+   * - N1 branch, N4 drain-end unit (triode)
+     - 0.018 V
+     - 0.256 V
+     - -0.238 V
+   * - N3 branch, P3
+     - 0.287 V
+     - 0.101 V
+     - 0.186 V
+   * - N3 branch, PC3
+     - 0.435 V
+     - 0.051 V
+     - 0.384 V
+   * - N3 branch, N3 drain-end unit
+     - 0.718 V
+     - 0.105 V
+     - 0.613 V
+   * - Sink, load diode
+     - 1.073 V
+     - 0.063 V
+     - 1.010 V
+   * - Sink, NSC0
+     - 0.261 V
+     - 0.041 V
+     - 0.220 V
+   * - Sink, NS0 drain-end unit
+     - 0.235 V
+     - 0.124 V
+     - 0.111 V
+   * - PMOS reference, PR drain-end unit
+     - 0.244 V
+     - 0.191 V
+     - 0.053 V
+   * - PMOS reference, PRC
+     - 0.585 V
+     - 0.044 V
+     - 0.542 V
+   * - PMOS reference, NLC
+     - 0.425 V
+     - 0.041 V
+     - 0.384 V
+   * - PMOS reference, NL drain-end unit
+     - 0.237 V
+     - 0.124 V
+     - 0.113 V
+   * - Source, PS0 drain-end unit
+     - 0.245 V
+     - 0.191 V
+     - 0.054 V
+   * - Source, PSC0
+     - 0.749 V
+     - 0.044 V
+     - 0.706 V
+
+The N1 branch spends 0.290 + 0.875 + 0.184 + 0.106 + 0.129 V and the 35 mV of
+VS, which is the whole 1.62 V. PC1 carries the slack, so a lower supply
+first takes it from PC1. N4 works in triode by design. N1 and NC1 are in
+weak inversion, where saturation needs about 4 UT (94 mV at 0 C) rather
+than the BSIM VDSsat shown, so by that rule N1 keeps 35 mV and NC1 12 mV.
+The smallest margins in saturation are those of the lvt PMOS reference and
+source units, 53 and 54 mV.
+
+
+7. Supply sensitivity at 1 MHz
+==============================
+
+At 1 MHz the response of an output current to supply ripple is set by the
+capacitance at the output node. A capacitance that carries the ripple draws
+2 pi f C per volt, which is 6.70 %/V per fF of a 93.8 nA output, so 1.49 fF
+alone reaches the 10 %/V of ``supply_sensitivity_stretch``. The sink
+output follows VDD through its load diode, so capacitance to VSS, or to
+``nc``, which its filter holds to VSS, counts. The source output is held
+near VSS by its load diode, so capacitance to VDD, to the n-well and to
+``pc`` counts. Adding 1.5 fF to the counting side raised the figure by
+9.95 %/V on the sink and 9.97 %/V on the source, and 10 fF on the other
+side changed it by less than 0.3 %/V. The contributions were found by
+one-off ``.ac`` runs at tt and 1.62 V on the schematic, each changing one
+capacitance (recorded with its deck in ``runs/supply_capacitance.txt``).
+They are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Capacitance
+     - C
+     - Sensitivity
+   * - Sink, pin of the load (to VSS)
+     - 2.0 fF
+     - 13.2 %/V
+   * - Sink, wire estimate (to VSS)
+     - 1.0 fF
+     - 6.6 %/V
+   * - Sink, NSC0 drain junction, area and perimeter
+     - 0.69 fF
+     - 4.6 %/V
+   * - Sink, NSC0 overlap to ``nc`` and gate-edge junction
+     - 0.74 fF
+     - 4.9 %/V
+   * - Sink, total (bench ``supply_ac``)
+     - 4.3 fF
+     - 29.0 %/V
+   * - Source, PSC0 drain junction to the n-well, area and perimeter
+     - 1.84 fF
+     - 12.4 %/V
+   * - Source, PSC0 gate-edge junction and overlap to ``pc``
+     - 1.66 fF
+     - 11.1 %/V
+   * - Source, pin and wire to VSS
+     - 0 fF
+     - 0.0 %/V
+   * - Source, total (bench ``supply_ac``)
+     - 3.5 fF
+     - 23.4 %/V
+
+The sink cannot meet 10 %/V under the standard loads, because their 2 fF
+pin and the 1 fF wire estimate give 20 %/V on their own. With no pin or
+wire load, the cascode alone leaves 10.1 %/V at W = 2, L = 0.5 um, 2.3 %/V
+at the smallest L = 0.5 um device and 8.6 %/V at L = 0.15 um, where the
+short cascode's output conductance adds to it. On the source the pin and
+wire cost nothing, and PSC0 makes almost all of the figure. A PSC0 of
+W = 2, L = 0.5 um would give 6.1 %/V and the smallest device 1.8 %/V, but a
+smaller PSC0 needs a larger gate drive and takes drain voltage from PS0,
+which keeps 54 mV at ss_cold (section 6). These variants were not run
+against any row. The stretch row therefore stays missed at 28.6 %/V, bound
+by the load's own pin on the sinks. The sensitivity from 100 Hz to 10 MHz
+is shown below (bench ``supply_ac``, tt, 1.8 V, extracted core, start-up
+and cascode). It peaks near 35 %/V at 20 to 30 kHz, below the 1 MHz of
+the rows.
+
+.. image:: supply_ac_tt.png
+
+@@DRIFT@@
+
+9. Differences from the published design
+========================================
+
+The loop is the one of Oguey and Aebischer, "CMOS Current Reference without
+Resistance" (section 2, Fig. 1b). Its design example (section 4, Table 1)
+is a 10 nA reference in a 2 um technology. The differences of spuribias are
+given in the next table, each with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 26 32
+
+   * - Item
+     - Published example
+     - spuribias
+     - Reason
+   * - Current
+     - 10 nA
+     - 94 nA at tt (100 nA nominal)
+     - The specification asks for 100 nA a output. The current is set by
+       the N3/N4 lengths, with no output gain.
+   * - K1
+     - 6, N1 of six W = 100, L = 4 um units over one
+     - 4, N1 of 16 and N2 of 4 units of W = 100, L = 0.15 um
+     - Only the L = 0.15 um bin of nfet_01v8 gives VS within 3 % of
+       UT ln K1 at tt. The other lengths give 11 to 27 % more, because the
+       kit's weak-inversion slope is not one plus its body-effect slope
+       (design note 1.1). Four N2 units take the middle of a 4 x 5 common
+       centroid.
+   * - K2
+     - 4, from P3 of four P1 units, with N3 = N4
+     - 4, from N3 of eight and N4 of two units in series, with P3 = P1
+     - Every PMOS of the core is then one unit and every branch carries the
+       loop current, so the mirror has one unit geometry to match.
+   * - N3/N4 length
+     - single devices of W = 4, L = 710 um
+     - strings of W = 1, L = 13.5 um units, 108 and 27 um in all
+     - The kit's nfet_01v8 bins end at L = 20.2 um, so long devices are
+       series strings of one unit (finding 2 of ``doc/design_review.rst``).
+       The unit length was cut from 17.5 to 13.5 um to bring the loop from
+       77 to 94 nA (design note 2).
+   * - Mirrors
+     - single PMOS mirror P1 to P3, no cascodes
+     - low-voltage cascodes on every PMOS of the core, two NMOS cascodes
+       over N1 and one over N2, outputs through cascoded reference diodes
+       with 0.8 pF MIM filters
+     - At L = 0.15 um the pair's DIBL turns the supply into VS, so N1's
+       drain is held by two cascodes (design notes 1.2 and 1.3). The
+       filters and the reference diodes keep 1 MHz supply ripple off the
+       outputs (finding 5).
+   * - Start-up
+     - none given; the zero-current crossing of Fig. 2 is left to the
+       circuit
+     - a latch that injects into ``pg`` until N3 carries 25 to 60 nA, then
+       removes its own pull-up
+     - Without a start-up the loop can rest at zero current. The latch
+       draws at most 0.011 nA once released (design notes 3.1 to 3.6).
+   * - Slope factor
+     - n squared in the current, equation (5)
+     - a of N3/N4 to the first power, and rho of the pair
+     - With N3 written as beta3 / (2 a) (VG - VT)^2 and N4 as
+       beta4 (VG - VT - a VS / 2) VS, a enters the closed form once. The
+       pair's own slope factor on the short bin does not follow the loop
+       (finding 10 of ``doc/design_review.rst``).
+
+The published measurements follow beta4 as T^-m with m = 1.5 (section 5).
+The fits of section 3.1 give m = 1.46 to 1.51 on the kit's devices, so the
+current still rises as about T^0.5 times rho squared, which is the 10.6 %
+drift of section 2.
+
+10. Layout
+==========
+
+Each drawn block is a Magic Tcl script under ``layout/`` that places the
+kit's generated devices and joins them with straight wires (``make
+layout``). Each has its own configuration ``signoff/CELL.toml``, which runs
+the kit's DRC decks, LVS against the schematic, the extraction and one row
+on the block alone at the three corners. The drawn blocks are listed below
+with the figures of the last run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 30 20
+
+   * - Block
+     - Area
+     - Wiring
+     - Own row
+     - Worst
+   * - ``spuribias_core``
+     - 10 900 um2
+     - 1 223 fF
+     - ``loop_current``, 70 to 140 nA
+     - 90.6 nA (ff_hot)
+   * - ``spuribias_startup``
+     - 2 478 um2
+     - 259 fF
+     - ``startup_kick``, at least 300 nA, and ``startup_release``, at most
+       1 nA
+     - 642 nA, 0.011 nA
+   * - ``spuribias_cascode``
+     - 5 264 um2
+     - 351 fF
+     - ``cascode_headroom``, at least 0.05 V
+     - 0.114 V (ss_cold)
+
+In the core, the 20 pair units form a common centroid of 4 rows of 5, with
+the four N2 units in the two inner positions of the two middle rows, a
+dummy at each row end and p-tap strips between the rows. The cascodes and
+the N3/N4 row sit beside the array. The N3/N4 units are turned together,
+with N4's two units in the middle and a dummy at each end, and P1 and P2
+sit side by side in the middle of the PMOS row. The pictures below are drawn
+by ``make layout-plots`` from the GDS files.
+
+.. image:: layout_core.png
+
+.. image:: layout_startup.png
+
+.. image:: layout_cascode.png

@@ -44,7 +44,9 @@ their layouts (capacitance only). The output block is not drawn, so it is
 simulated from its schematic with junction areas and estimated wire loads,
 as are the wires between the blocks. signoff therefore reports every row as
 met "on the schematic". Each output is loaded by a diode-connected
-W = 4, L = 4 um device.
+W = 4, L = 4 um device. The datasheet, `doc/datasheet.rst`, gives the same
+table with the model, the device laws, the mismatch budget, the headroom and
+the supply sensitivity behind it.
 
 | Row | Limit | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -52,8 +54,8 @@ W = 4, L = 4 um device.
 | iout | 70 to 140 nA | 90.6 nA | ff_hot, 1.62 V | extracted | `powerup` |
 | startup_time | at most 100 us | 67.9 us | ff_hot, 1.62 V | extracted | `powerup` |
 | stability | at most 50 us | 31.9 us | ss_cold | extracted | `step` |
-| line_regulation | at most 2 %/V | 0.32 %/V (0.24 at tt) | ss_cold | extracted | `line` |
-| supply_sensitivity | at most 40 %/V | 28.6 %/V (28.2 at tt) | ss_cold, 1.62 V | extracted | `supply_ac` |
+| line_regulation | at most 2 %/V | 0.32 %/V | ss_cold | extracted | `line` |
+| supply_sensitivity | at most 40 %/V | 28.6 %/V | ss_cold, 1.62 V | extracted | `supply_ac` |
 | supply_sensitivity_stretch | at most 10 %/V | 28.6 %/V, missed | ss_cold, 1.62 V | extracted | `supply_ac` |
 | drift | at most 20 % | 10.6 % | tt, 1.62 V | extracted | `drift` |
 | drift_stretch | at most 10 % | 10.6 %, missed | tt, 1.62 V | extracted | `drift` |
@@ -62,30 +64,28 @@ W = 4, L = 4 um device.
 | power | at most 2 uW | 1.52 uW | tt | extracted | `power` |
 | weak_inversion_law | at most 5 % | 1.9 % | tt | extracted | `laws` |
 | strong_inversion_law | at most 5 % | 2.8 % (N4) | tt | extracted | `laws` |
-| model_agreement | at most 5 % | not measured | | | no model yet |
+| model_agreement | at most 5 % | 2.5 % | ff_hot, 70 C | extracted | `model` |
 | pmos_mirror_overdrive (own row) | at least 0.2 V | 0.226 V | ss_cold | extracted | `inversion` |
 | startup_idle (own row) | at most 1 nA | 0.011 nA | ss_cold, 1.98 V | extracted | `startup_idle` |
 | restart_time (own row) | at most 100 us | 68.2 us | ff_hot, 1.62 V | extracted | `restart` |
 
-The two stretch rows gate nothing and are missed. The own row
-`restart_time` drops the supply to 0 V for 2 ms and brings it back over
-1 ms and over 10 us, timed like `startup_time`. The mismatch rows read 0.056
-on the schematic of the first cut and 0.047 and 0.051 here. Each is an estimate
-from 30 samples, whose own standard error is about 13 %, and the extracted
-netlist draws every finger of a unit on its own. Every item not yet built,
-the model and its fault among them, is listed in `signoff/pending`. The
-margins of the worst stacks at ss_cold, taken on the schematic, are recorded
-in `runs/headroom_ss_cold.txt`.
+The two stretch rows gate nothing and are missed. Three recorded attempts
+at `drift_stretch` and the output-node capacitance that bounds
+`supply_sensitivity_stretch` are given in the datasheet (sections 8 and 7)
+and in `doc/design_notes.rst`. The own row `restart_time` drops the supply
+to 0 V for 2 ms and brings it back over 1 ms and over 10 us, timed like
+`startup_time`. Each mismatch figure is an estimate from 30 samples, whose
+own standard error is about 13 %.
 
-The curves below come from the `powerup` and `drift` benches at tt, with the
-three drawn blocks extracted (`make plots`). After the kick the outputs
-overshoot to about 0.7 uA and fall back within 10 % of their final value
-some 45 us later, while the filter capacitors charge. No row of the
-specification bounds the overshoot.
-
-![Power-up at tt](doc/powerup_tt.png)
-
-![Drift at tt](doc/drift_tt.png)
+The Verilog-A model `model/spuribias.va` gives the six output currents from
+the closed form of the loop. The `model` bench fits its parameters on copies
+of the core's devices at 0, 27 and 70 C at the corner of its run, and
+compares the model with the whole circuit at each corner and temperature.
+Two planted faults are caught: the start-up with its injector's gates tied
+off, in the schematic and the layout, leaves the outputs at a few pA and
+fails `iout_typical`, and N1 with 14 units in place of 16, in both views,
+moves the circuit 18.7 to 24.2 % from the model and fails
+`model_agreement`.
 
 Runs outside CI are recorded under `runs/`. `runs/crossings.txt` holds the
 locked corners at the other end of the temperature range, for the whole
@@ -96,9 +96,17 @@ N1 cascode mends (`doc/design_notes.rst`, note 1.3). `runs/mismatch_corners.txt`
 holds 30 mismatch samples of the power-up at ss_cold and at ff_hot, with the
 least and greatest current and the settling time of each. On the extracted
 core, start-up and cascode bias, every sample started, within 84 to 106 nA
-at ss_cold and 81 to 99 nA at ff_hot, and settled within 69.2 us. The
-planted start-up fault, an injector with its gates tied off in the schematic and the
-layout, leaves the outputs at a few pA and fails `iout_typical`.
+at ss_cold and 81 to 99 nA at ff_hot, and settled within 69.2 us.
+`runs/laws_corners.txt` holds the device laws at every corner and
+temperature. The weak-inversion figure passes 5 % at ss_cold (7.3 to 8.5 %)
+and at ff_hot above 0 C (5.1 and 6.1 %), where its row does not bind.
+`runs/headroom_ss_cold.txt`, `runs/mismatch_budget.txt` and
+`runs/supply_capacitance.txt` hold the stack headroom at ss_cold, the
+mismatch budget and the output-node capacitance runs.
+
+![Power-up at tt](doc/powerup_tt.png)
+
+![Drift at tt](doc/drift_tt.png)
 
 ## 3. Drawn blocks
 
@@ -137,19 +145,21 @@ The commands below are run from the project's root.
 
 | Command | Action |
 |---|---|
-| `make` | powers the whole circuit up at tt and prints the six output currents and settling times |
+| `make` | draws the blocks, builds the model, powers the whole circuit up at tt and prints the six output currents and settling times, then the model's six currents beside the circuit's at tt, 27 C |
+| `make model` | compiles `model/spuribias.va` with OpenVAF into `build/model/spuribias.osdi` |
 | `make layout` | draws the core, the start-up and the cascode bias into `build/layout/` |
-| `make test` | draws the blocks, runs pytest on the measurements, then `signoff run` on every configuration in `signoff/` |
-| `make headroom` | records the stack margins at ss_cold, on the schematic, in `runs/headroom_ss_cold.txt` |
+| `make test` | draws the blocks, builds the model, runs pytest on the measurements, then `signoff run` on every configuration in `signoff/` |
+| `make headroom` | records VDS, VDSsat and margin of the worst stacks at ss_cold, on the schematic, in `runs/headroom_ss_cold.txt` |
+| `make budget` | records the mismatch budget and a 30-sample run at tt, on the schematic, in `runs/mismatch_budget.txt` |
+| `make laws-corners` | records the device laws at every corner and at 0, 27 and 70 C in `runs/laws_corners.txt` |
 | `make crossings` | records the temperature and passive crossings in `runs/crossings.txt` and `runs/crossings_cap.txt` |
 | `make mismatch-corners` | records 30 mismatch samples of the power-up at ss_cold and ff_hot in `runs/mismatch_corners.txt` |
-| `make plots` | draws `doc/powerup_tt.png` and `doc/drift_tt.png` from fresh tt runs |
+| `make plots` | draws the power-up, drift, supply sensitivity and law plots of `doc/` from fresh tt runs |
 | `make layout-plots` | draws `doc/layout_*.png` from the GDS files |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
-`SIGNOFF OPEN` means that every failure is on the pending list. The three
-analog configurations end in `SIGNOFF PASS`, and `signoff/spuribias.toml`
-ends in `SIGNOFF OPEN` while the model is missing. On an eight-core machine
+`SIGNOFF OPEN` means that every failure is on the pending list. Every
+configuration in `signoff/` ends in `SIGNOFF PASS`. On an eight-core machine
 whose packages were already installed, `.ci/run` in a clean clone took 96 s.
 
 ## 5. Tools
@@ -160,6 +170,7 @@ The project needs the following tools, all found on the PATH.
 |---|---|
 | signoff | the project's sign-off: runs the benches at every corner and judges each row, DRC, LVS and extraction |
 | ngspice 45 | every simulation |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Magic | draws the blocks from the kit's device generators |
 | Netgen, KLayout | LVS and DRC, run by signoff |
 | SKY130 kit in `$PDK_ROOT` | device models, device generators and rule decks |
@@ -179,9 +190,10 @@ The folders of the project are listed below.
 |---|---|
 | `cells/` | the four leaf blocks and the top level |
 | `layout/` | the Magic scripts of the drawn blocks |
-| `benches/` | ngspice decks, one for each figure family, the standard loads and the copies of the N3/N4 strings for the law fits |
-| `measure/` | Python measurements run after each deck |
+| `model/` | the Verilog-A model of the loop |
+| `benches/` | ngspice decks, one for each figure family, the standard loads and the copies of the core's units for the law and model fits |
+| `measure/` | Python measurements run after each deck, the model fit and the mismatch budget |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes and the pictures |
+| `doc/` | the datasheet, the design review table, the design notes, the pictures and their scripts |
 | `runs/` | records of runs made outside CI, and the configuration of the passive crossings |
