@@ -17,14 +17,14 @@ Vpg  pdio pg 0
 * no current until 100 us, then 100 nA from a 1 GOhm Norton source
 In3  VDD n3g pwl(0 0 100u 0 110u 100n)
 Rn3  n3g 0 1g
-XN3a n3g n3g n3_1 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3b n3_1 n3g n3_2 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3c n3_2 n3g n3_3 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3d n3_3 n3g n3_4 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3e n3_4 n3g n3_5 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3f n3_5 n3g n3_6 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3g n3_6 n3g n3_7 0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3h n3_7 n3g 0    0 sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3a n3g n3g n3_1 0 sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN3b n3_1 n3g n3_2 0 sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN3c n3_2 n3g n3_3 0 sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN3d n3_3 n3g n3_4 0 sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN3e n3_4 n3g n3_5 0 sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN3f n3_5 n3g n3_6 0 sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN3g n3_6 n3g n3_7 0 sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN3h n3_7 n3g 0    0 sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ---- device ------------------------------------------------------------------
 Xdut    su_vdd 0 pg n3g spuribias_startup

@@ -75,23 +75,26 @@ XN4 vs n3g VSS spuribias_core_n4
 .ends spuribias_core
 
 * =============================================================================
-* Group MNB strings, one unit W = 1, L = 13.5 um
+* Group MNB strings, one unit W = 1.5, L = 20 um
 * =============================================================================
+* W/L near 1/13.5 sets the loop near 100 nA. The kit's mobility falls faster
+* with temperature in wider units, so W = 1.5 um at the longest modelled L
+* brings the drift from 10.6 to 8.4 % (design note 8.1).
 
 * N3 diode, strong inversion near 0.3 V overdrive
 .subckt spuribias_core_n3 d s
-XU1 d  d u1 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2 u1 d u2 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3 u2 d u3 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4 u3 d u4 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU5 u4 d u5 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU6 u5 d u6 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU7 u6 d u7 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU8 u7 d s  s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1 d  d u1 s sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU2 u1 d u2 s sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU3 u2 d u3 s sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU4 u3 d u4 s sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU5 u4 d u5 s sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU6 u5 d u6 s sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU7 u6 d u7 s sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU8 u7 d s  s sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends spuribias_core_n3
 
-* N4 in triode at VS, unit L set from the simulated loop current
+* N4 in triode at VS
 .subckt spuribias_core_n4 d g s
-XU1 d  g u1 s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2 u1 g s  s sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1 d  g u1 s sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU2 u1 g s  s sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends spuribias_core_n4

@@ -10,9 +10,9 @@ spuribias 100 nA bias generator IP
 =========
 
 spuribias is a resistorless bias generator for SKY130. It runs from one
-supply of 1.62 to 1.98 V over 0 to 70 C, sinks about 94 nA into each of
+supply of 1.62 to 1.98 V over 0 to 70 C, sinks about 101 nA into each of
 four NMOS outputs and sources the same from each of two PMOS outputs, and
-draws 1.52 uW at 1.8 V. The current is set by an Oguey-Aebischer loop. Two
+draws 1.64 uW at 1.8 V. The current is set by an Oguey-Aebischer loop. Two
 weak-inversion devices N1 and N2, of W/L ratio K1 = 4, force their source
 difference VS to about UT ln K1, and the resistor that would turn VS into a
 current is nfet_01v8 N4 in triode, gated by the diode-connected N3. With
@@ -42,7 +42,7 @@ Magic. The blocks are listed in the table below.
      - VDD VSS pg pc ng n3g
      - N1 (16 units) and N2 (4 units) of W = 100, L = 0.15 um, each with
        two stacked NMOS cascodes on N1 and one on N2. N3 (eight units in
-       series) and N4 (two units in series) of W = 1, L = 13.5 um. P1 to
+       series) and N4 (two units in series) of W = 1.5, L = 20 um. P1 to
        P5 of W = 5, L = 20 um on ``pg`` with cascodes on ``pc``.
    * - ``spuribias_startup``
      - VDD VSS pg n3g
@@ -91,7 +91,9 @@ output block is not drawn, so it is simulated from its schematic with
 junction areas and estimated wire loads. Every output is loaded by a
 diode-connected W = 4, L = 4 um device on a supply that follows VDD. The
 rows of the specification are listed below with their worst value and the
-corner where it occurs. The two stretch rows gate nothing and are missed.
+corner where it occurs. The two stretch rows gate nothing.
+``drift_stretch`` is met (section 8) and ``supply_sensitivity_stretch`` is
+missed (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -104,22 +106,22 @@ corner where it occurs. The two stretch rows gate nothing and are missed.
      - Bench
    * - iout_typical
      - 70 to 140 nA
-     - 93.9 nA
+     - 101.4 nA
      - tt
      - ``powerup``
    * - iout
      - 70 to 140 nA
-     - 90.6 nA
+     - 94.9 nA
      - ff_hot, 1.62 V
      - ``powerup``
    * - startup_time
      - at most 100 us
-     - 67.9 us
+     - 71.3 us
      - ff_hot, 1.62 V
      - ``powerup``
    * - stability
      - at most 50 us
-     - 31.9 us
+     - 29.9 us
      - ss_cold
      - ``step``
    * - line_regulation
@@ -129,57 +131,57 @@ corner where it occurs. The two stretch rows gate nothing and are missed.
      - ``line``
    * - supply_sensitivity
      - at most 40 %/V
-     - 28.6 %/V
-     - ss_cold, 1.62 V
+     - 26.9 %/V
+     - ff_hot, 1.62 V
      - ``supply_ac``
    * - supply_sensitivity_stretch
      - at most 10 %/V
-     - 28.6 %/V, missed
-     - ss_cold, 1.62 V
+     - 26.9 %/V, missed
+     - ff_hot, 1.62 V
      - ``supply_ac``
    * - drift
      - at most 20 %
-     - 10.6 %
+     - 8.4 %
      - tt, 1.62 V
      - ``drift``
    * - drift_stretch
      - at most 10 %
-     - 10.6 %, missed
+     - 8.4 %
      - tt, 1.62 V
      - ``drift``
    * - mismatch_sink
      - sigma/mean at most 0.08
-     - 0.047
+     - 0.059
      - tt, 30 samples
      - ``mismatch``
    * - mismatch_source
      - sigma/mean at most 0.08
-     - 0.051
+     - 0.061
      - tt, 30 samples
      - ``mismatch``
    * - power
      - at most 2 uW
-     - 1.52 uW
+     - 1.64 uW
      - tt
      - ``power``
    * - weak_inversion_law
      - at most 5 %
-     - 1.9 %
+     - 2.0 %
      - tt
      - ``laws``
    * - strong_inversion_law
      - at most 5 %
-     - 2.8 % (N4)
+     - 2.9 % (N4)
      - tt
      - ``laws``
    * - model_agreement
      - at most 5 %
-     - 2.5 %
+     - 2.4 %
      - ff_hot, 70 C
      - ``model``
    * - pmos_mirror_overdrive (own row)
      - at least 0.2 V
-     - 0.226 V
+     - 0.238 V
      - ss_cold
      - ``inversion``
    * - startup_idle (own row)
@@ -189,7 +191,7 @@ corner where it occurs. The two stretch rows gate nothing and are missed.
      - ``startup_idle``
    * - restart_time (own row)
      - at most 100 us
-     - 68.2 us
+     - 72.6 us
      - ff_hot, 1.62 V
      - ``restart``
 
@@ -200,12 +202,12 @@ start-up draws once the loop runs, and the restart after a 2 ms outage of
 the supply. Both planted faults of the configuration are caught. The
 start-up with its injector tied off leaves the outputs at 0.0016 nA and
 fails ``iout_typical``, and 14 N1 units in place of 16 move the circuit
-18.7 to 24.2 % away from the model and fail ``model_agreement``.
+18.7 to 23.8 % away from the model and fail ``model_agreement``.
 
 The power-up at tt after the 10 us and the 1 ms ramp is shown below (bench
 ``powerup``, tt, 1.8 V, extracted core, start-up and cascode). The outputs
 overshoot to about 0.7 uA after the kick and fall back within 10 % of their
-final value some 45 us later, while the filter capacitors charge. No row of
+final value some 42 us later, while the filter capacitors charge. No row of
 the specification bounds the overshoot.
 
 .. image:: powerup_tt.png
@@ -261,26 +263,26 @@ The fitted values at each corner are given in the next table (bench
      - rho (27 C)
      - rho_tc
    * - tt
-     - 1.165
-     - 8.58 uA/V2
-     - 1.49
-     - 202 ppm/K
-     - 1.024
-     - -232 ppm/K
+     - 1.175
+     - 9.18 uA/V2
+     - 1.57
+     - 164 ppm/K
+     - 1.025
+     - -237 ppm/K
    * - ss_cold
-     - 1.173
-     - 8.09 uA/V2
-     - 1.51
-     - 200 ppm/K
+     - 1.183
+     - 8.83 uA/V2
+     - 1.60
+     - 190 ppm/K
      - 1.088
-     - -213 ppm/K
+     - -215 ppm/K
    * - ff_hot
-     - 1.153
-     - 9.05 uA/V2
-     - 1.46
-     - 150 ppm/K
-     - 0.948
-     - -330 ppm/K
+     - 1.163
+     - 9.52 uA/V2
+     - 1.54
+     - 148 ppm/K
+     - 0.949
+     - -338 ppm/K
 
 3.2 Model against the circuit
 -----------------------------
@@ -289,7 +291,7 @@ The bench then runs the model and the whole circuit at the run's
 temperature, under the standard loads, and prints the error of each output.
 The sinks and the sources are compared in the next table (bench ``model``,
 extracted core, start-up and cascode, schematic outputs). The worst error is
-2.5 % at ff_hot and 70 C, against 5 % for ``model_agreement``.
+2.4 % at ff_hot and 70 C, against 5 % for ``model_agreement``.
 
 .. list-table::
    :header-rows: 1
@@ -304,67 +306,67 @@ extracted core, start-up and cascode, schematic outputs). The worst error is
      - Source error
    * - tt
      - 0 C
-     - 90.18 nA
-     - 90.11 nA
-     - 90.17 nA
-     - 0.08 %
-     - 0.01 %
+     - 98.35 nA
+     - 98.19 nA
+     - 98.26 nA
+     - 0.16 %
+     - 0.09 %
    * - tt
      - 27 C
-     - 93.94 nA
-     - 93.90 nA
-     - 93.96 nA
-     - 0.04 %
-     - 0.03 %
+     - 101.53 nA
+     - 101.40 nA
+     - 101.47 nA
+     - 0.13 %
+     - 0.06 %
    * - tt
      - 70 C
-     - 99.40 nA
-     - 100.03 nA
-     - 100.10 nA
-     - 0.63 %
-     - 0.70 %
+     - 106.06 nA
+     - 106.72 nA
+     - 106.79 nA
+     - 0.61 %
+     - 0.68 %
    * - ss_cold
      - 0 C
-     - 96.57 nA
-     - 95.66 nA
-     - 95.69 nA
-     - 0.95 %
-     - 0.92 %
+     - 107.28 nA
+     - 106.40 nA
+     - 106.43 nA
+     - 0.82 %
+     - 0.80 %
    * - ss_cold
      - 27 C
-     - 100.50 nA
-     - 99.75 nA
-     - 99.78 nA
-     - 0.75 %
+     - 110.72 nA
+     - 109.93 nA
+     - 109.97 nA
      - 0.72 %
+     - 0.69 %
    * - ss_cold
      - 70 C
-     - 106.22 nA
-     - 106.07 nA
-     - 106.11 nA
-     - 0.14 %
-     - 0.11 %
+     - 115.66 nA
+     - 115.46 nA
+     - 115.51 nA
+     - 0.17 %
+     - 0.13 %
    * - ff_hot
      - 0 C
-     - 81.02 nA
-     - 82.52 nA
-     - 82.61 nA
-     - 1.82 %
+     - 86.71 nA
+     - 88.31 nA
+     - 88.40 nA
+     - 1.81 %
      - 1.92 %
    * - ff_hot
      - 27 C
-     - 84.09 nA
-     - 85.37 nA
-     - 85.45 nA
-     - 1.50 %
-     - 1.59 %
+     - 89.25 nA
+     - 90.52 nA
+     - 90.61 nA
+     - 1.41 %
+     - 1.51 %
    * - ff_hot
      - 70 C
-     - 88.40 nA
-     - 90.61 nA
-     - 90.70 nA
-     - 2.44 %
-     - 2.53 %
+     - 92.72 nA
+     - 94.92 nA
+     - 95.01 nA
+     - 2.32 %
+     - 2.42 %
 
 A corner's supply stays at its own value (1.8, 1.62 and 1.98 V) at every
 temperature of this table. The model has no supply term, which a line
@@ -393,49 +395,49 @@ cascode, schematic outputs, recorded in ``runs/laws_corners.txt``).
      - N4 triode law
    * - tt
      - 0 C
-     - 2.56 %
-     - 0.59 %
-     - 2.68 %
+     - 2.67 %
+     - 0.71 %
+     - 2.74 %
    * - tt
      - 27 C
-     - 1.93 %
-     - 1.05 %
-     - 2.77 %
+     - 2.01 %
+     - 1.17 %
+     - 2.93 %
    * - tt
      - 70 C
-     - 1.25 %
-     - 1.53 %
-     - 2.84 %
+     - 1.31 %
+     - 1.52 %
+     - 2.87 %
    * - ss_cold
      - 0 C
-     - 8.53 %, over 5 %
-     - 0.79 %
+     - 8.66 %, over 5 %
+     - 0.89 %
+     - 2.67 %
+   * - ss_cold
+     - 27 C
+     - 8.07 %, over 5 %
+     - 1.17 %
      - 2.61 %
    * - ss_cold
-     - 27 C
-     - 7.96 %, over 5 %
-     - 1.18 %
-     - 2.64 %
-   * - ss_cold
      - 70 C
-     - 7.25 %, over 5 %
-     - 1.58 %
-     - 2.66 %
+     - 7.33 %, over 5 %
+     - 1.57 %
+     - 2.70 %
    * - ff_hot
      - 0 C
-     - 4.13 %
-     - 0.30 %
-     - 2.78 %
+     - 4.02 %
+     - 0.44 %
+     - 2.84 %
    * - ff_hot
      - 27 C
-     - 5.13 %, over 5 %
-     - 0.73 %
-     - 2.74 %
+     - 5.05 %, over 5 %
+     - 0.98 %
+     - 3.11 %
    * - ff_hot
      - 70 C
-     - 6.06 %, over 5 %
-     - 1.43 %
-     - 3.12 %
+     - 6.02 %, over 5 %
+     - 1.29 %
+     - 2.93 %
 
 The strong-inversion laws hold within 3.2 % everywhere. The weak-inversion
 figure passes 5 % at every ss_cold point and at ff_hot above 0 C. On the
@@ -444,8 +446,8 @@ move apart with the process corner, so VS sits 7 to 9 % above UT ln K1 at
 ss and 4 to 6 % below it at ff (design note 1.1 gives the choice of the
 bin at tt). The loop current goes as VS squared, so that shift is the
 largest term of the current's spread over the process corners. At 27 C the
-model gives 100.5 nA at ss and 84.1 nA at ff against 93.9 nA at tt, and
-rho squared alone accounts for +12.9 % and -14.3 % of that (section 3.1).
+model gives 110.7 nA at ss and 89.3 nA at ff against 101.5 nA at tt, and
+rho squared alone accounts for +12.7 % and -14.3 % of that (section 3.1).
 The model takes rho from the same pair, so it follows the shift.
 
 The fits at tt are shown below (bench ``laws``, tt, 1.8 V, extracted core,
@@ -462,8 +464,8 @@ The kit models device mismatch as a threshold shift of sigma = A / sqrt(W L)
 a device, with A = 3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8 and
 10.89 mV um for pfet_01v8_lvt. The kit multiplies the whole nfet_01v8
 threshold term, its mismatch draw included, by a geometry factor, which is
-1.38 for the pair units and 1.21 for the W = 1 um units, and the budget
-takes that factor in. Each term is the simulated sensitivity of the output
+1.38 for the pair units, 1.12 for the N3/N4 units and 1.21 for the
+W = 1 um output units, and the budget takes that factor in. Each term is the simulated sensitivity of the output
 current to a threshold shift times the sigma of its devices. The
 sensitivity is taken by moving the gates of one group by +1 and -1 mV in a
 copy of the schematic netlists, at tt, 1.8 V and 27 C, and reading the
@@ -484,37 +486,39 @@ the Monte Carlo figures of the ``mismatch`` bench.
      - Source
    * - Weak-inversion pair
      - N1 (16 units), N2 (4 units)
-     - 0.0300
-     - 0.0300
+     - 0.0298
+     - 0.0298
    * - N3/N4 beta ratio
      - N3 (8 units in series), N4 (2 units in series)
-     - 0.0071
-     - 0.0071
+     - 0.0044
+     - 0.0044
    * - Core mirror ratio
      - P1, P2, P3
-     - 0.0357
-     - 0.0357
+     - 0.0348
+     - 0.0348
    * - Output mirrors
      - PO, NR, NS (sink), PO, NR, NL, PR, PS (source)
-     - 0.0124
-     - 0.0173
+     - 0.0121
+     - 0.0168
    * - Root sum of squares
      - schematic, tt
-     - 0.0488
-     - 0.0503
+     - 0.0476
+     - 0.0490
    * - Monte Carlo, 30 samples
      - schematic, tt
-     - 0.0549
-     - 0.0542
+     - 0.0539
+     - 0.0532
    * - Monte Carlo, 30 samples
      - extracted core, start-up and cascode, tt
-     - 0.0466
-     - 0.0506
+     - 0.0589
+     - 0.0613
 
 A sigma estimated from 30 samples has a standard error of about 13 %, and
-the root sum of squares lies within it of both Monte Carlo runs. The other
-devices (cascodes, cascode-gate branches and the cascode bias) add 0.0009 in
-quadrature. The largest single terms of the sink are given below.
+the root sum of squares lies within it of the schematic run and about 1.5
+standard errors below the extracted one. The other devices (cascodes,
+cascode-gate branches and the cascode bias) added 0.0009 in quadrature in a
+one-off run of the same method with the earlier N3/N4 units of W = 1 um,
+which left those devices unchanged. The largest single terms of the sink are given below.
 
 .. list-table::
    :header-rows: 1
@@ -526,28 +530,28 @@ quadrature. The largest single terms of the sink are given below.
      - Contribution
    * - P1
      - 0.586 mV
-     - -5.40 %/mV
-     - 0.0316
+     - -5.26 %/mV
+     - 0.0308
    * - N2 (4 units)
      - 0.596 mV
-     - +4.49 %/mV
-     - 0.0268
+     - +4.46 %/mV
+     - 0.0266
    * - N1 (16 units)
      - 0.298 mV
-     - -4.50 %/mV
-     - 0.0134
+     - -4.46 %/mV
+     - 0.0133
    * - P2
      - 0.586 mV
-     - +2.20 %/mV
-     - 0.0129
+     - +2.15 %/mV
+     - 0.0126
    * - P3
      - 0.586 mV
-     - +1.80 %/mV
-     - 0.0105
+     - +1.74 %/mV
+     - 0.0102
    * - PO
      - 0.586 mV
-     - +1.39 %/mV
-     - 0.0082
+     - +1.37 %/mV
+     - 0.0080
 
 P1 is the largest term because it is the diode of the core mirror, which
 P2, P3 and PO all follow, and its sensitivity is the sum of theirs. The
@@ -574,85 +578,85 @@ string is given by its unit at the drain end.
      - VDSsat
      - Margin
    * - N1 branch, P1
-     - 0.290 V
-     - 0.101 V
-     - 0.189 V
+     - 0.295 V
+     - 0.105 V
+     - 0.190 V
    * - N1 branch, PC1
-     - 0.875 V
-     - 0.050 V
-     - 0.824 V
+     - 0.877 V
+     - 0.051 V
+     - 0.826 V
    * - N1 branch, NU1
-     - 0.184 V
+     - 0.171 V
      - 0.037 V
-     - 0.147 V
+     - 0.134 V
    * - N1 branch, NC1
-     - 0.106 V
+     - 0.111 V
      - 0.037 V
-     - 0.070 V
+     - 0.074 V
    * - N1 branch, N1
-     - 0.129 V
+     - 0.131 V
      - 0.039 V
-     - 0.091 V
+     - 0.092 V
    * - N1 branch, N4 drain-end unit (triode)
      - 0.018 V
      - 0.256 V
      - -0.238 V
    * - N3 branch, P3
-     - 0.287 V
-     - 0.101 V
-     - 0.186 V
-   * - N3 branch, PC3
-     - 0.435 V
-     - 0.051 V
-     - 0.384 V
-   * - N3 branch, N3 drain-end unit
-     - 0.718 V
+     - 0.292 V
      - 0.105 V
-     - 0.613 V
+     - 0.187 V
+   * - N3 branch, PC3
+     - 0.433 V
+     - 0.052 V
+     - 0.381 V
+   * - N3 branch, N3 drain-end unit
+     - 0.715 V
+     - 0.105 V
+     - 0.610 V
    * - Sink, load diode
-     - 1.073 V
-     - 0.063 V
-     - 1.010 V
+     - 1.079 V
+     - 0.065 V
+     - 1.014 V
    * - Sink, NSC0
-     - 0.261 V
-     - 0.041 V
-     - 0.220 V
-   * - Sink, NS0 drain-end unit
-     - 0.235 V
-     - 0.124 V
-     - 0.111 V
-   * - PMOS reference, PR drain-end unit
      - 0.244 V
-     - 0.191 V
-     - 0.053 V
-   * - PMOS reference, PRC
-     - 0.585 V
-     - 0.044 V
-     - 0.542 V
-   * - PMOS reference, NLC
-     - 0.425 V
      - 0.041 V
-     - 0.384 V
-   * - PMOS reference, NL drain-end unit
-     - 0.237 V
-     - 0.124 V
-     - 0.113 V
-   * - Source, PS0 drain-end unit
+     - 0.202 V
+   * - Sink, NS0 drain-end unit
+     - 0.244 V
+     - 0.130 V
+     - 0.115 V
+   * - PMOS reference, PR drain-end unit
      - 0.245 V
-     - 0.191 V
-     - 0.054 V
-   * - Source, PSC0
-     - 0.749 V
+     - 0.200 V
+     - 0.046 V
+   * - PMOS reference, PRC
+     - 0.597 V
      - 0.044 V
-     - 0.706 V
+     - 0.553 V
+   * - PMOS reference, NLC
+     - 0.396 V
+     - 0.041 V
+     - 0.355 V
+   * - PMOS reference, NL drain-end unit
+     - 0.246 V
+     - 0.130 V
+     - 0.116 V
+   * - Source, PS0 drain-end unit
+     - 0.246 V
+     - 0.200 V
+     - 0.046 V
+   * - Source, PSC0
+     - 0.740 V
+     - 0.044 V
+     - 0.696 V
 
-The N1 branch spends 0.290 + 0.875 + 0.184 + 0.106 + 0.129 V and the 35 mV of
+The N1 branch spends 0.295 + 0.877 + 0.171 + 0.110 + 0.131 V and about 36 mV of
 VS, which is the whole 1.62 V. PC1 carries the slack, so a lower supply
 first takes it from PC1. N4 works in triode by design. N1 and NC1 are in
 weak inversion, where saturation needs about 4 UT (94 mV at 0 C) rather
-than the BSIM VDSsat shown, so by that rule N1 keeps 35 mV and NC1 12 mV.
+than the BSIM VDSsat shown, so by that rule N1 keeps 37 mV and NC1 16 mV.
 The smallest margins in saturation are those of the lvt PMOS reference and
-source units, 53 and 54 mV.
+source units, 46 and 47 mV.
 
 
 7. Supply sensitivity at 1 MHz
@@ -660,14 +664,14 @@ source units, 53 and 54 mV.
 
 At 1 MHz the response of an output current to supply ripple is set by the
 capacitance at the output node. A capacitance that carries the ripple draws
-2 pi f C per volt, which is 6.70 %/V per fF of a 93.8 nA output, so 1.49 fF
+2 pi f C per volt, which is 6.21 %/V per fF of a 101.3 nA output, so 1.61 fF
 alone reaches the 10 %/V of ``supply_sensitivity_stretch``. The sink
 output follows VDD through its load diode, so capacitance to VSS, or to
 ``nc``, which its filter holds to VSS, counts. The source output is held
 near VSS by its load diode, so capacitance to VDD, to the n-well and to
 ``pc`` counts. Adding 1.5 fF to the counting side raised the figure by
-9.95 %/V on the sink and 9.97 %/V on the source, and 10 fF on the other
-side changed it by less than 0.3 %/V. The contributions were found by
+9.21 %/V on the sink and 9.22 %/V on the source, and 10 fF on the other
+side changed it by less than 0.2 %/V. The contributions were found by
 one-off ``.ac`` runs at tt and 1.62 V on the schematic, each changing one
 capacitance (recorded with its deck in ``runs/supply_capacitance.txt``).
 They are given in the next table.
@@ -681,50 +685,102 @@ They are given in the next table.
      - Sensitivity
    * - Sink, pin of the load (to VSS)
      - 2.0 fF
-     - 13.2 %/V
+     - 12.3 %/V
    * - Sink, wire estimate (to VSS)
      - 1.0 fF
-     - 6.6 %/V
+     - 6.1 %/V
    * - Sink, NSC0 drain junction, area and perimeter
      - 0.69 fF
-     - 4.6 %/V
+     - 4.3 %/V
    * - Sink, NSC0 overlap to ``nc`` and gate-edge junction
-     - 0.74 fF
-     - 4.9 %/V
+     - 0.72 fF
+     - 4.4 %/V
    * - Sink, total (bench ``supply_ac``)
      - 4.3 fF
-     - 29.0 %/V
+     - 26.6 %/V
    * - Source, PSC0 drain junction to the n-well, area and perimeter
      - 1.84 fF
-     - 12.4 %/V
+     - 11.4 %/V
    * - Source, PSC0 gate-edge junction and overlap to ``pc``
-     - 1.66 fF
-     - 11.1 %/V
+     - 1.69 fF
+     - 10.5 %/V
    * - Source, pin and wire to VSS
      - 0 fF
      - 0.0 %/V
    * - Source, total (bench ``supply_ac``)
      - 3.5 fF
-     - 23.4 %/V
+     - 21.9 %/V
 
 The sink cannot meet 10 %/V under the standard loads, because their 2 fF
-pin and the 1 fF wire estimate give 20 %/V on their own. With no pin or
-wire load, the cascode alone leaves 10.1 %/V at W = 2, L = 0.5 um, 2.3 %/V
-at the smallest L = 0.5 um device and 8.6 %/V at L = 0.15 um, where the
+pin and the 1 fF wire estimate give 18 %/V on their own. With no pin or
+wire load, the cascode alone leaves 9.4 %/V at W = 2, L = 0.5 um, 2.2 %/V
+at the smallest L = 0.5 um device and 7.7 %/V at L = 0.15 um, where the
 short cascode's output conductance adds to it. On the source the pin and
 wire cost nothing, and PSC0 makes almost all of the figure. A PSC0 of
-W = 2, L = 0.5 um would give 6.1 %/V and the smallest device 1.8 %/V, but a
+W = 2, L = 0.5 um would give 6.0 %/V and the smallest device 1.8 %/V, but a
 smaller PSC0 needs a larger gate drive and takes drain voltage from PS0,
-which keeps 54 mV at ss_cold (section 6). These variants were not run
-against any row. The stretch row therefore stays missed at 28.6 %/V, bound
-by the load's own pin on the sinks. The sensitivity from 100 Hz to 10 MHz
+which keeps 47 mV at ss_cold (section 6). These variants were not run
+against any row. The stretch row therefore stays missed at 26.9 %/V
+(ff_hot, 1.62 V, extracted core, start-up and cascode), bound by the load's
+own pin on the sinks. The sensitivity from 100 Hz to 10 MHz
 is shown below (bench ``supply_ac``, tt, 1.8 V, extracted core, start-up
-and cascode). It peaks near 35 %/V at 20 to 30 kHz, below the 1 MHz of
+and cascode). It peaks near 32 %/V at 20 to 40 kHz, below the 1 MHz of
 the rows.
 
 .. image:: supply_ac_tt.png
 
-@@DRIFT@@
+8. Drift
+========
+
+The loop current goes as beta4 times UT squared times rho squared, so as
+T^(2 - m) with the mobility exponent m near 1.5 (section 3.1). In the kit's
+model for L = 8 to 20 um and W = 1 to 3 um the mobility temperature
+exponent grows with the width, as ute + wute / W, from about -1.32 at
+W = 1 um to -1.56 at W = 1.5 um. The N3/N4 units were therefore widened
+from W = 1, L = 13.5 um to W = 1.5, L = 20 um, which keeps the string counts
+and almost the same W/L. Three unit geometries were tried, each on the
+schematic with the bench of every transistor row at that row's corners
+(``doc/design_notes.rst``, notes 8.1 to 8.3). They are compared in the next
+table, with the worst value over the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 18 20
+
+   * - N3 + N4 units
+     - Drift
+     - startup_time
+     - restart_time
+     - Outcome
+   * - 8 + 2 of W = 1, L = 13.5 um
+     - 10.58 %
+     - 65.7 us
+     - 65.8 us
+     - before
+   * - 8 + 2 of W = 1.5, L = 20 um
+     - 8.42 %
+     - 69.2 us
+     - 70.1 us
+     - kept
+   * - 16 + 4 of W = 3, L = 20 um
+     - 6.56 %
+     - 99.4 us
+     - no restart at ss_cold
+     - reverted
+   * - 12 + 3 of W = 2, L = 20 um
+     - 7.67 %
+     - 87.6 us
+     - 89.0 us
+     - reverted
+
+The wider units keep beta4 only with more of them in series, and the gate
+area that they put on ``n3g`` slows the start-up. At W = 3 um the loop no
+longer restarted after the 2 ms outage at ss_cold and 1.62 V, and at
+W = 2 um the start-up lost 18 us of its margin for 0.75 % of drift. With the
+kept units ``drift_stretch`` is met at 8.42 % (bench ``drift``, tt,
+1.62 V, extracted core, start-up and cascode), and the curve is shown in
+section 2. The unit area went from 13.5 to 30 um2 and the loop from 93.8 to
+101.3 nA on the schematic.
 
 9. Differences from the published design
 ========================================
@@ -744,7 +800,7 @@ given in the next table, each with its reason.
      - Reason
    * - Current
      - 10 nA
-     - 94 nA at tt (100 nA nominal)
+     - 101 nA at tt (100 nA nominal)
      - The specification asks for 100 nA a output. The current is set by
        the N3/N4 lengths, with no output gain.
    * - K1
@@ -762,11 +818,12 @@ given in the next table, each with its reason.
        loop current, so the mirror has one unit geometry to match.
    * - N3/N4 length
      - single devices of W = 4, L = 710 um
-     - strings of W = 1, L = 13.5 um units, 108 and 27 um in all
+     - strings of W = 1.5, L = 20 um units, 160 and 40 um in all
      - The kit's nfet_01v8 bins end at L = 20.2 um, so long devices are
        series strings of one unit (finding 2 of ``doc/design_review.rst``).
        The unit length was cut from 17.5 to 13.5 um to bring the loop from
-       77 to 94 nA (design note 2).
+       77 to 94 nA (design note 2), and the unit was then widened to
+       W = 1.5 um at L = 20 um for the drift (section 8).
    * - Mirrors
      - single PMOS mirror P1 to P3, no cascodes
      - low-voltage cascodes on every PMOS of the core, two NMOS cascodes
@@ -792,9 +849,9 @@ given in the next table, each with its reason.
        (finding 10 of ``doc/design_review.rst``).
 
 The published measurements follow beta4 as T^-m with m = 1.5 (section 5).
-The fits of section 3.1 give m = 1.46 to 1.51 on the kit's devices, so the
-current still rises as about T^0.5 times rho squared, which is the 10.6 %
-drift of section 2.
+The fits of section 3.1 give m = 1.54 to 1.60 on the kit's devices with
+the W = 1.5 um units of N3/N4, so the current still rises as about T^0.43
+times rho squared, which is the 8.4 % drift of section 2 (section 8).
 
 10. Layout
 ==========
@@ -817,9 +874,9 @@ with the figures of the last run.
      - Worst
    * - ``spuribias_core``
      - 10 900 um2
-     - 1 223 fF
+     - 1 248 fF
      - ``loop_current``, 70 to 140 nA
-     - 90.6 nA (ff_hot)
+     - 94.9 nA (ff_hot)
    * - ``spuribias_startup``
      - 2 478 um2
      - 259 fF

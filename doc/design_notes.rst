@@ -54,7 +54,8 @@ corner, and ``runs/crossings.txt``). The extra branch costs 0.16 uW.
 With N3/N4 units of L = 17.5 um the loop ran at 77 nA, because VS sits 3 %
 above UT ln K1 and n is not the value of the closed form. The units were cut
 to L = 13.5 um, which gives 94.5 nA (``powerup``, tt), and 93.8 nA
-once the second N1 cascode of note 1.3 lowered N1's VDS.
+once the second N1 cascode of note 1.3 lowered N1's VDS. The units were
+widened later at the same W/L for the drift (note 8.1).
 
 3. Start-up
 ===========
@@ -145,7 +146,8 @@ string ran at 0.193 V of overdrive at ss_cold (``inversion``). The units
 were narrowed to W = 1.5 um, which gives 0.227 V there. That cut the
 reference's headroom margin at ss_cold and 1.62 V to 32 mV, so the PMOS
 cascodes of the reference and the sources were widened from W = 4 to 8 um,
-which restores 52 mV (``headroom``, ss_cold).
+which restores 52 mV (``headroom``, ss_cold). The margin is 46 mV since the
+loop current rose to 101 nA with the units of note 8.1.
 
 5. Kit and simulator
 ====================
@@ -213,3 +215,93 @@ while the fitted values changed by less than 0.4 % between windows of
 0.05, 0.075 and 0.1 V (one-off refits of the ``model`` run's sweeps). The
 bench now rejects a fit whose RMS miss over the window passes 2 %. The
 largest RMS miss is 1.2 % (ff_hot, 0 C).
+
+8. Drift stretch row
+====================
+
+The current rose by 10.6 % from 0 to 70 C against the 10 % of the stretch
+row (``drift``, tt, 1.62 V, extracted blocks). It rises because the closed
+form goes as beta times UT squared, so as T^(2 - m), and the kit's mobility
+exponent m stays near 1.5. Three changes were tried, each on the N3/N4
+units, and each was run with the bench of every transistor row at that
+row's corners on the schematic (``signoff sim --schematic``). The table
+below gives the rows that moved, with the worst value over the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 12 12 14
+
+   * - Units (N3 + N4)
+     - drift %
+     - iout_typical nA
+     - startup_time us
+     - restart_time us
+     - supply_sensitivity %/V
+     - power uW
+     - Outcome
+   * - 8 + 2 of W = 1, L = 13.5 um, before
+     - 10.58
+     - 93.8
+     - 65.7
+     - 65.8
+     - 29.4
+     - 1.52
+     -
+   * - 8.1: 8 + 2 of W = 1.5, L = 20 um
+     - 8.42
+     - 101.3
+     - 69.2
+     - 70.1
+     - 27.7
+     - 1.64
+     - kept
+   * - 8.2: 16 + 4 of W = 3, L = 20 um
+     - 6.56
+     - 108.8
+     - 99.4
+     - no restart
+     - 26.4
+     - 1.76
+     - reverted
+   * - 8.3: 12 + 3 of W = 2, L = 20 um
+     - 7.67
+     - 93.2
+     - 87.6
+     - 89.0
+     - 30.8
+     - 1.51
+     - reverted
+
+8.1 Wider N3/N4 units
+---------------------
+
+In the kit's model for L = 8 to 20 um and W = 1 to 3 um the mobility
+temperature exponent is ute + wute / W, about -1.32 at W = 1 um and
+-1.56 at W = 1.5 um. A sweep of the unit width at W/L = 1/13.5 (``drift``,
+tt, 1.62 V, schematic) gave 13.8 % at W = 0.42 um, 10.6 % at 1 um, 9.5 % at
+1.2 um and 8.4 % at 1.5 um, falling smoothly with no step at a bin edge.
+L = 20 um is the longest unit the kit models, so W = 1.5 um is the widest
+unit that keeps the string counts and the W/L. The unit area went from 13.5
+to 30 um2 and the loop from 93.8 to 101.3 nA. The N3/N4 row of the core
+layout was redrawn in the same place and the core's area did not change.
+Every row is met on the extracted blocks, with a drift of 8.42 % (``drift``,
+tt, 1.62 V) and start-up within 71.3 us (``powerup``, ff_hot, 1.62 V). The
+change was kept.
+
+8.2 Units of W = 3 um
+---------------------
+
+At W = 3 um the exponent reaches -1.79 and the drift 6.56 %. The unit's W/L
+of 0.15 needs 16 + 4 units to keep beta, which puts four times the gate area
+of the kept string on ``n3g``. The start-up then took 99.4 us at ff_hot and
+1.98 V, and at ss_cold and 1.62 V the loop did not restart after the short
+outage of ``restart``. The change was reverted.
+
+8.3 Units of W = 2 um
+---------------------
+
+At W = 2 um, with 12 + 3 units (W/L of 1/30 for N4), the drift was 7.67 %
+and every row was met. The start-up took 87.6 us and the restart 89.0 us,
+against 69.2 and 70.1 us for the units of note 8.1, and the supply
+sensitivity rose to 30.8 %/V. It gives 0.75 % of drift for 18 us of
+start-up margin and twice the string area, so it was reverted.

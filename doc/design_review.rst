@@ -40,7 +40,7 @@ schematic with the kit's models.
        long N4, N3 or output device has no model.
      - high
      - Series strings of one unit of at most 20 um (N3 eight units, N4 two,
-       each W = 1, L = 13.5 um, and output devices two units of L = 20 um).
+       each W = 1.5, L = 20 um, and output devices two units of L = 20 um).
      - every bench run
    * - 3
      - VS comes out 12 to 20 % above UT ln K1 for most pair geometries, so
@@ -100,7 +100,7 @@ schematic with the kit's models.
      - The reference diode and both sources are pfet_01v8_lvt of one unit
        (two W = 1.5, L = 20 um in series). The drain-end unit keeps at least
        0.2 V of overdrive at every corner. Their cascodes are W = 8 um, which
-       leaves 52 mV of margin on the reference at ss_cold and 1.62 V.
+       leaves 46 mV of margin on the reference at ss_cold and 1.62 V.
      - own row ``pmos_mirror_overdrive`` (``inversion`` at every corner),
        ``headroom`` at ss_cold (``runs/headroom_ss_cold.txt``)
 
@@ -132,7 +132,7 @@ schematic. The findings are listed in the table below.
        and N4 strings alone, the slope factor to the first power, and only
        the ratio of VS to UT ln K1 from the pair.
      - ``model`` at every corner and at 0, 27 and 70 C
-       (``model_agreement``, worst 2.5 % at ff_hot, 70 C),
+       (``model_agreement``, worst 2.4 % at ff_hot, 70 C),
        ``tests/test_model.py``
    * - 11
      - ``laws.sp`` instantiated the core's own string subcircuits and

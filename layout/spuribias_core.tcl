@@ -6,7 +6,7 @@
 load spuribias_core
 foreach {key type w l nf} {
     pair   nfet 10 0.15 10
-    mnb    nfet 1  13.5 1
+    mnb    nfet 1.5 20  1
     casc   nfet 20 8    2
     diode  nfet 1  6    1
     upper  nfet 1  20   1
@@ -228,32 +228,36 @@ track VSS $rowE [contact $xUpperB 20 1]
 # N3/N4 row, N4 in the middle between four N3 units each side
 # =============================================================================
 
-# The units are turned 90 degrees together, so the row stands 15 um tall
-# beside NU1 in place of a 176 um strip. Current runs downwards in every unit,
-# and each link climbs from one unit's bottom to the next unit's top.
+# The units are turned 90 degrees together, so the row stands 21 um tall
+# beside NU1 in place of a 240 um strip. Current runs downwards in every unit,
+# and each link climbs from one unit's bottom to the next unit's top. The row
+# stands 3.25 um above NU1's centre, which keeps its bottom contacts clear of
+# the tracks below, and 2 um right of the upper cascodes it now overlaps.
+set rowB    [expr {$rowU + 3.25}]
+set pitchB  3.1
 set columnB {}
-for {set c 0} {$c <= 11} {incr c} { lappend columnB [expr {106.6 + 2.6 * $c}] }
-set yTop [expr {$rowU + 6.895}]
-set yBot [expr {$rowU - 6.895}]
+for {set c 0} {$c <= 11} {incr c} { lappend columnB [expr {108.6 + $pitchB * $c}] }
+set yTop [expr {$rowB + 10.145}]
+set yBot [expr {$rowB - 10.145}]
 proc xb {c} { global columnB; return [lindex $columnB $c] }
 
 for {set c 0} {$c <= 11} {incr c} {
-    place $unit(mnb) mnb_$c [xb $c] $rowU 90
+    place $unit(mnb) mnb_$c [xb $c] $rowB 90
 }
 
 # dummies on the VSS track
 foreach c {0 11} {
     set x [xb $c]
-    wire metal1 [expr {$x - 1.0}] [expr {$rowU - 7.01}] [expr {$x + 1.0}] [expr {$rowU + 7.01}]
+    wire metal1 [expr {$x - 1.25}] [expr {$rowB - 10.26}] [expr {$x + 1.25}] [expr {$rowB + 10.26}]
     via1 $x 29.9
     vwire metal2 $x 29.0 29.9 0.13
 }
 
 # series links, metal3 risers between the units
 proc link {c} {
-    global yTop yBot
+    global yTop yBot pitchB
     set x [xb $c]
-    set xr [expr {$x + 1.3}]
+    set xr [expr {$x + $pitchB / 2.0}]
     via1 $x $yBot
     hwire metal2 $x $xr $yBot 0.15
     via2 $xr $yBot
@@ -265,7 +269,7 @@ proc link {c} {
 foreach c {1 2 3 7 8 9} { link $c }
 
 # N4 link on metal2, so that the N3 string crosses it on metal3
-set xr [expr {[xb 5] + 1.3}]
+set xr [expr {[xb 5] + $pitchB / 2.0}]
 via1 [xb 5] $yBot
 hwire metal2 [xb 5] $xr $yBot 0.15
 vwire metal2 $xr $yBot $yTop 0.15
@@ -273,14 +277,14 @@ hwire metal2 $xr [xb 6] $yTop 0.15
 via1 [xb 6] $yTop
 
 # N3 string over N4
-set xl [expr {[xb 4] + 1.3}]
-set xr [expr {[xb 6] + 1.3}]
+set xl [expr {[xb 4] + $pitchB / 2.0}]
+set xr [expr {[xb 6] + $pitchB / 2.0}]
 via1 [xb 4] $yBot
 hwire metal2 [xb 4] $xl $yBot 0.15
 via2 $xl $yBot
-vwire metal3 $xl $yBot [expr {$rowU + 0.2}] 0.2
-hwire metal3 [expr {$xl - 0.2}] [expr {$xr + 0.2}] $rowU 0.2
-vwire metal3 $xr [expr {$rowU - 0.2}] $yTop 0.2
+vwire metal3 $xl $yBot [expr {$rowB + 0.2}] 0.2
+hwire metal3 [expr {$xl - 0.2}] [expr {$xr + 0.2}] $rowB 0.2
+vwire metal3 $xr [expr {$rowB - 0.2}] $yTop 0.2
 via2 $xr $yTop
 hwire metal2 $xr [xb 7] $yTop 0.15
 via1 [xb 7] $yTop
@@ -288,13 +292,13 @@ via1 [xb 7] $yTop
 # n3g gate bars, the top bus and the diode tie
 for {set c 1} {$c <= 10} {incr c} {
     set x [xb $c]
-    wire metal1 [expr {$x - 1.0}] [expr {$rowU - 7.01}] [expr {$x - 0.66}] [expr {$yTop + 0.94}]
-    wire metal1 [expr {$x + 0.66}] [expr {$rowU - 7.01}] [expr {$x + 1.0}] [expr {$yTop + 0.94}]
+    wire metal1 [expr {$x - 1.25}] [expr {$rowB - 10.26}] [expr {$x - 0.91}] [expr {$yTop + 0.94}]
+    wire metal1 [expr {$x + 0.91}] [expr {$rowB - 10.26}] [expr {$x + 1.25}] [expr {$yTop + 0.94}]
 }
-wire metal1 [expr {[xb 1] - 1.0}] [expr {$yTop + 0.6}] [expr {[xb 10] + 1.0}] [expr {$yTop + 0.94}]
+wire metal1 [expr {[xb 1] - 1.25}] [expr {$yTop + 0.6}] [expr {[xb 10] + 1.25}] [expr {$yTop + 0.94}]
 vwire metal1 [xb 1] $yTop [expr {$yTop + 0.94}] 0.115
-via1 [expr {[xb 1] - 0.83}] 33.0
-track n3g 33.0 [expr {[xb 1] - 0.83}]
+via1 [expr {[xb 1] - 1.08}] 33.0
+track n3g 33.0 [expr {[xb 1] - 1.08}]
 
 # N4 drain on vs, N4 and N3 sources on VSS
 via1 [xb 5] $yTop

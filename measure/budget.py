@@ -121,9 +121,9 @@ GROUPS = (
           "nfet_01v8", 100, 0.15),
     Group("pair", "N2", "spuribias_core", tuple(f"XN2_{k}" for k in range(1, 5)),
           "nfet_01v8", 100, 0.15),
-    *(Group("beta ratio", f"N3 U{k}", "spuribias_core_n3", (f"XU{k}",), "nfet_01v8", 1, 13.5)
+    *(Group("beta ratio", f"N3 U{k}", "spuribias_core_n3", (f"XU{k}",), "nfet_01v8", 1.5, 20)
       for k in range(1, 9)),
-    *(Group("beta ratio", f"N4 U{k}", "spuribias_core_n4", (f"XU{k}",), "nfet_01v8", 1, 13.5)
+    *(Group("beta ratio", f"N4 U{k}", "spuribias_core_n4", (f"XU{k}",), "nfet_01v8", 1.5, 20)
       for k in range(1, 3)),
     Group("core mirror", "P1", "spuribias_core", ("XP1",), "pfet_01v8", 5, 20),
     Group("core mirror", "P2", "spuribias_core", ("XP2",), "pfet_01v8", 5, 20),

@@ -29,7 +29,7 @@ The function of each block is given in the next table.
 
 | Block | Ports | Function |
 |---|---|---|
-| `spuribias_core` | VDD VSS pg pc ng n3g | N1 (16 units) and N2 (4 units) of W = 100, L = 0.15 um in weak inversion, under NC1/NC2 cascodes gated from the core's own diode, with a second cascode NU1 above NC1. N3 (eight units) and N4 (two units) of W = 1, L = 13.5 um. P1 to P5 on `pg` with low-voltage cascodes on `pc`. `ng` is brought out for probing only. |
+| `spuribias_core` | VDD VSS pg pc ng n3g | N1 (16 units) and N2 (4 units) of W = 100, L = 0.15 um in weak inversion, under NC1/NC2 cascodes gated from the core's own diode, with a second cascode NU1 above NC1. N3 (eight units) and N4 (two units) of W = 1.5, L = 20 um. P1 to P5 on `pg` with low-voltage cascodes on `pc`. `ng` is brought out for probing only. |
 | `spuribias_startup` | VDD VSS pg n3g | A latch, held armed by a current-starved pull-up, keeps an injector on `pg` until two N3 units on `n3g` release it. Released, it has turned its own pull-up off and draws leakage only. |
 | `spuribias_cascode` | VDD VSS pg pc nc | An uncascoded leg on `pg` feeds the stacked NMOS diode on `nc`. An NMOS leg on `nc` pulls the stacked PMOS diode on `pc`. |
 | `spuribias_outputs` | VDD VSS pg pc nc isnk0..3 isrc0..1 | Reference diodes on `nb` (nfet_01v8) and `pb` (pfet_01v8_lvt), four cascoded sinks, two cascoded sources and 0.8 pF cap_mim_m3_1 filters on `nb`, `nc`, `pb` and `pc`. |
@@ -50,29 +50,30 @@ the supply sensitivity behind it.
 
 | Row | Limit | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| iout_typical | 70 to 140 nA | 93.9 nA | tt | extracted | `powerup` |
-| iout | 70 to 140 nA | 90.6 nA | ff_hot, 1.62 V | extracted | `powerup` |
-| startup_time | at most 100 us | 67.9 us | ff_hot, 1.62 V | extracted | `powerup` |
-| stability | at most 50 us | 31.9 us | ss_cold | extracted | `step` |
+| iout_typical | 70 to 140 nA | 101.4 nA | tt | extracted | `powerup` |
+| iout | 70 to 140 nA | 94.9 nA | ff_hot, 1.62 V | extracted | `powerup` |
+| startup_time | at most 100 us | 71.3 us | ff_hot, 1.62 V | extracted | `powerup` |
+| stability | at most 50 us | 29.9 us | ss_cold | extracted | `step` |
 | line_regulation | at most 2 %/V | 0.32 %/V | ss_cold | extracted | `line` |
-| supply_sensitivity | at most 40 %/V | 28.6 %/V | ss_cold, 1.62 V | extracted | `supply_ac` |
-| supply_sensitivity_stretch | at most 10 %/V | 28.6 %/V, missed | ss_cold, 1.62 V | extracted | `supply_ac` |
-| drift | at most 20 % | 10.6 % | tt, 1.62 V | extracted | `drift` |
-| drift_stretch | at most 10 % | 10.6 %, missed | tt, 1.62 V | extracted | `drift` |
-| mismatch_sink | sigma/mean at most 0.08 | 0.047 | tt, 30 samples | extracted | `mismatch` |
-| mismatch_source | sigma/mean at most 0.08 | 0.051 | tt, 30 samples | extracted | `mismatch` |
-| power | at most 2 uW | 1.52 uW | tt | extracted | `power` |
-| weak_inversion_law | at most 5 % | 1.9 % | tt | extracted | `laws` |
-| strong_inversion_law | at most 5 % | 2.8 % (N4) | tt | extracted | `laws` |
-| model_agreement | at most 5 % | 2.5 % | ff_hot, 70 C | extracted | `model` |
-| pmos_mirror_overdrive (own row) | at least 0.2 V | 0.226 V | ss_cold | extracted | `inversion` |
+| supply_sensitivity | at most 40 %/V | 26.9 %/V | ff_hot, 1.62 V | extracted | `supply_ac` |
+| supply_sensitivity_stretch | at most 10 %/V | 26.9 %/V, missed | ff_hot, 1.62 V | extracted | `supply_ac` |
+| drift | at most 20 % | 8.4 % | tt, 1.62 V | extracted | `drift` |
+| drift_stretch | at most 10 % | 8.4 % | tt, 1.62 V | extracted | `drift` |
+| mismatch_sink | sigma/mean at most 0.08 | 0.059 | tt, 30 samples | extracted | `mismatch` |
+| mismatch_source | sigma/mean at most 0.08 | 0.061 | tt, 30 samples | extracted | `mismatch` |
+| power | at most 2 uW | 1.64 uW | tt | extracted | `power` |
+| weak_inversion_law | at most 5 % | 2.0 % | tt | extracted | `laws` |
+| strong_inversion_law | at most 5 % | 2.9 % (N4) | tt | extracted | `laws` |
+| model_agreement | at most 5 % | 2.4 % | ff_hot, 70 C | extracted | `model` |
+| pmos_mirror_overdrive (own row) | at least 0.2 V | 0.238 V | ss_cold | extracted | `inversion` |
 | startup_idle (own row) | at most 1 nA | 0.011 nA | ss_cold, 1.98 V | extracted | `startup_idle` |
-| restart_time (own row) | at most 100 us | 68.2 us | ff_hot, 1.62 V | extracted | `restart` |
+| restart_time (own row) | at most 100 us | 72.6 us | ff_hot, 1.62 V | extracted | `restart` |
 
-The two stretch rows gate nothing and are missed. Three recorded attempts
-at `drift_stretch` and the output-node capacitance that bounds
-`supply_sensitivity_stretch` are given in the datasheet (sections 8 and 7)
-and in `doc/design_notes.rst`. The own row `restart_time` drops the supply
+The two stretch rows gate nothing. `drift_stretch` is met since the N3/N4
+units were widened to W = 1.5 um, the first of three recorded attempts
+(datasheet section 8, `doc/design_notes.rst` note 8).
+`supply_sensitivity_stretch` is missed, and the output-node capacitance that
+bounds it is given in datasheet section 7. The own row `restart_time` drops the supply
 to 0 V for 2 ms and brings it back over 1 ms and over 10 us, timed like
 `startup_time`. Each mismatch figure is an estimate from 30 samples, whose
 own standard error is about 13 %.
@@ -84,7 +85,7 @@ compares the model with the whole circuit at each corner and temperature.
 Two planted faults are caught: the start-up with its injector's gates tied
 off, in the schematic and the layout, leaves the outputs at a few pA and
 fails `iout_typical`, and N1 with 14 units in place of 16, in both views,
-moves the circuit 18.7 to 24.2 % from the model and fails
+moves the circuit 18.7 to 23.8 % from the model and fails
 `model_agreement`.
 
 Runs outside CI are recorded under `runs/`. `runs/crossings.txt` holds the
@@ -95,11 +96,11 @@ crossing found line regulation at 2.38 %/V at ff and 0 C, which the second
 N1 cascode mends (`doc/design_notes.rst`, note 1.3). `runs/mismatch_corners.txt`
 holds 30 mismatch samples of the power-up at ss_cold and at ff_hot, with the
 least and greatest current and the settling time of each. On the extracted
-core, start-up and cascode bias, every sample started, within 84 to 106 nA
-at ss_cold and 81 to 99 nA at ff_hot, and settled within 69.2 us.
+core, start-up and cascode bias, every sample started, within 94 to 124 nA
+at ss_cold and 85 to 109 nA at ff_hot, and settled within 76.2 us.
 `runs/laws_corners.txt` holds the device laws at every corner and
-temperature. The weak-inversion figure passes 5 % at ss_cold (7.3 to 8.5 %)
-and at ff_hot above 0 C (5.1 and 6.1 %), where its row does not bind.
+temperature. The weak-inversion figure passes 5 % at ss_cold (7.3 to 8.7 %)
+and at ff_hot above 0 C (5.05 and 6.02 %), where its row does not bind.
 `runs/headroom_ss_cold.txt`, `runs/mismatch_budget.txt` and
 `runs/supply_capacitance.txt` hold the stack headroom at ss_cold, the
 mismatch budget and the output-node capacitance runs.
@@ -120,7 +121,7 @@ of the last run are given below.
 
 | Block | Area | Wiring | Own row | Worst |
 |---|---|---|---|---|
-| `spuribias_core` | 10 900 um² | 1 223 fF | `loop_current`, 70 to 140 nA | 90.6 nA (ff_hot) |
+| `spuribias_core` | 10 900 um² | 1 248 fF | `loop_current`, 70 to 140 nA | 94.9 nA (ff_hot) |
 | `spuribias_startup` | 2 478 um² | 259 fF | `startup_kick`, at least 300 nA, and `startup_release`, at most 1 nA | 642 nA, 0.011 nA |
 | `spuribias_cascode` | 5 264 um² | 351 fF | `cascode_headroom`, at least 0.05 V | 0.114 V (ss_cold) |
 
