@@ -12,9 +12,10 @@ spuribias 100 nA bias generator IP
 spuribias is a resistorless bias generator for SKY130. It runs from one
 supply of 1.62 to 1.98 V over 0 to 70 C, sinks about 101 nA into each of
 four NMOS outputs and sources the same from each of two PMOS outputs, and
-draws 1.64 uW at 1.8 V. The current is set by an Oguey-Aebischer loop. Two
-weak-inversion devices N1 and N2, of W/L ratio K1 = 4, force their source
-difference VS to about UT ln K1, and the resistor that would turn VS into a
+draws 1.64 uW at 1.8 V (section 2 gives each figure with its run). The
+current is set by an Oguey-Aebischer loop. Two weak-inversion devices N1
+and N2, of W/L ratio K1 = 4, force their source difference VS to about
+UT ln K1, and the resistor that would turn VS into a
 current is nfet_01v8 N4 in triode, gated by the diode-connected N3. With
 a the slope factor of N3/N4, beta4 the gain factor of N4 and
 K2 = (SN4 SP3) / (SN3 SP1) = 4, the loop current is
@@ -24,7 +25,7 @@ K2 = (SN4 SP3) / (SN3 SP1) = 4, the loop current is
    i1 = a * beta4 * VS^2 * [K2 - 0.5 + sqrt(K2 (K2 - 1))],   VS = rho * UT * ln K1
 
 in which rho is the ratio of VS to UT ln K1 in the kit's devices (1.02 at
-tt, 27 C). No threshold voltage enters, and the current rises as UT squared
+tt, 27 C, section 3.1). No threshold voltage enters, and the current rises as UT squared
 times the fall of beta4 with temperature.
 
 The IP contains four leaf blocks. Every block is a SPICE subcircuit under

@@ -146,7 +146,7 @@ GROUPS = (
 # Netlists and runs
 # -----------------------------------------------------------------------------
 
-def feed_gates(text, subcircuit, instances, tag):
+def feed_gates(text, subcircuit, instances, tag, size=None):
     """Netlist text with the gates of instances fed through one shift source.
 
     A rise of the kit's delvto is a drop of the gate, for either polarity, so the
@@ -168,6 +168,8 @@ def feed_gates(text, subcircuit, instances, tag):
         elif inside == subcircuit.lower() and keyword in wanted:
             if keyword in found:
                 raise ValueError(f"{subcircuit}: instance {fields[0]} appears twice")
+            if size is not None:
+                check_size(fields, *size)
             found.add(keyword)
             gates.add(fields[2])
             if len(gates) > 1:
@@ -181,12 +183,23 @@ def feed_gates(text, subcircuit, instances, tag):
     return "\n".join(lines) + "\n"
 
 
+def check_size(fields, model, width, length):
+    # a group's sigma comes from its own W and L, which must be the netlist's
+    sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+    name = next((field for field in fields if field.lower().startswith("sky130_fd_pr__")), "")
+    if (name.lower() != f"sky130_fd_pr__{model}"
+            or not math.isclose(float(sizes.get("w", "nan")), width)
+            or not math.isclose(float(sizes.get("l", "nan")), length)):
+        raise ValueError(f"{fields[0]} is not {model} W={width:g} L={length:g}")
+
+
 def schematic(root, group=None):
     texts = []
     for cell in CELLS:
         text = (root / "cells" / f"{cell}.spice").read_text()
         if group is not None and f".subckt {group.subcircuit.lower()} " in text.lower():
-            text = feed_gates(text, group.subcircuit, group.instances, group.tag)
+            text = feed_gates(text, group.subcircuit, group.instances, group.tag,
+                              (group.model, group.width, group.length))
         texts.append(text)
     if group is not None and not any(f"Vshift_{group.tag} " in text for text in texts):
         raise ValueError(f"no subcircuit {group.subcircuit} in the schematic netlists")

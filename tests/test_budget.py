@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.budget import (GROUPS, Group, contributions, end_currents, feed_gates, group_sigma_mv,
-                            main, monte_carlo, rss, run, schematic, sensitivity, unit_sigma_mv)
+from measure.budget import (GROUPS, Group, contributions, end_currents, feed_gates,
+                            group_sigma_mv, main, monte_carlo, rss, run, schematic, sensitivity,
+                            unit_sigma_mv)
 from measure.raw import RawError
 from tests.rawfile import write_raw
 
@@ -177,6 +178,15 @@ def test_every_group_found_in_schematic():
     for group in GROUPS:
         text = schematic(ROOT, group)
         assert text.count(f"Vshift_{group.tag} ") == 1
+
+
+def test_group_size_against_netlist():
+    text = ".subckt top d g s\nXU1 d g s s sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1\n.ends top\n"
+    feed_gates(text, "top", ("XU1",), "n4", ("nfet_01v8", 1.5, 20))
+    with pytest.raises(ValueError, match="XU1 is not nfet_01v8 W=1 L=13.5"):
+        feed_gates(text, "top", ("XU1",), "n4", ("nfet_01v8", 1, 13.5))
+    with pytest.raises(ValueError, match="XU1 is not pfet_01v8"):
+        feed_gates(text, "top", ("XU1",), "n4", ("pfet_01v8", 1.5, 20))
 
 
 # ---- command line --------------------------------------------------------------
