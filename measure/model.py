@@ -38,6 +38,12 @@ CONVERGED = 1e-5
 # Largest drift between 200 us and the end of the power-up record
 SETTLED = 0.005
 
+# Each splitter unit carries a fourteenth of P1's current. The leg copy holds
+# the reset code, so three switched units feed the reference diode.
+P1_SHARES = 14
+SWITCHED_IN = 3
+TRIM_CODES = (0, 7)
+
 
 class FitError(ValueError):
     pass
@@ -72,7 +78,8 @@ def unit_counts(source=MODEL_SOURCE):
         raise FitError(f"{source}: cannot read the model ({error.strerror})") from None
     counts = {name: int(value) for name, value in
               re.findall(r"parameter\s+integer\s+(\w+_units)\s*=\s*(\d+)", text)}
-    wanted = ("n1_units", "n2_units", "n3_units", "n4_units", "p1_units", "p2_units", "p3_units")
+    wanted = ("n1_units", "n2_units", "n3_units", "n4_units", "p1_units", "p2_units", "p3_units",
+              "fixed_units")
     if missing := [name for name in wanted if name not in counts]:
         raise FitError(f"{source}: no default for {', '.join(missing)}")
     return counts
@@ -179,12 +186,32 @@ def operating_point(curves, temp_c, counts, start=100e-9):
                    f"(last step {step * 100:.3g} %)")
 
 
+def unit_strengths(p1_current, leg, fixed_units):
+    """ua and us: the always-on and one switched unit against their share of P1."""
+    p1_id, fixed_id, switched_id = _vectors(leg["p1_id"], leg["fixed_id"], leg["switched_id"])
+    order = np.argsort(p1_id)
+    p1_id, fixed_id, switched_id = p1_id[order], fixed_id[order], switched_id[order]
+    if not p1_id[0] > 0 or not (fixed_id.min() > 0 and switched_id.min() > 0):
+        raise FitError("leg currents must be positive (check the current sign)")
+    if not p1_id[0] <= p1_current <= p1_id[-1]:
+        raise FitError(f"{p1_current * 1e9:.4g} nA lies outside the P1 sweep "
+                       f"({p1_id[0] * 1e9:.4g} to {p1_id[-1] * 1e9:.4g} nA)")
+    scale = np.log(p1_id)
+    fixed = math.exp(np.interp(math.log(p1_current), scale, np.log(fixed_id)))
+    switched = math.exp(np.interp(math.log(p1_current), scale, np.log(switched_id)))
+    return (fixed / (fixed_units / P1_SHARES * p1_current),
+            switched / (SWITCHED_IN / P1_SHARES * p1_current))
+
+
 # -----------------------------------------------------------------------------
 # Temperature laws
 # -----------------------------------------------------------------------------
 
+LINEAR_LAWS = ("a", "rho", "ua", "us")
+
+
 def fit_laws(points, reference=REFERENCE_TEMP):
-    """Laws through the reference fit: a and rho linear in T, beta4 as T^-m."""
+    """Laws through the reference fit: a, rho, ua and us linear in T, beta4 as T^-m."""
     temps = sorted(points)
     if reference not in points or len(temps) < 2:
         raise FitError(f"laws need the fit at {reference:g} C and one more temperature")
@@ -196,27 +223,31 @@ def fit_laws(points, reference=REFERENCE_TEMP):
     def through_reference(x, y):
         return float(np.dot(x, y) / np.dot(x, x))
 
-    laws = {"tref": reference, "a_ref": base["a"], "beta4_ref": base["beta4"], "rho_ref": base["rho"]}
-    laws["a_tc"] = through_reference(delta, np.array([points[t]["a"] / base["a"] - 1 for t in others]))
-    laws["rho_tc"] = through_reference(delta, np.array([points[t]["rho"] / base["rho"] - 1 for t in others]))
+    laws = {"tref": reference}
+    for name in (*LINEAR_LAWS, "beta4"):
+        if not base[name] > 0:
+            raise FitError(f"{name} at {reference:g} C is not positive")
+        laws[f"{name}_ref"] = base[name]
+    for name in LINEAR_LAWS:
+        laws[f"{name}_tc"] = through_reference(
+            delta, np.array([points[t][name] / base[name] - 1 for t in others]))
     laws["beta4_exp"] = -through_reference(
         log_ratio, np.log([points[t]["beta4"] / base["beta4"] for t in others]))
-    for name in ("a", "beta4", "rho"):
-        if not laws[f"{name}_ref"] > 0:
-            raise FitError(f"{name} at {reference:g} C is not positive")
     return laws
 
 
 def law_values(laws, temp_c):
     kelvin, reference = temp_c + zero_Celsius, laws["tref"] + zero_Celsius
-    return {"a": laws["a_ref"] * (1 + laws["a_tc"] * (kelvin - reference)),
-            "beta4": laws["beta4_ref"] * (kelvin / reference) ** -laws["beta4_exp"],
-            "rho": laws["rho_ref"] * (1 + laws["rho_tc"] * (kelvin - reference))}
+    values = {name: laws[f"{name}_ref"] * (1 + laws[f"{name}_tc"] * (kelvin - reference))
+              for name in LINEAR_LAWS}
+    values["beta4"] = laws["beta4_ref"] * (kelvin / reference) ** -laws["beta4_exp"]
+    return values
 
 
 def model_card(laws):
     values = " ".join(f"{name}={laws[name]:.9g}" for name in
-                      ("tref", "a_ref", "a_tc", "beta4_ref", "beta4_exp", "rho_ref", "rho_tc"))
+                      ("tref", "a_ref", "a_tc", "beta4_ref", "beta4_exp", "rho_ref", "rho_tc",
+                       "ua_ref", "ua_tc", "us_ref", "us_tc"))
     return f".model spuribias_fit spuribias_model {values}\n"
 
 
@@ -260,6 +291,11 @@ def read_curves(folder, temp_c):
             "n4_id": n4["id"], "pair_id": pair["id"], "pair_vs": pair["vs"]}
 
 
+def read_leg(folder, temp_c):
+    leg = read_raw(folder / f"model_leg_{temp_c:g}.raw")
+    return {"p1_id": leg["p1_id"], "fixed_id": leg["fixed_id"], "switched_id": leg["switched_id"]}
+
+
 def circuit_currents(path):
     raw = read_raw(path)
     time = raw.scale
@@ -281,20 +317,28 @@ def model_currents(path):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
     counts = unit_counts()
 
     # ---- device fits at the three temperatures --------------------------------
     run_deck("model_devices.sp", folder)
-    points = {temp: operating_point(read_curves(folder, temp), temp, counts) for temp in FIT_TEMPS}
+    run_deck("model_leg.sp", folder)
+    points = {}
+    for temp in FIT_TEMPS:
+        point = operating_point(read_curves(folder, temp), temp, counts)
+        point["ua"], point["us"] = unit_strengths(point["current"], read_leg(folder, temp),
+                                                  counts["fixed_units"])
+        points[temp] = point
     laws = fit_laws(points)
     (folder / "model_card.spice").write_text(model_card(laws))
 
     # ---- model and whole circuit at the run's temperature ---------------------
     run_deck("model_loop.sp", folder)
     run_deck("model_circuit.sp", folder)
-    model = model_currents(folder / "model_loop.raw")
-    circuit = circuit_currents(folder / "model_circuit.raw")
+    model = {3: model_currents(folder / "model_loop.raw")}
+    circuit = {3: circuit_currents(folder / "model_circuit_code3.raw")}
+    for code in TRIM_CODES:
+        model[code] = model_currents(folder / f"model_loop_code{code}.raw")
+        circuit[code] = circuit_currents(folder / f"model_circuit_code{code}.raw")
 
     # ---- figures --------------------------------------------------------------
     for temp in FIT_TEMPS:
@@ -303,15 +347,26 @@ def main():
         print(f"a_{tag} = {fit['a']:.5g}")
         print(f"beta4_{tag}_ua = {fit['beta4'] * 1e6:.5g}")
         print(f"rho_{tag} = {fit['rho']:.5g}")
+        print(f"ua_{tag} = {fit['ua']:.5g}")
+        print(f"us_{tag} = {fit['us']:.5g}")
         print(f"loop_{tag}_na = {fit['current'] * 1e9:.5g}")
     print(f"a_tc_ppm = {laws['a_tc'] * 1e6:.5g}")
     print(f"beta4_exp = {laws['beta4_exp']:.5g}")
     print(f"rho_tc_ppm = {laws['rho_tc'] * 1e6:.5g}")
+    print(f"ua_tc_ppm = {laws['ua_tc'] * 1e6:.5g}")
+    print(f"us_tc_ppm = {laws['us_tc'] * 1e6:.5g}")
     for output in OUTPUTS:
-        print(f"{output}_model_na = {model[output] * 1e9:.5g}")
-        print(f"{output}_circuit_na = {circuit[output] * 1e9:.5g}")
+        print(f"{output}_model_na = {model[3][output] * 1e9:.5g}")
+        print(f"{output}_circuit_na = {circuit[3][output] * 1e9:.5g}")
+    for code in TRIM_CODES:
+        for output in OUTPUTS:
+            print(f"{output}_code{code}_model_na = {model[code][output] * 1e9:.5g}")
+            print(f"{output}_code{code}_circuit_na = {circuit[code][output] * 1e9:.5g}")
     for output in OUTPUTS:
-        print(f"error_pct = {error_pct(model[output], circuit[output]):.4g}")
+        print(f"error_pct = {error_pct(model[3][output], circuit[3][output]):.4g}")
+    for code in TRIM_CODES:
+        for output in OUTPUTS:
+            print(f"trim_error_pct = {error_pct(model[code][output], circuit[code][output]):.4g}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ module spuribias_model(VDD, VSS, isnk0, isnk1, isnk2, isnk3, isrc0, isrc1);
     parameter integer p1_units = 1  from [1:inf);    // P1
     parameter integer p2_units = 1  from [1:inf);    // P2
     parameter integer p3_units = 1  from [1:inf);    // P3
-    parameter integer po_units = 1  from [1:inf);    // PO, output leg on pg
+    parameter integer fixed_units = 11 from [0:inf); // always-on units, a fourteenth of P1 each
     parameter integer nr_units = 1  from [1:inf);    // NR, NMOS reference diode
     parameter integer ns_units = 1  from [1:inf);    // NS, each sink
     parameter integer nl_units = 1  from [1:inf);    // NL, leg into the PMOS reference
@@ -33,8 +33,15 @@ module spuribias_model(VDD, VSS, isnk0, isnk1, isnk2, isnk3, isrc0, isrc1);
     parameter real beta4_exp = 1.5;                        // mobility exponent m
     parameter real rho_ref   = 1.0    from (0:inf);        // VS / (UT ln K1)
     parameter real rho_tc    = 0;                          // 1/K
+    parameter real ua_ref    = 1.0    from (0:inf);        // always-on units against 11/14 of P1
+    parameter real ua_tc     = 0;                          // 1/K
+    parameter real us_ref    = 1.0    from (0:inf);        // one switched unit against 1/14 of P1
+    parameter real us_tc     = 0;                          // 1/K
 
-    real t, t0, k1, k2, a, beta4, rho, vs, i1, sink, source;
+    // ---- trim ---------------------------------------------------------------
+    (* type="instance" *) parameter integer code = 3 from [0:7];
+
+    real t, t0, k1, k2, a, beta4, rho, ua, us, vs, i1, leg, sink, source;
 
     analog begin
         t  = $temperature;
@@ -48,15 +55,17 @@ module spuribias_model(VDD, VSS, isnk0, isnk1, isnk2, isnk3, isrc0, isrc1);
         a     = a_ref * (1 + a_tc * (t - t0));
         beta4 = beta4_ref * pow(t / t0, -beta4_exp);
         rho   = rho_ref * (1 + rho_tc * (t - t0));
+        ua    = ua_ref * (1 + ua_tc * (t - t0));
+        us    = us_ref * (1 + us_tc * (t - t0));
 
         // ---- loop current -------------------------------------------------------
         vs = rho * $vt * ln(k1);
         i1 = a * beta4 * vs * vs * (k2 - 0.5 + sqrt(k2 * (k2 - 1)));
 
-        // ---- output mirrors -----------------------------------------------------
-        sink   = i1 * (1.0 * po_units / p1_units) * (1.0 * ns_units / nr_units);
-        source = i1 * (1.0 * po_units / p1_units) * (1.0 * nl_units / nr_units)
-                    * (1.0 * ps_units / pr_units);
+        // ---- trim leg and output mirrors -----------------------------------------
+        leg    = i1 * (fixed_units * ua + code * us) / 14.0;
+        sink   = leg * (1.0 * ns_units / nr_units);
+        source = leg * (1.0 * nl_units / nr_units) * (1.0 * ps_units / pr_units);
 
         I(isnk0, VSS) <+ sink;
         I(isnk1, VSS) <+ sink;

@@ -155,11 +155,50 @@ def test_operating_point_that_does_not_converge_fails(monkeypatch):
         model.operating_point(curves(), 27, COUNTS, start=40e-9)
 
 
+# ---- trim leg units ---------------------------------------------------------
+
+def leg(ua=0.997, us=0.993):
+    """The leg copy at the reset code: eleven always-on units and three switched in."""
+    p1_id = np.logspace(-9, -6, 61)
+    return {"p1_id": p1_id, "fixed_id": ua * 11 / 14 * p1_id, "switched_id": us * 3 / 14 * p1_id}
+
+
+def test_unit_strengths_give_back_ua_and_us():
+    assert model.unit_strengths(101e-9, leg(), 11) == pytest.approx((0.997, 0.993))
+
+
+def test_unit_strengths_follow_a_factor_of_2():
+    ua, us = model.unit_strengths(101e-9, leg(us=2 * 0.993), 11)
+    assert (ua, us) == pytest.approx((0.997, 2 * 0.993))
+
+
+def test_unit_strengths_outside_the_sweep_fail():
+    with pytest.raises(model.FitError, match="outside"):
+        model.unit_strengths(5e-6, leg(), 11)
+
+
+def test_unit_strengths_with_a_flipped_current_sign_fail():
+    flipped = leg()
+    flipped["switched_id"] = -flipped["switched_id"]
+    with pytest.raises(model.FitError, match="sign"):
+        model.unit_strengths(101e-9, flipped, 11)
+
+
+def test_model_counts_hold_the_always_on_units():
+    assert model.unit_counts()["fixed_units"] == 11
+
+
+def test_missing_leg_sweep_fails(tmp_path):
+    with pytest.raises(RawError):
+        model.read_leg(tmp_path, 27.0)
+
+
 # ---- temperature laws -------------------------------------------------------
 
 def test_laws_give_back_their_coefficients():
     truth = {"tref": 27.0, "a_ref": 1.2, "a_tc": 2e-4, "beta4_ref": 8e-6, "beta4_exp": 1.5,
-             "rho_ref": 1.02, "rho_tc": -2.5e-4}
+             "rho_ref": 1.02, "rho_tc": -2.5e-4, "ua_ref": 0.997, "ua_tc": 2e-6,
+             "us_ref": 0.993, "us_tc": 4e-5}
     points = {temp: model.law_values(truth, temp) for temp in (0.0, 27.0, 70.0)}
     laws = model.fit_laws(points)
     for name, value in truth.items():
@@ -167,23 +206,26 @@ def test_laws_give_back_their_coefficients():
 
 
 def test_laws_keep_the_reference_fit_exactly():
-    points = {0.0: {"a": 1.1, "beta4": 9e-6, "rho": 1.03},
-              27.0: {"a": 1.2, "beta4": 8e-6, "rho": 1.02},
-              70.0: {"a": 1.25, "beta4": 7e-6, "rho": 1.01}}
+    points = {0.0: {"a": 1.1, "beta4": 9e-6, "rho": 1.03, "ua": 0.99, "us": 0.98},
+              27.0: {"a": 1.2, "beta4": 8e-6, "rho": 1.02, "ua": 0.995, "us": 0.99},
+              70.0: {"a": 1.25, "beta4": 7e-6, "rho": 1.01, "ua": 1.0, "us": 1.01}}
     values = model.law_values(model.fit_laws(points), 27.0)
-    assert values == pytest.approx({"a": 1.2, "beta4": 8e-6, "rho": 1.02})
+    assert values == pytest.approx({"a": 1.2, "beta4": 8e-6, "rho": 1.02, "ua": 0.995, "us": 0.99})
 
 
 def test_laws_without_the_reference_fail():
     with pytest.raises(model.FitError):
-        model.fit_laws({0.0: {"a": 1, "beta4": 1, "rho": 1}, 70.0: {"a": 1, "beta4": 1, "rho": 1}})
+        model.fit_laws({0.0: {"a": 1, "beta4": 1, "rho": 1, "ua": 1, "us": 1},
+                        70.0: {"a": 1, "beta4": 1, "rho": 1, "ua": 1, "us": 1}})
 
 
 def test_model_card_holds_every_law():
     card = model.model_card({"tref": 27, "a_ref": 1.2, "a_tc": 1e-4, "beta4_ref": 8e-6,
-                             "beta4_exp": 1.5, "rho_ref": 1.0, "rho_tc": -2e-4})
+                             "beta4_exp": 1.5, "rho_ref": 1.0, "rho_tc": -2e-4,
+                             "ua_ref": 0.997, "ua_tc": 2e-6, "us_ref": 0.993, "us_tc": 4e-5})
     assert card.startswith(".model spuribias_fit spuribias_model ")
-    for name in ("tref=27", "a_ref=1.2", "beta4_exp=1.5", "rho_tc=-0.0002"):
+    for name in ("tref=27", "a_ref=1.2", "beta4_exp=1.5", "rho_tc=-0.0002", "ua_ref=0.997",
+                 "us_tc=4e-05"):
         assert name in card
 
 
