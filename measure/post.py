@@ -16,6 +16,7 @@ from measure.raw import RawError, read_raw
 from measure.settle import final_value, overshoot, settle_time, window_mean
 from measure.supply import ac_sensitivity, line_regulation
 from measure.trim import trim_figures
+from measure.trimmed import trimmed_figures
 
 OUTPUTS = ("isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1")
 VDD_MIN = 1.62
@@ -276,6 +277,12 @@ def trim(folder):
     return trim_figures(read_raw(folder / "trim.raw"))
 
 
+def trimmed(folder):
+    raw = read_raw(folder / "trimmed.raw")
+    with _reading("trimmed.raw"):
+        return trimmed_figures(raw)
+
+
 BENCHES = {
     "powerup": powerup,
     "restart": restart,
@@ -288,6 +295,7 @@ BENCHES = {
     "laws": laws,
     "headroom": headroom,
     "trim": trim,
+    "trimmed": trimmed,
 }
 
 

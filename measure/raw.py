@@ -82,6 +82,12 @@ class Raw:
     def __getitem__(self, name):
         return self.only[name]
 
+    def finite(self, name):
+        values = np.asarray(self[name], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise RawError(f"{self.path}: vector '{name}' holds NaN or infinite values")
+        return values
+
 
 def read_raw(path):
     path = Path(path)

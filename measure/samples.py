@@ -12,18 +12,20 @@ SETTLE_MAX = 100.0
 
 USAGE = "usage: python3 -m measure.samples BENCH_FOLDER CORNER"
 
-_FIGURE = re.compile(r"^(iout|settle_us) = (\S+)$")
+_FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def sample_figures(folder):
-    """Least and greatest output current and the longest settling of one run."""
+def post_figures(folder):
+    """The figures of one run's post output, in order, and its other lines."""
     log = Path(folder) / "post.log"
     if not log.is_file():
         raise ValueError(f"{log}: no post output")
-    figures = {"iout": [], "settle_us": []}
+    figures, other = [], []
     for line in log.read_text().splitlines():
         match = _FIGURE.match(line.strip())
         if not match:
+            if line.strip():
+                other.append(line.strip())
             continue
         try:
             value = float(match.group(2))
@@ -31,10 +33,18 @@ def sample_figures(folder):
             raise ValueError(f"{log}: unreadable figure '{line.strip()}'") from None
         if not math.isfinite(value):
             raise ValueError(f"{log}: figure '{line.strip()}' is not finite")
-        figures[match.group(1)].append(value)
-    if not figures["iout"] or not figures["settle_us"]:
-        raise ValueError(f"{log}: no iout or settle_us figure")
-    return min(figures["iout"]), max(figures["iout"]), max(figures["settle_us"])
+        figures.append((match.group(1), value))
+    return figures, other
+
+
+def sample_figures(folder):
+    """Least and greatest output current and the longest settling of one run."""
+    figures, _ = post_figures(folder)
+    iout = [value for name, value in figures if name == "iout"]
+    settle = [value for name, value in figures if name == "settle_us"]
+    if not iout or not settle:
+        raise ValueError(f"{Path(folder) / 'post.log'}: no iout or settle_us figure")
+    return min(iout), max(iout), max(settle)
 
 
 def sample_folders(bench_folder, corner):

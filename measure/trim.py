@@ -4,7 +4,6 @@
 
 import numpy as np
 
-from measure.raw import RawError
 from measure.settle import window_mean
 
 OUTPUTS = ("isnk0", "isrc0")
@@ -20,13 +19,6 @@ SETTLED = 2e-4
 
 # An output under 1 nA at any code has not started.
 STARTED = 1e-9
-
-def _vector(raw, name):
-    values = np.asarray(raw[name], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise RawError(f"{raw.path}: vector '{name}' holds NaN or infinite values")
-    return values
-
 
 def rising_edges(time, signal, level):
     below = signal < level
@@ -48,9 +40,9 @@ def _window(time, signal, end, earlier=0):
 # -----------------------------------------------------------------------------
 
 def trim_figures(raw):
-    time = _vector(raw, "time")
-    load, rst_n = _vector(raw, "load"), _vector(raw, "rst_n")
-    bits = [_vector(raw, f"code{bit}") for bit in range(3)]
+    time = raw.finite("time")
+    load, rst_n = raw.finite("load"), raw.finite("rst_n")
+    bits = [raw.finite(f"code{bit}") for bit in range(3)]
 
     # stimulus edges, at half the stimulus swing
     high = max(load.max(), rst_n.max())
@@ -86,7 +78,7 @@ def trim_figures(raw):
 
     currents = {}
     for output in OUTPUTS:
-        signal = _vector(raw, output)
+        signal = raw.finite(output)
         by_code = {code: _window(time, signal, end) for code, end in zip(codes, ends)}
         for code, value in sorted(by_code.items()):
             if not value > STARTED:
@@ -100,8 +92,8 @@ def trim_figures(raw):
         currents[output] = [by_code[code] for code in range(CODES)]
 
     # reset release, against the instance held at the reset code
-    after_reset = _window(time, _vector(raw, "isnk0"), loads[0])
-    held = _window(time, _vector(raw, "isnk0_held"), loads[0])
+    after_reset = _window(time, raw.finite("isnk0"), loads[0])
+    held = _window(time, raw.finite("isnk0_held"), loads[0])
     for name, value in (("isnk0 after reset", after_reset), ("isnk0 held", held)):
         if not value > STARTED:
             raise ValueError(f"{name} is {value * 1e9:.4g} nA, never started")
