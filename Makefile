@@ -2,7 +2,6 @@
 # Makefile    build, simulate and sign off spuribias
 # =============================================================================
 
-PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS     := build/signoff/spuribias.sim.powerup/spec/powerup
@@ -10,11 +9,29 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_LAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test pytest signoff model layout layout-plots headroom budget crossings mismatch-corners trim-leakage \
-        laws-corners plots clean logic
+# ---- Python environment -----------------------------------------------------
+# The measurements need numpy and scipy, which a system Python may lack and
+# refuse to install (PEP 668), so every recipe, signoff's post steps included,
+# runs the Python of a virtual environment under build/.
+VENV   := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.DEFAULT_GOAL := all
+
+.PHONY: all venv test pytest signoff model layout layout-plots headroom budget crossings mismatch-corners trim-leakage \
+        trimmed-drift trim-reset-current supply-capacitance laws-corners plots clean logic flow
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	/usr/bin/env python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir numpy scipy pytest
+	touch $@
+
+venv: $(VENV)/installed
 
 # ---- whole circuit at tt ----------------------------------------------------
-all: layout model
+all: layout model venv
 	@echo "signoff sim powerup at tt, 1.8 V, and model at tt, 27 C (logs in build/)"
 	@$(SIGNOFF) sim signoff/spuribias.toml powerup --corner tt --at vdd=1.8 \
 	    > build/powerup_tt.log 2>&1 || { cat build/powerup_tt.log; exit 1; }
@@ -43,7 +60,7 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "no $@ written"; exit 1; }
 
-layout-plots: layout
+layout-plots: layout doc/layout_logic.png
 	$(PYTHON_LAYOUT) doc/layout_png.py build/layout doc
 
 # ---- trim logic -------------------------------------------------------------
@@ -58,13 +75,27 @@ build/logic/%.vvp: logic/%.sv logic/spuribias_trim.sv
 	mkdir -p build/logic
 	$(IVERILOG) -o $@ $^
 
+# ---- logic flow -------------------------------------------------------------
+# The stock flow routes the trim register in build/flow and prints its figures.
+FLOW_GDS := build/flow/results/sky130hd/spuribias_trim/base/6_final.gds
+
+flow: venv
+	bash logic/flow.sh
+
+$(FLOW_GDS): logic/spuribias_trim.sv logic/spuribias_trim.sdc logic/config.mk \
+             logic/post_cts.tcl logic/report.tcl logic/flow.sh | venv
+	bash logic/flow.sh
+
+doc/layout_logic.png: $(FLOW_GDS)
+	$(PYTHON_LAYOUT) doc/layout_png.py $< $@
+
 # ---- tests and sign-off -----------------------------------------------------
 test: layout model logic pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: venv
 	@set -e; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config; \
@@ -73,7 +104,7 @@ signoff:
 # ---- records outside CI -----------------------------------------------------
 # VDS, VDSsat and margin of each device of the worst stacks, as post.log lists
 # them, folded into one row a device; at the reset code and at code 7
-headroom:
+headroom: venv
 	mkdir -p runs build/headroom
 	echo "# make headroom: headroom bench at ss_cold and ff_hot, codes 3 and 7, schematic netlists" > runs/headroom.txt
 	@set -e; for corner in ss_cold ff_hot; do \
@@ -94,7 +125,7 @@ headroom:
 
 # mismatch budget at tt on the schematic, beside 30 Monte Carlo samples of the
 # same netlists
-budget:
+budget: venv
 	mkdir -p runs build/budget
 	$(SIGNOFF) sim signoff/spuribias.toml mismatch --corner tt --samples 30 -j 2 --schematic \
 	    --out build/budget/mc_schematic > build/budget/mc_schematic.log
@@ -103,7 +134,7 @@ budget:
 
 # the locked corners crossed with the other end of the temperature range, and
 # with the other end of the passive corners
-crossings:
+crossings: venv
 	mkdir -p runs
 	echo "# make crossings: locked corners at the other temperature; each run names its netlists" > runs/crossings.txt
 	@set -e; for bench in powerup line step; do \
@@ -133,7 +164,7 @@ crossings:
 
 # 30 mismatch samples of the power-up at both extreme corners; a sample that
 # does not start or settle is recorded and fails the target
-mismatch-corners:
+mismatch-corners: venv
 	mkdir -p runs build/mismatch
 	echo "# make mismatch-corners: powerup, 30 samples a corner; each run names its netlists" > runs/mismatch_corners.txt
 	@status=0; for corner in ss_cold ff_hot; do \
@@ -146,7 +177,7 @@ mismatch-corners:
 
 # the law fits at each corner and temperature. The rows bind at tt only, so a
 # missed row elsewhere is recorded, while a run without its three figures fails.
-laws-corners:
+laws-corners: venv
 	mkdir -p runs build/laws_corners
 	echo "# make laws-corners: bench laws at each corner and temperature, extracted core, start-up and cascode, outputs schematic (each run names its netlists)" > runs/laws_corners.txt
 	echo "# post.log order: weak_pct, strong_pct of N3 (saturation), strong_pct of N4 (triode)" >> runs/laws_corners.txt
@@ -163,18 +194,82 @@ laws-corners:
 
 # leakage of the off steering switches at codes 0 and 7, ff_hot, read by
 # device name on the schematic
-trim-leakage:
+trim-leakage: venv
 	mkdir -p runs build/trim
-	$(SIGNOFF) sim runs/trim.toml trim_leakage --corner ff_hot --schematic -j 1 \
+	$(SIGNOFF) sim runs/records.toml trim_leakage --corner ff_hot --schematic -j 1 \
 	    --out build/trim/leakage > build/trim/leakage.log
 	{ echo "# make trim-leakage: bench trim_leakage at ff_hot (1.98 V, 70 C), schematic netlists"; \
 	  echo "# budget: the seven off switches under 0.5 % of the output"; \
 	  cat build/trim/leakage.log; } > runs/trim_leakage.txt
 	cat runs/trim_leakage.txt
 
+# reset-code output against P1's own current, at 0, 27 and 70 C at each
+# corner's supply, on the schematic
+trim-reset-current: venv
+	mkdir -p runs build/trim
+	echo "# make trim-reset-current: bench trim_reset_current, tt, ss_cold and ff_hot at 0, 27 and 70 C, schematic netlists" > runs/trim_reset_current.txt
+	echo "# change_pct: isnk0 and isrc0 at the reset code against P1's current; budget 3 %" >> runs/trim_reset_current.txt
+	@set -e; for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim runs/records.toml trim_reset_current --corner $$corner --at temp=0,27,70 \
+	        --schematic -j 3 --out build/trim/reset_$$corner | tee -a runs/trim_reset_current.txt; \
+	done
+
+# each capacitance at the outputs, removed or added one at a time, against the
+# 1 MHz sensitivity at tt and 1.62 V, beside the supply_ac bench's own figure
+supply-capacitance: venv
+	mkdir -p runs build/supcap
+	$(SIGNOFF) sim signoff/spuribias.toml supply_ac --corner tt --at vdd=1.62 --schematic \
+	    --out build/supcap/bench > build/supcap/bench.log
+	$(SIGNOFF) sim runs/records.toml supply_capacitance --corner tt --at vdd=1.62 --schematic \
+	    --out build/supcap/steps > build/supcap/steps.log
+	{ echo "# make supply-capacitance: benches supply_ac and supply_capacitance, tt, 1.62 V, 27 C, schematic netlists"; \
+	  echo "# %/V at 1 MHz of isnk0 and isrc0; dC is the change over 2 pi f x 1 fF x 1 V of each output's DC current"; \
+	  cat build/supcap/bench.log; \
+	  awk '$$2 != "=" { next } { value[$$1] = $$3; order[++count] = $$1 } \
+	       END { per_sink = 2 * 3.14159265 * 1e6 * 1e-15 / (value["isnk_dc_na"] * 1e-9) * 100; \
+	             per_source = 2 * 3.14159265 * 1e6 * 1e-15 / (value["isrc_dc_na"] * 1e-9) * 100; \
+	             printf "isnk0 %.2f nA, isrc0 %.2f nA: %.3f and %.3f %%/V per fF\n", \
+	                 value["isnk_dc_na"], value["isrc_dc_na"], per_sink, per_source; \
+	             printf "NSC0 capbd %.3f fF, cgdo %.3f fF; PSC0 capbd %.3f fF, cgdo %.3f fF\n", \
+	                 value["nsc0_capbd_ff"], value["nsc0_cgdo_ff"], value["psc0_capbd_ff"], value["psc0_cgdo_ff"]; \
+	             printf "%-18s%10s%12s%14s%14s\n", "step", "sink_%/V", "source_%/V", "dC_sink_fF", "dC_source_fF"; \
+	             for (k = 1; k <= count; k++) { name = order[k]; \
+	                 if (name !~ /_sink$$/) continue; step = substr(name, 1, length(name) - 5); \
+	                 printf "%-18s%10.2f%12.2f%14.3f%14.3f\n", step, value[name], value[step "_source"], \
+	                     (value[name] - value["baseline_sink"]) / per_sink, \
+	                     (value[step "_source"] - value["baseline_source"]) / per_source } }' \
+	      build/supcap/steps/spec/supply_capacitance/tt_vdd_1.62/run.log; \
+	  echo "Steps, each undone before the next (benches/supply_capacitance.sp):"; \
+	  grep '^\* [a-z ]*:' benches/supply_capacitance.sp; } > runs/supply_capacitance.txt
+	@test "$$(grep -c '^[a-z_]* *[0-9.-]* *[0-9.-]* *[0-9.-]* *[0-9.-]*$$' runs/supply_capacitance.txt)" -eq 14 \
+	    || { echo "runs/supply_capacitance.txt: expected 14 steps"; exit 1; }
+	cat runs/supply_capacitance.txt
+
+# 30 samples of each corner at 0, 27 and 70 C. Each sample keeps the code that
+# it takes at 27 C, and ff_hot at 0 C and ss_cold at 70 C also take the code
+# nearest 100 nA at their own temperature. Samples outside 4.5 % are recorded,
+# and a run without figures fails the target once all is recorded.
+trimmed-drift: venv
+	mkdir -p runs build/trimmed_drift
+	echo "# make trimmed-drift: bench trimmed, 30 samples a corner at 0, 27 and 70 C; each run names its netlists" > runs/trimmed_drift.txt
+	@status=0; for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim signoff/spuribias.toml trimmed --corner $$corner --samples 30 \
+	        --at temp=0,27,70 -j 4 --out build/trimmed_drift/$$corner > build/trimmed_drift/$$corner.log 2>&1; \
+	    grep "^Not a sign-off" build/trimmed_drift/$$corner.log >> runs/trimmed_drift.txt || status=1; \
+	    $(PYTHON) -m measure.trimmed drift build/trimmed_drift/$$corner/spec/trimmed $$corner \
+	        >> runs/trimmed_drift.txt 2>&1 || status=1; \
+	done; \
+	for cross in "ff_hot 0" "ss_cold 70"; do \
+	    set -- $$cross; \
+	    $(PYTHON) -m measure.trimmed search build/trimmed_drift/$$1/spec/trimmed $$1 $$2 \
+	        >> runs/trimmed_drift.txt 2>&1 || status=1; \
+	done; \
+	cat runs/trimmed_drift.txt; exit $$status
+
 # ---- datasheet plots --------------------------------------------------------
 # tt runs at 1.8 V, the drift at each supply and the laws at each temperature
-plots:
+plots: venv
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir matplotlib
 	$(SIGNOFF) sim signoff/spuribias.toml powerup --corner tt --at vdd=1.8 -j 1 --out build/plots/powerup
 	$(SIGNOFF) sim signoff/spuribias.toml drift --corner tt -j 1 --out build/plots/drift
 	$(SIGNOFF) sim signoff/spuribias.toml supply_ac --corner tt --at vdd=1.8 -j 1 --out build/plots/supply_ac
