@@ -184,7 +184,7 @@ missed (section 7).
      - ``laws``
    * - model_agreement
      - at most 5 %
-     - 2.2 %
+     - 2.4 %
      - ff_hot, 70 C
      - ``model``
    * - pmos_mirror_overdrive (own row)
@@ -232,13 +232,63 @@ missed (section 7).
      - 0
      - RTL
      - ``trim_logic_reset``
+   * - model_trim_agreement (own row)
+     - at most 5 %
+     - 2.78 %
+     - ff_hot, 70 C, code 7
+     - ``model``
+   * - trimmed_error (own row)
+     - at most 4.5 %
+     - 3.82 %
+     - ss, 27 C, 30 samples
+     - ``trimmed``
+   * - trimmed_output_error (own row)
+     - at most 10 %
+     - 6.18 %
+     - tt, 27 C, 30 samples
+     - ``trimmed``
+   * - flow_setup_slack_slow (own row)
+     - at least 0 ns
+     - 8.06 ns
+     - slow Liberty
+     - ``flow``
+   * - flow_setup_slack_fast (own row)
+     - at least 0 ns
+     - 9.16 ns
+     - fast Liberty
+     - ``flow``
+   * - flow_hold_slack_slow (own row)
+     - at least 0 ns
+     - 0.528 ns
+     - slow Liberty
+     - ``flow``
+   * - flow_hold_slack_fast (own row)
+     - at least 0 ns
+     - 0.159 ns
+     - fast Liberty
+     - ``flow``
+   * - flow_drc (own row)
+     - 0 violations
+     - 0
+     - routed layout
+     - ``flow``
+   * - flow_antenna (own row)
+     - 0 violations
+     - 0
+     - routed layout
+     - ``flow``
+   * - logic_leakage (own row)
+     - at most 20 nW
+     - 0.168 nW
+     - tt Liberty
+     - ``flow``
 
 signoff labels every row "met on the schematic", because the output block
 has no layout. Every row of the specification is judged at the reset code
 3 of the trim. The own rows hold what the specification leaves to the
 design: the overdrive of the PMOS output mirror, the current that the
 start-up draws once the loop runs, the restart after a 2 ms outage of
-the supply, and the trim (section 2.2). Every planted fault of the
+the supply, and the trim (sections 2.2 to 2.5). Every planted fault of the
 configuration is caught. The start-up with its injector tied off leaves
 the outputs at 0.0015 nA and fails ``iout_typical``, 14 N1 units in place
 of 16 move the circuit 19.0 to 24.4 % away from the model and fail
@@ -333,15 +383,69 @@ cannot take that should be enabled after the outputs have settled.
 --------
 
 The trim leg scales all six outputs to (11 + c) / 14 of the current at the
-reset code c = 3. Each code is loaded into the trim register, whose
-outputs drive ``tn0..tn6`` with ``tn[k]`` low for k below the code. The
-register resets asynchronously to code 3 with ``rst_n`` low, and the chip
-must hold ``rst_n`` low through power-up, because the seven lines are
-otherwise unknown. The ``trim`` bench runs the register in ngspice through
-d_cosim, powers up with ``rst_n`` low, releases it, loads the codes 0 to 7
-in turn and compares ``isnk0`` after the reset with a second instance held
-at code 3. Its figures at each corner are given in the next table (bench
-``trim``, extracted core, start-up and cascode, outputs schematic).
+reset code c = 3. Each code is loaded into the trim register (section 2.5),
+whose outputs drive ``tn0..tn6`` with ``tn[k]`` low for k below the code.
+The ratio of ``isnk0`` at each code to its value at code 3 is given in the
+next table (bench ``trimmed``, ``signoff sim signoff/spuribias.toml trimmed
+--samples 0``, each corner at its own supply and temperature, extracted
+core, start-up and cascode, outputs schematic). ``isrc0`` follows within
+0.001.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 10
+
+   * - Corner
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+     - Code 4
+     - Code 5
+     - Code 6
+     - Code 7
+   * - tt
+     - 0.784
+     - 0.856
+     - 0.928
+     - 1
+     - 1.072
+     - 1.145
+     - 1.217
+     - 1.290
+   * - ss_cold
+     - 0.784
+     - 0.856
+     - 0.928
+     - 1
+     - 1.072
+     - 1.145
+     - 1.218
+     - 1.290
+   * - ff_hot
+     - 0.785
+     - 0.856
+     - 0.928
+     - 1
+     - 1.072
+     - 1.144
+     - 1.217
+     - 1.289
+   * - (11 + c) / 14
+     - 0.786
+     - 0.857
+     - 0.929
+     - 1
+     - 1.071
+     - 1.143
+     - 1.214
+     - 1.286
+
+The ``trim`` bench runs the register in ngspice through d_cosim, powers
+up with ``rst_n`` low, releases it, loads the codes 0 to 7 in turn and
+compares ``isnk0`` after the reset with a second instance held at code 3.
+Its figures at each corner are given in the next table (bench ``trim``,
+extracted core, start-up and cascode, outputs schematic).
 
 .. list-table::
    :header-rows: 1
@@ -368,16 +472,197 @@ at code 3. Its figures at each corner are given in the next table (bench
      - 1.289 to 1.290
      - 0.000003 %
 
-A step of one fourteenth is 7.14 %, and the ratios of 11/14 and 18/14
-are 0.786 and 1.286. Every step is positive, so the trim is monotonic. The
-reset-code current lies within 0.45 % of the untrimmed leg's at 0, 27 and
-70 C at every corner (bench ``drift``, extracted core, start-up and cascode,
-outputs schematic, ``runs/trim_reset_current.txt``). At ff_hot and
-1.98 V the seven off switches leak 9.9 pA at code 0 and 12.6 pA at code 7,
-at most 0.013 % of the output (``make trim-leakage``, schematic, recorded
-in ``runs/trim_leakage.txt``). The register's self-checking testbench
-(931 checks over every code, every pair of codes, and reset at each phase
-of a load) and its reset test pass in Icarus Verilog.
+A step of one fourteenth is 7.14 %. Every step is positive, so the trim is
+monotonic. At the reset code ``isnk0`` and ``isrc0`` lie within 0.46 % of
+P1's own current at 0, 27 and 70 C at every corner (``make
+trim-reset-current``, bench ``trim_reset_current``, schematic netlists,
+``runs/trim_reset_current.txt``).
+At ff_hot and 1.98 V the seven off switches leak 9.9 pA at code 0 and
+12.6 pA at code 7, at most 0.013 % of the output (``make trim-leakage``,
+schematic, recorded in ``runs/trim_leakage.txt``).
+
+2.3 Trimmed accuracy
+--------------------
+
+A part is trimmed once, at 27 C, on ``isnk0``. The ``trimmed`` bench powers
+each mismatch sample up, steps its lines through the eight codes as the
+register holds them (60 us a code, 10 ns edges behind 1 kOhm), and picks
+the code that brings ``isnk0`` nearest 100 nA. It then prints the error of
+``isnk0`` and of every output at that code. The two own rows run 30
+samples at 27 C at tt, ss and ff, each process at its corner's supply and
+passive corner. Their figures are given in the next table (``signoff run
+signoff/spuribias.toml``, extracted core, start-up and cascode, outputs
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 42
+
+   * - Process
+     - isnk0 error (4.5 %)
+     - Every output (10 %)
+     - Codes chosen (code: samples)
+   * - tt
+     - 3.68 %
+     - 6.18 %
+     - 1: 1, 2: 7, 3: 14, 4: 7, 5: 1
+   * - ss
+     - 3.82 %
+     - 5.25 %
+     - 0: 1, 1: 7, 2: 15, 3: 7
+   * - ff
+     - 3.29 %
+     - 4.34 %
+     - 2: 1, 3: 3, 4: 9, 5: 12, 6: 4, 7: 1
+
+Half a step is one 28th of a part's code-3 current, 3.6 % at 100 nA and
+4.3 % at 121 nA, so the trimmed ``isnk0`` stays under 4.5 % while the
+code-3 current stays under 126 nA. The other outputs carry their own
+mismatch against ``isnk0``, up to 6.2 %. The ss and ff samples
+reach both ends of the range (code 0 once, code 7 once), so little range is
+left for a wider spread.
+
+2.4 Drift of a trimmed part
+---------------------------
+
+The same 30 samples of each process, held at the code chosen at 27 C, were
+run at 0 and 70 C (``make trimmed-drift``, recorded with every sample in
+``runs/trimmed_drift.txt``, extracted core, start-up and cascode, outputs
+schematic). The worst errors against 100 nA are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 18 18
+
+   * - Process
+     - isnk0 at 0 C
+     - Every output at 0 C
+     - isnk0 at 70 C
+     - Every output at 70 C
+   * - tt
+     - 6.74 %
+     - 9.45 %
+     - 9.75 %
+     - 12.24 %
+   * - ss
+     - 6.70 %
+     - 8.19 %
+     - 9.71 %
+     - 11.16 %
+   * - ff
+     - 5.79 %
+     - 7.92 %
+     - 9.33 %
+     - 10.95 %
+
+The trim removes the process and mismatch error at 27 C only. The current
+still rises by 8 to 9 % from 0 to 70 C (section 8), so at 70 C 17 to 20
+of the 30 samples of each process lie more than 4.5 % above 100 nA, and
+one output of a trimmed part can reach 12.2 %. A system that needs the
+4.5 % over temperature must trim at its operating temperature. At the
+crossing corners, ff at 0 C and ss at 70 C, a code searched at that
+temperature brings every sample within 4.5 % (worst 3.02 % at ff, 0 C,
+codes 2 to 7, and 3.93 % at ss, 70 C, codes 0 to 2), and no sample was
+left outside.
+
+2.5 Trim register
+-----------------
+
+The register ``spuribias_trim`` (``logic/spuribias_trim.sv``) holds the code
+in seven flip-flops, one for each line, and has no clock of its own. Its
+ports are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Direction
+     - Function
+   * - rst_n
+     - input
+     - asynchronous reset, active low, to code 3 (``trim_n[0..2]`` low,
+       ``trim_n[3..6]`` high)
+   * - load
+     - input
+     - the rising edge captures ``code``
+   * - code[2:0]
+     - input
+     - trim code 0 to 7, held steady around the rising edge of ``load``
+   * - trim_n[6:0]
+     - output
+     - ``trim_n[k] = !(code > k)``, to ``tn0..tn6`` of ``spuribias``
+
+The chip must hold ``rst_n`` low through power-up, until VDD has reached
+1.62 V. Without that reset the register powers up in an unknown state, and
+the seven lines may hold any pattern, so the output current is unknown
+within 11/14 to 18/14 of its reset value. After every power-up the register
+is back at code 3 until the chip loads its code.
+
+The register is taken through the kit's stock OpenROAD flow for sky130hd
+by ``logic/flow.sh`` (``make flow``), with ``logic/config.mk`` and
+``logic/spuribias_trim.sdc``. ``load`` is constrained as a 50 MHz clock,
+which bounds the fastest back-to-back loads, and ``code`` and ``rst_n``
+have half the period on each side. The flow repairs at the slow
+(ss, 1.60 V, 100 C) and the fast (ff, 1.95 V, -40 C) Liberty with a
+0.1 ns hold margin and 5 % early and late derates. The routed block is
+60 by 60 um and holds the seven flip-flops, their decode, three clock
+buffers and one hold buffer on ``rst_n``. Its figures are given in the
+next table (bench ``flow``, routed layout with the flow's extracted
+parasitics, each Liberty in a session of its own).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - Row
+     - Limit
+     - Figure
+     - Liberty
+   * - flow_setup_slack_slow
+     - at least 0 ns
+     - 8.06 ns
+     - ss, 1.60 V, 100 C
+   * - flow_setup_slack_fast
+     - at least 0 ns
+     - 9.16 ns
+     - ff, 1.95 V, -40 C
+   * - flow_hold_slack_slow
+     - at least 0 ns
+     - 0.528 ns
+     - ss, 1.60 V, 100 C
+   * - flow_hold_slack_fast
+     - at least 0 ns
+     - 0.159 ns
+     - ff, 1.95 V, -40 C
+   * - flow_drc
+     - 0
+     - 0
+     - routed layout
+   * - flow_antenna
+     - 0
+     - 0
+     - routed layout
+   * - logic_leakage
+     - at most 20 nW
+     - 0.168 nW
+     - tt, 1.80 V, 25 C
+
+A ``load`` pulse with the code unchanged takes 0.66 pJ at tt, in the clock
+buffers and the flip-flops' clock pins (bench ``flow``, ``report_power``
+with the tt Liberty at 50 MHz, times the period, routed layout). A load that changes the code adds the charge of each line
+that moves. Loaded once after power-up, the register therefore draws its
+leakage alone, 0.01 % of the IP's 1.70 uW. The slow Liberty is at 1.60 V
+and the fast at 1.95 V, the nearest views that the kit ships to the
+supply's 1.62 and 1.98 V. The routed block is shown below (``make
+layout-plots``, from the flow's GDS).
+
+.. image:: layout_logic.png
+   :width: 40 %
+
+The register's self-checking testbench (931 checks over every code, every
+pair of codes, and reset at each phase of a load) and its reset test pass
+in Icarus Verilog.
 
 3. Model
 ========
@@ -386,18 +671,29 @@ of a load) and its reset test pass in Icarus Verilog.
 ---------------------------
 
 ``model/spuribias.va`` is a Verilog-A module, compiled by OpenVAF
-(``make model``), with the supply and output pins of the top level. It
-has no trim input yet and stands for the reset code 3. It evaluates the loop
-equation of section 1 at the simulator's temperature and drives the six
-outputs through the output mirrors. K1, K2 and the mirror ratios are taken
-from the design's unit counts, which are the module's parameter defaults.
-a, beta4 and rho follow the laws below, whose reference is the 27 C fit.
+(``make model``), with the supply and output pins of the top level and the
+trim code as an instance parameter ``code`` (0 to 7, default 3). It
+evaluates the loop equation of section 1 at the simulator's temperature and
+drives the six outputs through the trim leg and the output mirrors.
+
+.. code-block:: text
+
+   isnk = isrc = I1 * (11 * ua + code * us) / 14
+
+ua is the strength of the eleven always-on splitter units against eleven
+fourteenths of P1, and us that of one switched unit, with its steering
+switch, against one fourteenth. K1, K2 and the mirror ratios are taken from
+the design's unit counts, which are the module's parameter defaults. a,
+beta4, rho, ua and us follow the laws below, whose reference is the 27 C
+fit.
 
 .. code-block:: text
 
    a(T)     = a_ref   * (1 + a_tc   * (T - Tref))
    beta4(T) = beta4_ref * (T / Tref)^(-m)
    rho(T)   = rho_ref * (1 + rho_tc * (T - Tref))
+   ua(T)    = ua_ref  * (1 + ua_tc  * (T - Tref))
+   us(T)    = us_ref  * (1 + us_tc  * (T - Tref))
 
 The ``model`` bench fits them at the corner of its run. It simulates copies
 of the N3 and N4 strings and of the N1/N2 units alone (``benches/units.spice``)
@@ -407,7 +703,12 @@ drain voltage of 20 to 55 mV, and the pair with both units at a VDS of
 starts from 100 nA and iterates to the model's own operating point. rho is
 read from the pair at that current, and a, beta4 and one threshold are
 fitted to both strings together, over the N3 gate voltage of that current
-plus or minus 0.1 V and N4 drain voltages within 5 mV of VS. The laws are
+plus or minus 0.1 V and N4 drain voltages within 5 mV of VS. ua and us
+are read from a copy of P1 under PC1 beside a copy of XPL with its
+eighteen splitter units at the reset code (``benches/model_leg.sp``), both
+with their gates on one swept ``pg`` and with ``pc``, ``nc`` and the
+reference diode from copies of their own devices. Each is taken at the P1
+current equal to the loop current fitted at that temperature. The laws are
 fitted through the 27 C values, and the loop's own current is never used.
 The fitted values at each corner are given in the next table (bench
 ``model``, kit devices alone).
@@ -445,15 +746,46 @@ The fitted values at each corner are given in the next table (bench
      - 0.949
      - -338 ppm/K
 
+The trim leg's fitted strengths are given in the next table (bench
+``model``, kit devices alone). The switched unit is 0.3 to 0.6 % weaker
+than an always-on unit because of the drop across its steering switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14
+
+   * - Corner
+     - ua (27 C)
+     - ua_tc
+     - us (27 C)
+     - us_tc
+   * - tt
+     - 0.9976
+     - 1.7 ppm/K
+     - 0.9933
+     - 41 ppm/K
+   * - ss_cold
+     - 0.9967
+     - 1.0 ppm/K
+     - 0.9925
+     - 47 ppm/K
+   * - ff_hot
+     - 0.9984
+     - 1.4 ppm/K
+     - 0.9938
+     - 38 ppm/K
+
 3.2 Model against the circuit
 -----------------------------
 
 The bench then runs the model and the whole circuit at the run's
-temperature, under the standard loads, and prints the error of each output.
-The sinks and the sources are compared in the next table (bench ``model``,
-extracted core, start-up and cascode, schematic outputs, trim at the reset
-code). The worst error is 2.2 % at ff_hot and 70 C, against 5 % for
-``model_agreement``.
+temperature, under the standard loads, at the reset code and at codes 0
+and 7, and prints the error of each output at each code. The circuit's
+lines are held as the register holds them and follow the supply ramp. At
+the reset code the sinks and the sources are compared in the next table
+(``signoff sim signoff/spuribias.toml model``, extracted core, start-up and
+cascode, schematic outputs). The worst error is 2.41 % at ff_hot and 70 C,
+against 5 % for ``model_agreement``.
 
 .. list-table::
    :header-rows: 1
@@ -468,67 +800,150 @@ code). The worst error is 2.2 % at ff_hot and 70 C, against 5 % for
      - Source error
    * - tt
      - 0 C
-     - 98.35 nA
+     - 97.99 nA
      - 97.83 nA
      - 97.90 nA
-     - 0.53 %
+     - 0.16 %
+     - 0.09 %
+   * - tt
+     - 27 C
+     - 101.19 nA
+     - 101.06 nA
+     - 101.13 nA
+     - 0.13 %
+     - 0.06 %
+   * - tt
+     - 70 C
+     - 105.75 nA
+     - 106.40 nA
+     - 106.48 nA
+     - 0.61 %
+     - 0.69 %
+   * - ss_cold
+     - 0 C
+     - 106.80 nA
+     - 105.92 nA
+     - 105.95 nA
+     - 0.83 %
+     - 0.80 %
+   * - ss_cold
+     - 27 C
+     - 110.26 nA
+     - 109.48 nA
+     - 109.51 nA
+     - 0.71 %
+     - 0.68 %
+   * - ss_cold
+     - 70 C
+     - 115.23 nA
+     - 115.03 nA
+     - 115.08 nA
+     - 0.17 %
+     - 0.13 %
+   * - ff_hot
+     - 0 C
+     - 86.46 nA
+     - 88.05 nA
+     - 88.14 nA
+     - 1.81 %
+     - 1.91 %
+   * - ff_hot
+     - 27 C
+     - 89.01 nA
+     - 90.29 nA
+     - 90.38 nA
+     - 1.41 %
+     - 1.51 %
+   * - ff_hot
+     - 70 C
+     - 92.51 nA
+     - 94.70 nA
+     - 94.80 nA
+     - 2.31 %
+     - 2.41 %
+
+At codes 0 and 7 the model is compared with the circuit in the next table
+(same run). The circuit's column gives the sink and then the source, and
+the error is the worst of the six outputs at either code. The worst is
+2.78 % at ff_hot and 70 C, on the sources at code 7, against 5 % for the
+own row ``model_trim_agreement``. The model's ratio of code 7 to code 0 lies
+0.5 to 0.8 % below the circuit's at every corner and temperature, so most
+of each error is the loop's own, as at the reset code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 14 20 14 20 12
+
+   * - Corner
+     - Temp
+     - Model, code 0
+     - Circuit, code 0
+     - Model, code 7
+     - Circuit, code 7
+     - Worst error
+   * - tt
+     - 0 C
+     - 77.08 nA
+     - 76.73 / 76.76 nA
+     - 125.87 nA
+     - 126.20 / 126.34 nA
      - 0.46 %
    * - tt
      - 27 C
-     - 101.53 nA
-     - 101.06 nA
-     - 101.13 nA
-     - 0.47 %
-     - 0.40 %
+     - 79.58 nA
+     - 79.27 / 79.30 nA
+     - 130.01 nA
+     - 130.34 / 130.48 nA
+     - 0.39 %
    * - tt
      - 70 C
-     - 106.06 nA
-     - 106.40 nA
-     - 106.48 nA
-     - 0.32 %
-     - 0.39 %
+     - 83.14 nA
+     - 83.47 / 83.50 nA
+     - 135.91 nA
+     - 137.18 / 137.34 nA
+     - 1.05 %
    * - ss_cold
      - 0 C
-     - 107.28 nA
-     - 105.92 nA
-     - 105.95 nA
-     - 1.28 %
-     - 1.26 %
-   * - ss_cold
-     - 27 C
-     - 110.72 nA
-     - 109.48 nA
-     - 109.51 nA
-     - 1.13 %
-     - 1.10 %
-   * - ss_cold
-     - 70 C
-     - 115.66 nA
-     - 115.03 nA
-     - 115.08 nA
-     - 0.55 %
-     - 0.50 %
-   * - ff_hot
-     - 0 C
-     - 86.71 nA
-     - 88.05 nA
-     - 88.14 nA
-     - 1.53 %
-     - 1.63 %
-   * - ff_hot
-     - 27 C
-     - 89.25 nA
-     - 90.29 nA
-     - 90.38 nA
+     - 84.01 nA
+     - 83.06 / 83.08 nA
+     - 137.18 nA
+     - 136.68 / 136.73 nA
      - 1.15 %
-     - 1.25 %
+   * - ss_cold
+     - 27 C
+     - 86.71 nA
+     - 85.85 / 85.87 nA
+     - 141.66 nA
+     - 141.24 / 141.30 nA
+     - 1.00 %
+   * - ss_cold
+     - 70 C
+     - 90.58 nA
+     - 90.22 / 90.24 nA
+     - 148.10 nA
+     - 148.35 / 148.43 nA
+     - 0.40 %
+   * - ff_hot
+     - 0 C
+     - 68.02 nA
+     - 69.07 / 69.12 nA
+     - 111.06 nA
+     - 113.57 / 113.77 nA
+     - 2.38 %
+   * - ff_hot
+     - 27 C
+     - 70.01 nA
+     - 70.83 / 70.87 nA
+     - 114.36 nA
+     - 116.42 / 116.62 nA
+     - 1.94 %
    * - ff_hot
      - 70 C
-     - 92.72 nA
-     - 94.70 nA
-     - 94.80 nA
-     - 2.10 %
-     - 2.19 %
+     - 72.73 nA
+     - 74.30 / 74.35 nA
+     - 118.88 nA
+     - 122.06 / 122.28 nA
+     - 2.78 %
 
 A corner's supply stays at its own value (1.8, 1.62 and 1.98 V) at every
 temperature of this table. The model has no supply term, which a line
@@ -883,18 +1298,22 @@ at code 7, extracted core, start-up and cascode, outputs schematic).
 
 At 1 MHz the response of an output current to supply ripple is set by the
 capacitance at the output node. A capacitance that carries the ripple draws
-2 pi f C per volt, which is 6.21 %/V per fF of a 101.3 nA output, so 1.61 fF
+2 pi f C per volt, which is 6.23 %/V per fF of a 100.9 nA output, so 1.61 fF
 alone reaches the 10 %/V of ``supply_sensitivity_stretch``. The sink
 output follows VDD through its load diode, so capacitance to VSS, or to
 ``nc``, which its filter holds to VSS, counts. The source output is held
 near VSS by its load diode, so capacitance to VDD, to the n-well and to
 ``pc`` counts. Adding 1.5 fF to the counting side raised the figure by
-9.21 %/V on the sink and 9.22 %/V on the source, and 10 fF on the other
+9.20 %/V on the sink and 9.27 %/V on the source, and 10 fF on the other
 side changed it by less than 0.2 %/V. The contributions were found by
-one-off ``.ac`` runs at tt and 1.62 V on the schematic, each changing one
-capacitance (recorded with its deck in ``runs/supply_capacitance.txt``).
-They are given in the next table, which was made before the trim leg was
-added.
+``.ac`` runs at tt, 1.62 V and 27 C on the schematic, each removing or
+adding one capacitance (``make supply-capacitance``, bench
+``supply_capacitance``, recorded in ``runs/supply_capacitance.txt``).
+They are given in the next table, each as the change of the figure and
+the capacitance that change stands for. The fifth sink row is what
+removing the first three leaves, less the trim leg's share. The rows add
+up to a little more than each total, because the contributions do not add
+exactly in phase.
 
 .. list-table::
    :header-rows: 1
@@ -904,48 +1323,47 @@ added.
      - C
      - Sensitivity
    * - Sink, pin of the load (to VSS)
-     - 2.0 fF
-     - 12.3 %/V
+     - 1.95 fF
+     - 12.1 %/V
    * - Sink, wire estimate (to VSS)
-     - 1.0 fF
+     - 0.98 fF
      - 6.1 %/V
    * - Sink, NSC0 drain junction, area and perimeter
-     - 0.69 fF
-     - 4.3 %/V
-   * - Sink, NSC0 overlap to ``nc`` and gate-edge junction
-     - 0.72 fF
-     - 4.4 %/V
+     - 0.68 fF
+     - 4.2 %/V
+   * - Sink, trim leg wiring on ``po`` (5 fF to VSS)
+     - 0.23 fF
+     - 1.5 %/V
+   * - Sink, NSC0 overlap to ``nc`` and gate-edge junction, the rest
+     - 0.73 fF
+     - 4.6 %/V
    * - Sink, total (bench ``supply_ac``)
-     - 4.3 fF
-     - 26.6 %/V
+     - 4.43 fF
+     - 27.6 %/V
    * - Source, PSC0 drain junction to the n-well, area and perimeter
-     - 1.84 fF
-     - 11.4 %/V
+     - 1.85 fF
+     - 11.5 %/V
    * - Source, PSC0 gate-edge junction and overlap to ``pc``
-     - 1.69 fF
-     - 10.5 %/V
+     - 1.64 fF
+     - 10.2 %/V
    * - Source, pin and wire to VSS
-     - 0 fF
+     - 0.004 fF
      - 0.0 %/V
    * - Source, total (bench ``supply_ac``)
-     - 3.5 fF
-     - 21.9 %/V
+     - 3.48 fF
+     - 21.7 %/V
 
 The sink cannot meet 10 %/V under the standard loads, because their 2 fF
-pin and the 1 fF wire estimate give 18 %/V on their own. With no pin or
-wire load, the cascode alone leaves 9.4 %/V at W = 2, L = 0.5 um, 2.2 %/V
-at the smallest L = 0.5 um device and 7.7 %/V at L = 0.15 um, where the
-short cascode's output conductance adds to it. On the source the pin and
-wire cost nothing, and PSC0 makes almost all of the figure. A PSC0 of
-W = 2, L = 0.5 um would give 6.0 %/V and the smallest device 1.8 %/V, but a
-smaller PSC0 needs a larger gate drive and takes drain voltage from PS0,
-which keeps 47 mV at ss_cold (section 6). These variants were not run
-against any row. The trim leg adds about 1.6 %/V on the sinks at tt and
-1.62 V, from the capacitance of its wiring on ``po`` (design note 9.2).
-The stretch row therefore stays missed at 28.2 %/V (ff_hot, 1.62 V,
-extracted core, start-up and cascode, outputs schematic), bound by the
-load's own pin on the sinks. The sensitivity from 100 Hz to 10 MHz
-is shown below (bench ``supply_ac``, tt, 1.8 V, extracted core, start-up
+pin and the 1 fF wire estimate give 18 %/V on their own. NSC0 (W = 2,
+L = 0.5 um) has 1.02 fF of drain junction and 0.49 fF of drain overlap at
+its operating point, and PSC0 (W = 8, L = 0.5 um) 3.00 fF and 0.59 fF, so
+on the source PSC0 makes almost all of the figure. A smaller PSC0 would
+lower it, but needs a larger gate drive and takes drain voltage from PS0,
+which keeps 47 mV at ss_cold (section 6). No smaller cascode has been run
+against the rows. The stretch row therefore stays missed at 28.2 %/V
+(ff_hot, 1.62 V, extracted core, start-up and cascode, outputs schematic),
+bound by the load's own pin on the sinks. The sensitivity from 100 Hz to
+10 MHz is shown below (bench ``supply_ac``, tt, 1.8 V, extracted core, start-up
 and cascode). It peaks near 32 %/V at 20 to 40 kHz, below the 1 MHz of
 the rows.
 

@@ -334,9 +334,9 @@ split sets the ratio, so every unit carries the same share of XPL
 whatever the kit does with its width, and ``pg`` sees one device. The outputs settle in
 63.7 us (same run), and every step is 7.17 to 7.29 % of the reset-code
 current at the three corners (``trim``, extracted core, start-up and
-cascode, outputs schematic). The reset-code current lies within 0.45 % of
-the untrimmed current at 0, 27 and 70 C at every corner
-(``drift``, same netlists, ``runs/trim_reset_current.txt``). The line
+cascode, outputs schematic). At the reset code the outputs lie within
+0.46 % of P1's own current at 0, 27 and 70 C at every corner
+(``make trim-reset-current``, schematic, ``runs/trim_reset_current.txt``). The line
 regulation rose from 0.32 to 0.40 %/V at ss_cold (``line``, same
 netlists), still far inside its limit.
 

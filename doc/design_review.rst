@@ -239,8 +239,8 @@ The plan for the 3-bit trim, its logic and the drawing of the whole IP was
 reviewed against the specification, the landed netlists and records and
 the kit's model cards and Liberty files. One finding was checked by a DC
 run of candidate PMOS units against P1. The findings and their cover are
-given in the table below. Rows 18 and 20 are covered by parts still to be
-built, which the last column names.
+given in the table below. Row 20 is covered by parts still to be built,
+which the last column names.
 
 .. list-table::
    :header-rows: 1
@@ -262,11 +262,13 @@ built, which the last column names.
        units on ``pg``, slowed the start-up (design notes 9.1). The leg is
        now one device on ``pg`` whose current is split by eighteen equal
        cascode units, seven of them steered, so no unit's strength sets a
-       ratio. The reset-code current is within 0.45 % of the untrimmed
-       one at every corner and temperature.
+       ratio. At the reset code the outputs lie within 0.46 % of P1's
+       current at every corner and temperature.
      - own rows ``trim_step``, ``trim_range_code0`` and
        ``trim_range_code7`` at every corner; every locked row at the reset
-       code; ``runs/trim_reset_current.txt``
+       code; ``runs/trim_reset_current.txt``; the model's always-on and
+       switched strengths fitted apart, ``model_trim_agreement`` at codes 0
+       and 7 (worst 2.78 % at ff_hot, 70 C)
    * - 18
      - Half a step of one sixteenth leaves I/32, 4.0 % at 129 nA, not
        3.1 %. At 27 C ss and ff parts span 77 to 121 nA, which sixteenths
@@ -275,16 +277,20 @@ built, which the last column names.
      - Steps of one fourteenth, (11 + c)/14 from 0.786 to 1.286 with reset
        code 3, leave at most I/28. The trim is judged at 27 C at tt, ss and
        ff with a bound of 4.5 %.
-     - the trimmed-accuracy row over 30 samples at each process, to be
-       built; the ratios now read 0.784 and 1.290 (``trim``)
+     - own rows ``trimmed_error`` (worst 3.82 % at ss) and
+       ``trimmed_output_error`` (worst 6.18 % at tt), 30 samples at 27 C
+       at tt, ss and ff; ``make trimmed-drift`` (``runs/trimmed_drift.txt``,
+       every sample within 4.5 % at ff, 0 C and ss, 70 C with its code
+       searched there); the ratios read 0.784 and 1.290 (``trim``)
    * - 19
      - A 50 MHz free-running clock on the logic's flip-flops draws about
        25 uW, fifteen times the IP's power.
      - medium
      - No free-running clock. The rising edge of ``load`` captures the
        code, so the logic draws leakage and an energy per load.
-     - ``trim_logic`` (no change without an edge of ``load``); the logic's
-       leakage from its OpenROAD flow, to be built
+     - ``trim_logic`` (no change without an edge of ``load``); own row
+       ``logic_leakage`` from the stock OpenROAD flow (0.168 nW at tt),
+       and 0.66 pJ a load from the same ``report_power``
    * - 20
      - With the top level drawn, its schematic must lose its wire-load
        capacitors, and rows whose decks include the top-level schematic

@@ -56,9 +56,10 @@ NMOS pair on its line `tn0..tn6`. A unit is on with its line low.
 
 The lines come from the register `spuribias_trim`, which has no clock of
 its own. The rising edge of `load` captures `code`, and `rst_n` low resets
-every flip-flop asynchronously to code 3. The register has been simulated
-in Icarus Verilog and inside ngspice, and has not yet been synthesised or
-laid out. Its ports are given in the next table.
+every flip-flop asynchronously to code 3. The register is simulated in
+Icarus Verilog and inside ngspice, and is placed and routed by the kit's
+stock OpenROAD flow for sky130hd (`logic/flow.sh`, `make flow`) into a
+block of 60 by 60 um. Its ports are given in the next table.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -91,15 +92,34 @@ extracted core, start-up and cascode, outputs schematic).
 | trim_reset | within 1 % of the held code 3 | 0.000003 % | ff_hot | `trim` |
 | trim_logic | no failure of the register's self-checking testbench | 0 of 931 checks | RTL | `trim_logic` |
 | trim_logic_reset | no X or Z output with reset asserted before any `load` | 0 | RTL | `trim_logic_reset` |
+| trimmed_error | `isnk0` of a part trimmed at 27 C within 4.5 % of 100 nA | 3.82 % | ss, 30 samples | `trimmed` |
+| trimmed_output_error | every output of a trimmed part within 10 % of 100 nA | 6.18 % | tt, 30 samples | `trimmed` |
+| model_trim_agreement | model against circuit at codes 0 and 7, at most 5 % | 2.78 % | ff_hot, 70 C | `model` |
+| flow_setup_slack_slow, _fast | no negative setup slack, `load` at 50 MHz | 8.06 ns, 9.16 ns | slow, fast Liberty | `flow` |
+| flow_hold_slack_slow, _fast | no negative hold slack | 0.528 ns, 0.159 ns | slow, fast Liberty | `flow` |
+| flow_drc, flow_antenna | no routing or antenna violation | 0, 0 | routed layout | `flow` |
+| logic_leakage | at most 20 nW | 0.168 nW | tt Liberty | `flow` |
 
 Every step is positive, so the code is monotonic. The two testbenches run
-in Icarus Verilog and have no corner, so they are judged once. The planted
+in Icarus Verilog and have no corner, so they are judged once, as is the
+flow, which reads its own slow, fast and tt Liberty files. The `trimmed`
+bench steps each of 30 mismatch samples a process through the eight codes
+at 27 C and keeps the code that brings `isnk0` nearest 100 nA. Held at that
+code, a trimmed part drifts to 9.8 % on `isnk0` and 12.2 % on its worst
+output at 70 C, and at most 6.7 % and 9.5 % at 0 C (`make trimmed-drift`,
+bench `trimmed`, tt, ss and ff, extracted core, start-up and cascode,
+outputs schematic, `runs/trimmed_drift.txt`), so the 4.5 % holds at the
+trim temperature only. A load with the code unchanged costs 0.66 pJ, and
+the register's leakage is 0.01 % of the IP's power (bench `flow`, tt
+Liberty, routed layout with the flow's parasitics). Datasheet sections 2.2 to
+2.5 give the ratio of each code at every corner, the trimmed accuracy, the
+drift of a trimmed part and the register's timing. The planted
 fault `tests/faults/trim_reset_code4.patch` makes the register reset to
 code 4. It leaves `isnk0` 7.21 to 7.23 % above the held instance over the
 three corners, which fails `trim_reset`, and makes 121 of the testbench's
-checks fail, which fails `trim_logic`. The reset-code current lies within
-0.45 % of the untrimmed leg's at 0, 27 and 70 C at every corner (bench
-`drift`, extracted core, start-up and cascode, outputs schematic,
+checks fail, which fails `trim_logic`. At the reset code `isnk0` and
+`isrc0` lie within 0.46 % of P1's own current at 0, 27 and 70 C at every
+corner (`make trim-reset-current`, bench `trim_reset_current`, schematic,
 `runs/trim_reset_current.txt`, budget 3 %). At ff_hot and 1.98 V the
 seven off switches leak 9.9 pA at code 0 and 12.6 pA at code 7, at most
 0.013 % of the output (`make trim-leakage`, recorded in
@@ -136,7 +156,7 @@ the supply sensitivity behind it.
 | power | at most 2 uW | 1.70 uW | tt | extracted | `power` |
 | weak_inversion_law | at most 5 % | 2.0 % | tt | extracted | `laws` |
 | strong_inversion_law | at most 5 % | 2.9 % (N4) | tt | extracted | `laws` |
-| model_agreement | at most 5 % | 2.2 % | ff_hot, 70 C | extracted | `model` |
+| model_agreement | at most 5 % | 2.4 % | ff_hot, 70 C | extracted | `model` |
 | pmos_mirror_overdrive (own row) | at least 0.2 V | 0.238 V | ss_cold | extracted | `inversion` |
 | startup_idle (own row) | at most 1 nA | 0.011 nA | ss_cold, 1.98 V | extracted | `startup_idle` |
 | restart_time (own row) | at most 100 us | 72.3 us | ff_hot, 1.62 V | extracted | `restart` |
@@ -151,9 +171,13 @@ to 0 V for 2 ms and brings it back over 1 ms and over 10 us, timed like
 own standard error is about 13 %.
 
 The Verilog-A model `model/spuribias.va` gives the six output currents from
-the closed form of the loop. The `model` bench fits its parameters on copies
-of the core's devices at 0, 27 and 70 C at the corner of its run, and
-compares the model with the whole circuit at each corner and temperature.
+the closed form of the loop and the trim code, I1 (11 ua + code us) / 14.
+The `model` bench fits its parameters on copies of the core's devices and of
+the trim leg's units at 0, 27 and 70 C at the corner of its run, and
+compares the model with the whole circuit at each corner and temperature,
+at the reset code (`model_agreement`) and at codes 0 and 7 (own row
+`model_trim_agreement`, worst 2.78 % at ff_hot, 70 C, extracted core,
+start-up and cascode, outputs schematic).
 Three planted faults are caught: the start-up with its injector's gates
 tied off, in the schematic and the layout, leaves the outputs at a few pA
 and fails `iout_typical`, N1 with 14 units in place of 16, in both views,
@@ -214,6 +238,10 @@ pictures below are drawn by `make layout-plots`.
 
 ![Cascode bias layout](doc/layout_cascode.png)
 
+The trim register, placed and routed by the stock flow, is shown last.
+
+![Trim register, routed](doc/layout_logic.png)
+
 ## 5. Use
 
 The commands below are run from the project's root.
@@ -229,16 +257,20 @@ The commands below are run from the project's root.
 | `make budget` | records the mismatch budget and a 30-sample run at tt, on the schematic, in `runs/mismatch_budget.txt` |
 | `make laws-corners` | records the device laws at every corner and at 0, 27 and 70 C in `runs/laws_corners.txt` |
 | `make crossings` | records the temperature and passive crossings in `runs/crossings.txt` and `runs/crossings_cap.txt` |
+| `make trim-reset-current` | records the reset-code outputs against P1's own current at every corner and at 0, 27 and 70 C, on the schematic, in `runs/trim_reset_current.txt` |
+| `make supply-capacitance` | records each output-node capacitance's share of the 1 MHz supply sensitivity at tt and 1.62 V, on the schematic, in `runs/supply_capacitance.txt` |
 | `make trim-leakage` | records the leakage of the off trim switches at codes 0 and 7 at ff_hot, on the schematic, in `runs/trim_leakage.txt` |
 | `make mismatch-corners` | records 30 mismatch samples of the power-up at ss_cold and ff_hot in `runs/mismatch_corners.txt` |
+| `make trimmed-drift` | records 30 trimmed samples of each process at 0, 27 and 70 C, and the code search at ff, 0 C and ss, 70 C, in `runs/trimmed_drift.txt` |
+| `make flow` | places and routes the trim register with the stock OpenROAD flow under `build/flow/` and prints its slack, violations, leakage and energy per load |
 | `make plots` | draws the power-up, drift, supply sensitivity and law plots of `doc/` from fresh tt runs |
-| `make layout-plots` | draws `doc/layout_*.png` from the GDS files |
+| `make layout-plots` | draws `doc/layout_*.png` from the GDS files, the routed register's included |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
 `SIGNOFF OPEN` means that every failure is on the pending list. Every
 configuration in `signoff/` ends in `SIGNOFF PASS`. On an eight-core machine
 whose Debian packages were already installed, `.ci/run` in a clean clone,
-with its virtual environment built afresh, took 214 s.
+with its virtual environment built afresh, took 1099 s.
 
 ## 6. Tools
 
@@ -253,15 +285,15 @@ The project needs the following tools, all found on the PATH.
 | Magic | draws the blocks from the kit's device generators |
 | Netgen, KLayout | LVS and DRC, run by signoff |
 | SKY130 kit in `$PDK_ROOT` | device models, device generators and rule decks |
-| Python 3 with numpy, scipy and pytest | the measurements in `measure/` and their tests |
-| matplotlib | `make plots` only |
+| Python 3 with its venv module | the measurements in `measure/` and their tests, run from a virtual environment under `build/venv` into which make installs numpy, scipy and pytest (and matplotlib for `make plots`) |
+| OpenROAD with its stock flow in `$FLOW_HOME`, yosys | the trim register's place and route, run by the `flow` bench |
 | Python with the klayout module (`$PYTHON_EXE`) | `make layout-plots` only |
 | GNU make, patch | the build and the planted faults |
 
-`.ci/run` installs the Debian packages it needs, and the Python packages in
-a virtual environment under `build/venv`, so that it also runs where the
-system's Python refuses pip. It then runs `make test`, prints
-`signoff/pending`, and fails on `SIGNOFF FAIL`.
+The Makefile builds the virtual environment on its first run, so that
+`make` and `make test` also work where the system's Python has no scipy or
+refuses pip. `.ci/run` installs the Debian packages it needs, runs
+`make test`, prints `signoff/pending`, and fails on `SIGNOFF FAIL`.
 
 ## 7. Layout of the project
 
@@ -272,10 +304,10 @@ The folders of the project are listed below.
 | `cells/` | the four leaf blocks and the top level |
 | `layout/` | the Magic scripts of the drawn blocks |
 | `model/` | the Verilog-A model of the loop |
-| `logic/` | the trim register in SystemVerilog, its d_cosim wrapper and its two testbenches |
+| `logic/` | the trim register in SystemVerilog, its d_cosim wrapper, its two testbenches, and its flow script, settings and constraints |
 | `benches/` | ngspice decks, one for each figure family, the standard loads and the copies of the core's units for the law and model fits |
 | `measure/` | Python measurements run after each deck, the model fit and the mismatch budget |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their written inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the design notes, the pictures and their scripts |
-| `runs/` | records of runs made outside CI, and the configuration of the passive crossings |
+| `runs/` | records of runs made outside CI, the configuration of the passive crossings and that of the record benches that read devices by name |
