@@ -76,51 +76,25 @@ def test_empty_drc_report(tmp_path, capsys):
 
 
 # -----------------------------------------------------------------------------
-# Missing reports and sections
+# Missing reports and sections, garbled lines
 # -----------------------------------------------------------------------------
 
-def test_missing_report(tmp_path, capsys):
-    err = _failure(tmp_path, capsys, fast=None)
-    assert "fast.rpt: cannot read the report" in err
+FAILURES = [
+    # reports swapped in for the good ones          message
+    ({"fast": None},                                 "fast.rpt: cannot read the report"),
+    ({"drc": "flow_absent.txt"},                     "flow_absent.txt: cannot read the report"),
+    ({"slow": "flow_slow_no_hold.txt"},              "slow.rpt: no 'hold' section"),
+    ({"fast": "flow_fast_garbled.txt"},              "fast.rpt:8: unparsed line: worst slack max 9.1G1"),
+    ({"typical": "flow_typical_garbled.txt"},        "typical.rpt:31: unparsed line: Total"),
+    ({"drc": "flow_drc_garbled.txt"},                "flow_drc_garbled.txt:4: unparsed line: violation count 1"),
+    ({"slow": "flow_slow_unconstrained.txt"},        "slow.rpt:8: no constrained path"),
+    ({"fast": "flow_fast_warning.txt"},              "fast.rpt:9: [WARNING STA-1212]"),
+]
 
 
-def test_missing_drc_report(tmp_path, capsys):
-    err = _failure(tmp_path, capsys, drc="flow_absent.txt")
-    assert "flow_absent.txt: cannot read the report" in err
-
-
-def test_missing_section(tmp_path, capsys):
-    err = _failure(tmp_path, capsys, slow="flow_slow_no_hold.txt")
-    assert "slow.rpt: no 'hold' section" in err
-
-
-# -----------------------------------------------------------------------------
-# Garbled lines
-# -----------------------------------------------------------------------------
-
-def test_garbled_slack(tmp_path, capsys):
-    err = _failure(tmp_path, capsys, fast="flow_fast_garbled.txt")
-    assert "fast.rpt:8: unparsed line: worst slack max 9.1G1" in err
-
-
-def test_garbled_power(tmp_path, capsys):
-    err = _failure(tmp_path, capsys, typical="flow_typical_garbled.txt")
-    assert "typical.rpt:31: unparsed line: Total" in err
-
-
-def test_garbled_drc(tmp_path, capsys):
-    err = _failure(tmp_path, capsys, drc="flow_drc_garbled.txt")
-    assert "flow_drc_garbled.txt:4: unparsed line: violation count 1" in err
-
-
-def test_unconstrained_slack(tmp_path, capsys):
-    err = _failure(tmp_path, capsys, slow="flow_slow_unconstrained.txt")
-    assert "slow.rpt:8: no constrained path" in err
-
-
-def test_warning(tmp_path, capsys):
-    err = _failure(tmp_path, capsys, fast="flow_fast_warning.txt")
-    assert "fast.rpt:9: [WARNING STA-1212]" in err
+@pytest.mark.parametrize("cases, message", FAILURES)
+def test_failure(tmp_path, capsys, cases, message):
+    assert message in _failure(tmp_path, capsys, **cases)
 
 
 # -----------------------------------------------------------------------------

@@ -35,6 +35,14 @@ def _run(bench, folder, capsys):
     return figures
 
 
+def post_fails(bench, folder, capsys, message):
+    """The bench's post step fails with the message and prints no figure."""
+    assert main([bench, str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
 def _values(figures, name):
     return [value for key, value in figures if key == name]
 

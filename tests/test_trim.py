@@ -18,6 +18,7 @@ def main(argv):
     return post_main(["trim", *argv])
 from rawfile import write_raw
 from test_post import _run as run_post
+from test_post import post_fails
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -112,10 +113,7 @@ def _run(folder, capsys):
 
 
 def _fails(folder, capsys, message):
-    assert main([str(folder)]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert message in captured.err
+    post_fails("trim", folder, capsys, message)
 
 
 def _assert_figures(figures, expected):

@@ -16,6 +16,7 @@ from measure.trimmed import CODES, OUTPUTS
 from measure.trimmed import main as trimmed_main
 from rawfile import write_raw
 from test_post import _run as run_post
+from test_post import post_fails
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -92,10 +93,7 @@ def _run(folder, capsys):
 
 
 def _fails(folder, capsys, message):
-    assert post_main(["trimmed", str(folder)]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert message in captured.err
+    post_fails("trimmed", folder, capsys, message)
 
 
 def _names():
