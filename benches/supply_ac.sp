@@ -1,6 +1,6 @@
-* spuribias supply sensitivity of every output at 1 MHz
+* spuribias supply sensitivity of every output, 10 Hz to 10 MHz
 * =============================================================================
-* supply_ac.sp  supply sensitivity of every output at 1 MHz
+* supply_ac.sp  supply sensitivity of every output, 10 Hz to 10 MHz
 * =============================================================================
 
 .include cells/spuribias.spice
@@ -42,7 +42,7 @@ let isrc1 = i(v.xload.vsrc1)
 write supply_dc.raw isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
 * ---- supply ripple -----------------------------------------------------------
-ac dec 10 100 10meg
+ac dec 10 10 10meg
 let isnk0 = i(v.xload.vsnk0)
 let isnk1 = i(v.xload.vsnk1)
 let isnk2 = i(v.xload.vsnk2)

@@ -12,11 +12,11 @@
 * Power-up at the reset code 3, then codes 4, 5, 6, 7, 0, 1, 2, one every
 * tgap from tfirst, so each code is held once. measure.trimmed reads the
 * codes from the lines themselves and refuses a code whose output still moves.
-* The slowest change, code 7 to 0, settles with a time constant of about
-* 3.5 us at tt, ss_cold and ff_hot, so tgap holds each code for over fifteen.
+* The slowest change, code 7 to 0, settles with the 9 pF filter on nb and a
+* time constant of about 12 us at tt, so tgap holds each code for over twelve.
 .param tramp=10u
 .param tfirst=300u
-.param tgap=60u
+.param tgap=160u
 .param tedge=10n
 .param t1={tfirst}
 .param t2={tfirst+1*tgap}
@@ -65,7 +65,7 @@ save v(VDD) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6)
 + v.xload.vsrc0#branch v.xload.vsrc1#branch
 
 * to tfirst + 7 * tgap; ngspice would cap the step at a fiftieth of that
-tran 0.1u 720u 0 0.5u
+tran 0.1u 1420u 0 0.5u
 let isnk0 = i(v.xload.vsnk0)
 let isnk1 = i(v.xload.vsnk1)
 let isnk2 = i(v.xload.vsnk2)

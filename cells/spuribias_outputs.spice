@@ -78,9 +78,17 @@ XPS1a   PS1m   pb   VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.
 XPS1b   ys1    pb   PS1m   VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPSC1   isrc1  pc   ys1    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- bias filters, 0.8 pF each -----------------------------------------------
+* ---- bias filters ------------------------------------------------------------
 * top plate on the bias net, bottom plate on the rail it is referred to
-XCnb nb VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* nb takes 9 pF in five units: against the diode's 1 uS its pole falls to about
+* 15 kHz, under the loop's supply hump, and it rounds the start-up overshoot
+XCnb1 nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCnb2 nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCnb3 nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCnb4 nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCnb5 nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* nc, pb and pc, 0.8 pF each
 XCnc nc VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCpb pb VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCpc pc VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20

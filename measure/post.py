@@ -14,9 +14,9 @@ from measure.drift import change_pct
 from measure.laws import strong_sat_pct, strong_triode_pct, weak_pct
 from measure.raw import RawError, read_raw
 from measure.settle import final_value, overshoot, settle_time, window_mean
-from measure.supply import ac_sensitivity, line_regulation
+from measure.supply import ac_sensitivity, line_regulation, peak_sensitivity
 from measure.trim import trim_figures
-from measure.trimmed import trimmed_figures
+from measure.trimmed import CODES, trimmed_figures
 
 OUTPUTS = ("isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1")
 VDD_MIN = 1.62
@@ -136,6 +136,51 @@ def powerup(folder):
     return _ramp_settling(folder, names, _first_crossing) + _ramp_overshoot(folder, names)
 
 
+RESET_CODE = 3
+TRIM_LINES = 7
+
+
+def _run_code():
+    text = os.environ.get("SIGNOFF_CODE", "")
+    try:
+        code = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_CODE is '{text}', not a trim code") from None
+    if code != int(code) or not 0 <= code < CODES:
+        raise ValueError(f"SIGNOFF_CODE is '{text}', not a trim code")
+    return int(code)
+
+
+def _held_code(raw, index, supply):
+    # thermometer lines, unit k on while its line is low
+    low = [_vector(raw, f"tn{k}")[index] < 0.5 * supply for k in range(TRIM_LINES)]
+    count = sum(low)
+    if low != [k < count for k in range(TRIM_LINES)]:
+        raise ValueError("trim lines tn0..tn6 at " + "".join("0" if line else "1" for line in low)
+                         + " are no thermometer code")
+    return count
+
+
+def startup_trimmed(folder):
+    name = "startup_trimmed.raw"
+    code = _run_code()
+    raw = read_raw(folder / name)
+    with _reading(name):
+        supply = final_value(raw.scale, _vector(raw, "vdd"))
+
+        # the reset code until the load, the run's code after it
+        pulse = np.flatnonzero(_vector(raw, "load") >= 0.5 * supply)
+        if len(pulse) == 0:
+            raise ValueError("load never rises")
+        before = _held_code(raw, max(pulse[0] - 1, 0), supply)
+        after = _held_code(raw, -1, supply)
+        if before != RESET_CODE:
+            raise ValueError(f"lines hold code {before} before the load, not {RESET_CODE}")
+        if after != code:
+            raise ValueError(f"lines hold code {after} after the load, not {code}")
+    return _ramp_settling(folder, (name,), _first_crossing)
+
+
 def restart(folder):
     return _ramp_settling(folder, ("restart_slow.raw", "restart_fast.raw"), _return_crossing)
 
@@ -186,6 +231,11 @@ def supply_ac(folder):
         for output in OUTPUTS:
             i_dc = _vector(dc, output)[-1]
             figures.append(("sens_1mhz", _failing(ac_sensitivity(freq, _vector(ac, output), i_dc))))
+
+        # one sink and one source, each over its whole band
+        for output in ("isnk0", "isrc0"):
+            i_dc = _vector(dc, output)[-1]
+            figures.append(("peak", _failing(peak_sensitivity(freq, _vector(ac, output), i_dc))))
         return figures
 
 
@@ -286,6 +336,7 @@ def trimmed(folder):
 BENCHES = {
     "powerup": powerup,
     "restart": restart,
+    "startup_trimmed": startup_trimmed,
     "step": step,
     "line": line,
     "supply_ac": supply_ac,

@@ -36,7 +36,7 @@ def line_regulation(vdd, i, v_ref=None, floor=1e-9):
     return float(abs(100.0 * slope / i_ref))
 
 
-def ac_sensitivity(freq, i_ac, i_dc, f=1e6, v_ac=1.0, floor=1e-9):
+def _ac_magnitude(freq, i_ac, i_dc, v_ac):
     freq = np.asarray(freq)
     i_ac = np.asarray(i_ac)
     if np.iscomplexobj(freq):
@@ -50,7 +50,11 @@ def ac_sensitivity(freq, i_ac, i_dc, f=1e6, v_ac=1.0, floor=1e-9):
         raise ValueError("ac amplitude must be positive")
 
     order = np.argsort(freq)
-    freq, magnitude = freq[order], np.abs(i_ac[order])
+    return freq[order], np.abs(i_ac[order])
+
+
+def ac_sensitivity(freq, i_ac, i_dc, f=1e6, v_ac=1.0, floor=1e-9):
+    freq, magnitude = _ac_magnitude(freq, i_ac, i_dc, v_ac)
     if not freq[0] <= f <= freq[-1]:
         raise ValueError(f"{f:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
     at_f = np.interp(np.log10(f), np.log10(freq), magnitude)
@@ -58,3 +62,19 @@ def ac_sensitivity(freq, i_ac, i_dc, f=1e6, v_ac=1.0, floor=1e-9):
     if abs(i_dc) < floor:
         return math.inf
     return float(100.0 * at_f / abs(i_dc) / v_ac)
+
+
+def peak_sensitivity(freq, i_ac, i_dc, low=100.0, high=1e6, v_ac=1.0, floor=1e-9):
+    freq, magnitude = _ac_magnitude(freq, i_ac, i_dc, v_ac)
+    if not low < high:
+        raise ValueError(f"band {low:g} to {high:g} Hz is empty")
+    if not freq[0] <= low * (1 + 1e-9) or not high * (1 - 1e-9) <= freq[-1]:
+        raise ValueError(f"band {low:g} to {high:g} Hz lies outside the sweep "
+                         f"{freq[0]:g} to {freq[-1]:g} Hz")
+    band = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    if np.count_nonzero(band) < 2:
+        raise ValueError(f"sweep has fewer than two points in {low:g} to {high:g} Hz")
+
+    if abs(i_dc) < floor:
+        return math.inf
+    return float(100.0 * magnitude[band].max() / abs(i_dc) / v_ac)

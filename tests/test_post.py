@@ -229,19 +229,41 @@ def test_line(tmp_path, capsys, descending):
     np.testing.assert_allclose([value for _, value in figures], np.abs(SLOPES) / 100e-9 * 100)
 
 
-def test_supply_ac(tmp_path, capsys):
-    freq = np.logspace(3, 8, 26)
+def _supply_ac(folder, freq):
     ac = {"frequency": freq}
     dc = {"time": np.linspace(0.0, 1e-6, 5)}
     for k, (output, final) in enumerate(zip(OUTPUTS, FINALS)):
-        ac[output] = (k + 1) * 1e-9 * np.log10(freq) * (1 - 1j) / math.sqrt(2)
+        # a hump at 10 kHz, then a rise in log f up to 10 MHz
+        hump = 20e-9 * np.exp(-np.log10(freq / 1e4) ** 2)
+        ac[output] = ((k + 1) * 1e-9 * np.log10(freq) + hump) * (1 - 1j) / math.sqrt(2)
         dc[output] = np.full(5, final)
-    write_raw(tmp_path / "supply_ac.raw", ac, plotname="AC Analysis", complex_values=True)
-    write_raw(tmp_path / "supply_dc.raw", dc)
-    _start_check(tmp_path / "supply_check.raw", dict(zip(OUTPUTS, FINALS)))
+    write_raw(folder / "supply_ac.raw", ac, plotname="AC Analysis", complex_values=True)
+    write_raw(folder / "supply_dc.raw", dc)
+    _start_check(folder / "supply_check.raw", dict(zip(OUTPUTS, FINALS)))
+
+
+def test_supply_ac(tmp_path, capsys):
+    freq = np.logspace(1, 7, 61)
+    _supply_ac(tmp_path, freq)
     figures = _run("supply_ac", tmp_path, capsys)
-    expected = [100 * (k + 1) * 6e-9 / final for k, final in enumerate(FINALS)]
-    np.testing.assert_allclose([value for _, value in figures], expected, rtol=1e-5)
+    assert [name for name, _ in figures] == ["sens_1mhz"] * 6 + ["peak"] * 2
+
+    # 1 MHz: the rise alone, as the hump has died away
+    hump = 20e-9 * math.exp(-4.0)
+    expected = [100 * ((k + 1) * 6e-9 + hump) / final for k, final in enumerate(FINALS)]
+    np.testing.assert_allclose([value for _, value in figures[:6]], expected, rtol=1e-5)
+
+    # the hump sets each peak, above the 1 MHz figure
+    band = (freq >= 100) & (freq <= 1e6)
+    for (_, value), k in zip(figures[6:], (0, 4)):
+        curve = (k + 1) * 1e-9 * np.log10(freq) + 20e-9 * np.exp(-np.log10(freq / 1e4) ** 2)
+        assert value == pytest.approx(100 * curve[band].max() / FINALS[k], rel=1e-5)
+    assert figures[6][1] > figures[0][1] and figures[7][1] > figures[4][1]
+
+
+def test_supply_ac_sweep_short_of_the_band(tmp_path, capsys):
+    _supply_ac(tmp_path, np.logspace(3, 7, 41))
+    post_fails("supply_ac", tmp_path, capsys, "outside the sweep")
 
 
 @pytest.mark.parametrize("descending", [False, True])
@@ -257,6 +279,85 @@ def test_drift(tmp_path, capsys, descending, scale):
     _start_check(tmp_path / "drift_check.raw", {output: 100e-9 for output in OUTPUTS})
     figures = _run("drift", tmp_path, capsys)
     np.testing.assert_allclose([value for _, value in figures], [(k + 1) * 7.0 for k in range(6)])
+
+
+# -----------------------------------------------------------------------------
+# startup_trimmed
+# -----------------------------------------------------------------------------
+
+def _low(code):
+    return [k < code for k in range(7)]
+
+
+def _startup_trimmed(folder, code, ramp=10e-6, before=3, after=None, load=True, finals=FINALS,
+                     lines_after=None):
+    # the code loaded 40 us after the supply reaches 1.62 V, 0.9 of the way up
+    after = code if after is None else after
+    lines_after = _low(after) if lines_after is None else lines_after
+    time = np.linspace(0.0, ramp + 400e-6, 8001)
+    vdd = 1.8 * np.clip(time / ramp, 0.0, 1.0)
+    at = 0.9 * ramp + 40e-6
+    vectors = {"time": time, "vstim": vdd, "vdd": vdd,
+               "rst_n": np.where(time >= 0.9 * ramp, vdd, 0.0),
+               "load": np.where(load & (time >= at) & (time < at + 1e-6), vdd, 0.0)}
+    for k, (low_before, low_after) in enumerate(zip(_low(before), lines_after)):
+        vectors[f"tn{k}"] = np.where(np.where(time < at + 0.5e-6, low_before, low_after), 0.0, vdd)
+    scale = (11 + after) / 14
+    for output, final, tau in zip(OUTPUTS, finals, TAUS):
+        start = final * (1.0 - np.exp(-np.maximum(time - 0.9 * ramp, 0.0) / tau))
+        step = final * (scale - 1) * (1.0 - np.exp(-np.maximum(time - at, 0.0) / 10e-6))
+        vectors[output] = start + step
+    write_raw(folder / "startup_trimmed.raw", vectors)
+
+
+@pytest.mark.parametrize("code", [0, 7])
+def test_startup_trimmed(tmp_path, capsys, monkeypatch, code):
+    monkeypatch.setenv("SIGNOFF_CODE", f"{code}.0")
+    _startup_trimmed(tmp_path, code)
+    figures = _run("startup_trimmed", tmp_path, capsys)
+    np.testing.assert_allclose(_values(figures, "iout"), FINALS * 1e9 * (11 + code) / 14, rtol=1e-4)
+
+    # the load's step of 3/14 or 4/14 decays from 40 us after 1.62 V into 5 %
+    ratio = abs((11 + code) / 14 - 1) / ((11 + code) / 14)
+    expected = (40e-6 + 10e-6 * math.log(ratio / 0.05)) * 1e6
+    np.testing.assert_allclose(_values(figures, "settle_us"), expected, rtol=1e-3)
+
+
+STARTUP_TRIMMED_FAILURES = {
+    "lines not at the reset code": ({"before": 4}, "before the load, not 3"),
+    "code not loaded": ({"after": 3}, "after the load, not 7"),
+    "no load pulse": ({"load": False}, "load never rises"),
+}
+
+
+@pytest.mark.parametrize("case", STARTUP_TRIMMED_FAILURES)
+def test_startup_trimmed_refuses(tmp_path, capsys, monkeypatch, case):
+    monkeypatch.setenv("SIGNOFF_CODE", "7")
+    change, message = STARTUP_TRIMMED_FAILURES[case]
+    _startup_trimmed(tmp_path, 7, **change)
+    post_fails("startup_trimmed", tmp_path, capsys, message)
+
+
+def test_startup_trimmed_lines_no_thermometer(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CODE", "7")
+    _startup_trimmed(tmp_path, 7, lines_after=[True, True, True, False, True, True, True])
+    post_fails("startup_trimmed", tmp_path, capsys, "tn0..tn6 at 0001000 are no thermometer code")
+
+
+@pytest.mark.parametrize("value", ["", "seven", "3.5", "8"])
+def test_startup_trimmed_needs_the_code(tmp_path, capsys, monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_CODE", value)
+    _startup_trimmed(tmp_path, 7)
+    post_fails("startup_trimmed", tmp_path, capsys, "not a trim code")
+
+
+def test_startup_trimmed_stuck_output(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CODE", "0")
+    finals = FINALS.copy()
+    finals[2] = 1e-13
+    _startup_trimmed(tmp_path, 0, finals=finals)
+    figures = _run("startup_trimmed", tmp_path, capsys)
+    assert _values(figures, "settle_us")[2] == NOT_FOUND
 
 
 # -----------------------------------------------------------------------------
