@@ -137,7 +137,7 @@ budget: venv
 crossings: venv
 	mkdir -p runs
 	echo "# make crossings: locked corners at the other temperature; each run names its netlists" > runs/crossings.txt
-	@set -e; for bench in powerup line step; do \
+	@set -e; for bench in powerup line step supply_ac; do \
 	    for cross in "ss_cold temp=70" "ff_hot temp=0"; do \
 	        set -- $$cross; \
 	        echo "== $$bench --corner $$1 --at $$2" | tee -a runs/crossings.txt; \
@@ -272,7 +272,7 @@ plots: venv
 	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir matplotlib
 	$(SIGNOFF) sim signoff/spuribias.toml powerup --corner tt --at vdd=1.8 -j 1 --out build/plots/powerup
 	$(SIGNOFF) sim signoff/spuribias.toml drift --corner tt -j 1 --out build/plots/drift
-	$(SIGNOFF) sim signoff/spuribias.toml supply_ac --corner tt --at vdd=1.8 -j 1 --out build/plots/supply_ac
+	$(SIGNOFF) sim signoff/spuribias.toml supply_ac --corner tt,ss_cold,ff_hot --at vdd=1.62 -j 3 --out build/plots/supply_ac
 	$(SIGNOFF) sim signoff/spuribias.toml laws --corner tt --at temp=0,27,70 -j 1 --out build/plots/laws
 	$(PYTHON) doc/plots.py build/plots doc
 

@@ -59,8 +59,8 @@ Magic. The blocks are listed in the table below.
      - The trim leg XPL (W = 5, L = 15.56 um) on ``pg``, split by eighteen
        cascode units of W = 2, L = 4 um, seven of them steered into ``nb``
        or dumped to VSS by ``tn0..tn6``. Reference diodes on ``nb`` and
-       ``pb``, four cascoded sinks, two cascoded sources and 0.8 pF MIM
-       filters on ``nb``, ``nc``, ``pb`` and ``pc``.
+       ``pb``, four cascoded sinks, two cascoded sources, and MIM filters
+       of 9 pF on ``nb`` and 0.8 pF on ``nc``, ``pb`` and ``pc``.
 
 The pins of the top level ``spuribias`` are given in the next table.
 
@@ -124,12 +124,12 @@ missed (section 7).
      - ``powerup``
    * - startup_time
      - at most 100 us
-     - 71.0 us
-     - ff_hot, 1.62 V
+     - 81.0 us
+     - ff_hot, 1.98 V
      - ``powerup``
    * - stability
      - at most 50 us
-     - 29.9 us
+     - 39.0 us
      - ss_cold
      - ``step``
    * - line_regulation
@@ -139,12 +139,12 @@ missed (section 7).
      - ``line``
    * - supply_sensitivity
      - at most 40 %/V
-     - 28.2 %/V
+     - 29.3 %/V
      - ff_hot, 1.62 V
      - ``supply_ac``
    * - supply_sensitivity_stretch
      - at most 10 %/V
-     - 28.2 %/V, missed
+     - 29.3 %/V, missed
      - ff_hot, 1.62 V
      - ``supply_ac``
    * - drift
@@ -199,9 +199,19 @@ missed (section 7).
      - ``startup_idle``
    * - restart_time (own row)
      - at most 100 us
-     - 72.3 us
+     - 83.6 us
      - ff_hot, 1.62 V
      - ``restart``
+   * - supply_peak (own row)
+     - at most 40 %/V
+     - 31.4 %/V
+     - ss_cold, 1.62 V
+     - ``supply_ac``
+   * - startup_trimmed (own row)
+     - at most 100 us
+     - 86.8 us
+     - ff_hot, 1.98 V, code 0
+     - ``startup_trimmed``
    * - trim_step (own row)
      - 5.5 to 9 % a step
      - 7.17 to 7.29 %
@@ -288,12 +298,17 @@ has no layout. Every row of the specification is judged at the reset code
 3 of the trim. The own rows hold what the specification leaves to the
 design: the overdrive of the PMOS output mirror, the current that the
 start-up draws once the loop runs, the restart after a 2 ms outage of
-the supply, and the trim (sections 2.2 to 2.5). Every planted fault of the
-configuration is caught. The start-up with its injector tied off leaves
-the outputs at 0.0015 nA and fails ``iout_typical``, 14 N1 units in place
-of 16 move the circuit 19.0 to 24.4 % away from the model and fail
+the supply, the largest supply sensitivity over 100 Hz to 1 MHz
+(section 7.2), the start-up of a part trimmed to code 0 or 7
+(section 2.5), and the trim (sections 2.2 to 2.5). Every planted fault of
+the configuration is caught. The start-up with its injector tied off leaves
+the outputs at 0.0016 nA and fails ``iout_typical``, 14 N1 units in place
+of 16 move the circuit 18.7 to 23.8 % away from the model and fail
 ``model_agreement``, and the trim register reset to code 4 fails
-``trim_reset`` and ``trim_logic``.
+``trim_reset`` and ``trim_logic``. The filter on ``nb`` cut back to
+0.8 pF gives 49.4 %/V at ss_cold and 1.62 V and fails ``supply_peak``, and
+grown to 14.4 pF it lets a trimmed part settle only after 155.1 us at
+ss_cold and fails ``startup_trimmed``.
 
 The current over 0 to 70 C is shown below (bench ``drift``, tt, 1.62, 1.8
 and 1.98 V, extracted core, start-up and cascode, outputs schematic).
@@ -305,79 +320,63 @@ and 1.98 V, extracted core, start-up and cascode, outputs schematic).
 
 The power-up at tt after the 10 us and the 1 ms ramp is shown below (bench
 ``powerup``, tt, 1.8 V, extracted core, start-up and cascode, outputs
-schematic). After the fast ramp the start-up's kick drives the outputs
-well above their final value while the filter capacitors charge, and the
-sinks settle within 5 % 60.6 us and the sources 63.7 us after the supply
-reaches 1.62 V. The slow ramp lets the loop follow the supply, and the
-outputs have settled before the supply reaches 1.62 V.
+schematic). After the fast ramp the start-up's kick drives the loop well
+above its final current, and the 9 pF filter on ``nb`` rounds that
+overshoot off the outputs. The sinks settle within 5 % 68.0 us and the
+sources 70.9 us after the supply reaches 1.62 V. The slow ramp lets the
+loop follow the supply, and the outputs have settled before the supply
+reaches 1.62 V.
 
 .. image:: powerup_tt.png
 
 .. image:: powerup_slow_tt.png
 
 No row of the specification bounds the overshoot. The peak of each output
-and the time it spends above twice its final value are given in the next
-table at each corner and supply (bench ``powerup`` of ``signoff run
-signoff/spuribias.toml``, extracted core, start-up and cascode, outputs
-schematic). The sinks all read the same, and so do the sources. After the
-1 ms ramp no output passes twice its final value.
+is given in the next table at each corner and supply (bench ``powerup`` of
+``signoff run signoff/spuribias.toml``, extracted core, start-up and
+cascode, outputs schematic). The sinks all read the same, and so do the
+sources. No output passes twice its final value after either ramp.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 19 19 19 19
+   :widths: 20 14 33 33
 
    * - Corner
      - VDD
      - Peak, 10 us ramp, sink / source
-     - Above 2x, 10 us ramp, sink / source
      - Peak, 1 ms ramp, sink / source
-     - Above 2x, 1 ms ramp
    * - tt
      - 1.62 V
-     - 346 / 250 nA
-     - 11.7 / 8.9 us
-     - 121 / 122 nA
-     - 0 us
+     - 104 / 104 nA
+     - 121 / 121 nA
    * - tt
      - 1.8 V
-     - 634 / 403 nA
-     - 12.0 / 11.7 us
-     - 121 / 121 nA
-     - 0 us
+     - 109 / 109 nA
+     - 120 / 120 nA
    * - tt
      - 1.98 V
-     - 990 / 599 nA
-     - 12.4 / 13.0 us
-     - 121 / 121 nA
-     - 0 us
+     - 120 / 119 nA
+     - 119 / 119 nA
    * - ss_cold
      - 1.62 V
-     - 298 / 220 nA
-     - 10.2 / 4.0 us
-     - 125 / 125 nA
-     - 0 us
-   * - ss_cold
-     - 1.98 V
-     - 934 / 538 nA
-     - 11.6 / 11.7 us
+     - 106 / 106 nA
      - 123 / 123 nA
-     - 0 us
+   * - ss_cold
+     - 1.98 V
+     - 111 / 111 nA
+     - 118 / 118 nA
    * - ff_hot
      - 1.62 V
-     - 411 / 290 nA
-     - 13.1 / 12.2 us
+     - 107 / 106 nA
      - 116 / 116 nA
-     - 0 us
    * - ff_hot
      - 1.98 V
-     - 1022 / 646 nA
-     - 13.7 / 14.7 us
-     - 116 / 116 nA
-     - 0 us
+     - 141 / 137 nA
+     - 115 / 115 nA
 
-The peak grows with the supply, to 1.02 uA at ff_hot and 1.98 V, and no
-output spends more than 14.7 us above twice its final value. A load that
-cannot take that should be enabled after the outputs have settled.
+With the filter of 0.8 pF on ``nb`` the peak reached 1.02 uA at ff_hot and
+1.98 V, and the outputs spent up to 14.7 us above twice their final value
+(design note 9.3).
 
 2.2 Trim
 --------
@@ -486,7 +485,7 @@ schematic, recorded in ``runs/trim_leakage.txt``).
 
 A part is trimmed once, at 27 C, on ``isnk0``. The ``trimmed`` bench powers
 each mismatch sample up, steps its lines through the eight codes as the
-register holds them (60 us a code, 10 ns edges behind 1 kOhm), and picks
+register holds them (160 us a code, 10 ns edges behind 1 kOhm), and picks
 the code that brings ``isnk0`` nearest 100 nA. It then prints the error of
 ``isnk0`` and of every output at that code. The two own rows run 30
 samples at 27 C at tt, ss and ff, each process at its corner's supply and
@@ -512,7 +511,7 @@ schematic).
      - 0: 1, 1: 7, 2: 15, 3: 7
    * - ff
      - 3.29 %
-     - 4.34 %
+     - 4.35 %
      - 2: 1, 3: 3, 4: 9, 5: 12, 6: 4, 7: 1
 
 Half a step is one 28th of a part's code-3 current, 3.6 % at 100 nA and
@@ -543,7 +542,7 @@ schematic). The worst errors against 100 nA are given in the next table.
      - 6.74 %
      - 9.45 %
      - 9.75 %
-     - 12.24 %
+     - 12.23 %
    * - ss
      - 6.70 %
      - 8.19 %
@@ -551,9 +550,9 @@ schematic). The worst errors against 100 nA are given in the next table.
      - 11.16 %
    * - ff
      - 5.79 %
-     - 7.92 %
+     - 7.93 %
      - 9.33 %
-     - 10.95 %
+     - 10.94 %
 
 The trim removes the process and mismatch error at 27 C only. The current
 still rises by 8 to 9 % from 0 to 70 C (section 8), so at 70 C 17 to 20
@@ -597,7 +596,27 @@ The chip must hold ``rst_n`` low through power-up, until VDD has reached
 1.62 V. Without that reset the register powers up in an unknown state, and
 the seven lines may hold any pattern, so the output current is unknown
 within 11/14 to 18/14 of its reset value. After every power-up the register
-is back at code 3 until the chip loads its code.
+is back at code 3 until the chip loads its code, so a part trimmed to
+code 7 starts 22 % low and one trimmed to code 0 27 % high. A later load
+settles through the filter on ``nb``, within 1 % in 19.6 to 22.5 us when
+one line changes and 46.4 to 53.3 us from code 7 to 0 (bench
+``trimmed``, first mismatch sample at tt, ss_cold and ff_hot, extracted
+core, start-up and cascode, outputs schematic).
+
+The chip must load its code at most 40 us after VDD reaches 1.62 V. Loaded
+then, every output of a part at code 0 or 7 is within 5 % of its final
+value at most 86.8 us after VDD reaches 1.62 V, at ff_hot and 1.98 V at
+code 0 after the 10 us ramp (own row ``startup_trimmed``, at most 100 us,
+``signoff run signoff/spuribias.toml``, bench ``startup_trimmed``, extracted
+core, start-up and cascode, outputs schematic). The bench powers the
+circuit up with the register running in ngspice through d_cosim,
+``rst_n`` low until VDD reaches 1.62 V, and every register input and trim
+line scaled by VDD, so none sits above the ramping supply. Its post step
+refuses a run whose lines do not hold code 3 before the load and the run's
+code after it. After a 10 us ramp the loop's own start-up sets the time,
+and after a 1 ms ramp the load does, 16 to 28 us after it. Loaded 20 or
+60 us after 1.62 V, the worst output settled at 86.3 and 94.4 us (design
+note 9.4).
 
 The register is taken through the kit's stock OpenROAD flow for sky130hd
 by ``logic/flow.sh`` (``make flow``), with ``logic/config.mk`` and
@@ -1293,8 +1312,11 @@ to 0.47 %/V at ss_cold at code 7 (bench ``line`` on a copy with the lines
 at code 7, extracted core, start-up and cascode, outputs schematic).
 
 
-7. Supply sensitivity at 1 MHz
-==============================
+7. Supply sensitivity
+=====================
+
+7.1 At 1 MHz
+------------
 
 At 1 MHz the response of an output current to supply ripple is set by the
 capacitance at the output node. A capacitance that carries the ripple draws
@@ -1304,8 +1326,8 @@ output follows VDD through its load diode, so capacitance to VSS, or to
 ``nc``, which its filter holds to VSS, counts. The source output is held
 near VSS by its load diode, so capacitance to VDD, to the n-well and to
 ``pc`` counts. Adding 1.5 fF to the counting side raised the figure by
-9.20 %/V on the sink and 9.27 %/V on the source, and 10 fF on the other
-side changed it by less than 0.2 %/V. The contributions were found by
+9.27 %/V on the sink and 9.26 %/V on the source, and 10 fF on the other
+side changed it by at most 0.2 %/V. The contributions were found by
 ``.ac`` runs at tt, 1.62 V and 27 C on the schematic, each removing or
 adding one capacitance (``make supply-capacitance``, bench
 ``supply_capacitance``, recorded in ``runs/supply_capacitance.txt``).
@@ -1323,51 +1345,107 @@ exactly in phase.
      - C
      - Sensitivity
    * - Sink, pin of the load (to VSS)
-     - 1.95 fF
-     - 12.1 %/V
+     - 1.99 fF
+     - 12.4 %/V
    * - Sink, wire estimate (to VSS)
-     - 0.98 fF
-     - 6.1 %/V
+     - 0.99 fF
+     - 6.2 %/V
    * - Sink, NSC0 drain junction, area and perimeter
-     - 0.68 fF
-     - 4.2 %/V
+     - 0.69 fF
+     - 4.3 %/V
    * - Sink, trim leg wiring on ``po`` (5 fF to VSS)
-     - 0.23 fF
-     - 1.5 %/V
+     - 0.05 fF
+     - 0.3 %/V
    * - Sink, NSC0 overlap to ``nc`` and gate-edge junction, the rest
-     - 0.73 fF
-     - 4.6 %/V
+     - 0.91 fF
+     - 5.6 %/V
    * - Sink, total (bench ``supply_ac``)
-     - 4.43 fF
-     - 27.6 %/V
+     - 4.62 fF
+     - 28.8 %/V
    * - Source, PSC0 drain junction to the n-well, area and perimeter
      - 1.85 fF
      - 11.5 %/V
    * - Source, PSC0 gate-edge junction and overlap to ``pc``
-     - 1.64 fF
-     - 10.2 %/V
+     - 1.65 fF
+     - 10.3 %/V
    * - Source, pin and wire to VSS
      - 0.004 fF
      - 0.0 %/V
    * - Source, total (bench ``supply_ac``)
-     - 3.48 fF
+     - 3.49 fF
      - 21.7 %/V
 
 The sink cannot meet 10 %/V under the standard loads, because their 2 fF
-pin and the 1 fF wire estimate give 18 %/V on their own. NSC0 (W = 2,
+pin and the 1 fF wire estimate give 18.6 %/V on their own. NSC0 (W = 2,
 L = 0.5 um) has 1.02 fF of drain junction and 0.49 fF of drain overlap at
 its operating point, and PSC0 (W = 8, L = 0.5 um) 3.00 fF and 0.59 fF, so
 on the source PSC0 makes almost all of the figure. A smaller PSC0 would
 lower it, but needs a larger gate drive and takes drain voltage from PS0,
 which keeps 47 mV at ss_cold (section 6). No smaller cascode has been run
-against the rows. The stretch row therefore stays missed at 28.2 %/V
+against the rows. The stretch row therefore stays missed at 29.3 %/V
 (ff_hot, 1.62 V, extracted core, start-up and cascode, outputs schematic),
-bound by the load's own pin on the sinks. The sensitivity from 100 Hz to
-10 MHz is shown below (bench ``supply_ac``, tt, 1.8 V, extracted core, start-up
-and cascode). It peaks near 32 %/V at 20 to 40 kHz, below the 1 MHz of
-the rows.
+bound by the load's own pin on the sinks. With the filter of 0.8 pF on
+``nb`` the figure was 28.2 %/V there, because the ripple that ``nb`` still
+passed at 1 MHz partly cancelled the output node's own.
 
-.. image:: supply_ac_tt.png
+7.2 From 10 Hz to 10 MHz
+------------------------
+
+Own row ``supply_peak`` holds the largest sensitivity of ``isnk0`` and
+``isrc0`` over 100 Hz to 1 MHz, relative to the DC output, to the 40 %/V
+that the specification sets at 1 MHz, at every corner and both supply
+ends. The worst figure is 31.4 %/V, on the sink at ss_cold and 1.62 V
+near 12.6 kHz (``signoff run signoff/spuribias.toml``, bench
+``supply_ac``, extracted core, start-up and cascode, outputs schematic).
+At every other corner and supply the 1 MHz figure is the largest in the
+band. Outside the locked corners the peak reaches 34.0 %/V at ss with low
+res and cap, whose smaller MIM filter passes more of the hump, and
+32.2 %/V at ff and 0 C, there at 1 MHz (``make crossings``, bench
+``supply_ac``, recorded in ``runs/crossings_cap.txt`` and
+``runs/crossings.txt``). The sensitivity at the three corners at 1.62 V, where it is
+highest, is shown below (``make plots``, bench ``supply_ac``, same
+netlists).
+
+.. image:: supply_ac_corners.png
+
+Each part of the curve is set by one net, as the next table gives, with
+the sink and the source at ss_cold and 1.62 V (same run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 15 15
+
+   * - Band
+     - Set by
+     - Sink
+     - Source
+   * - 10 to 100 Hz
+     - the loop's own regulation through the cascoded N1 and P branches,
+       as the line regulation at DC
+     - 0.3 to 0.6 %/V
+     - 0.4 to 0.7 %/V
+   * - 100 Hz to 10 kHz
+     - ``pg``: its capacitance to VSS (NU1's drain and the wiring, about
+       230 fF) draws ripple into the loop's slow node, which XPL passes
+       to the trim leg; 20 dB a decade
+     - 0.6 to 31.1 %/V
+     - 0.7 to 30.8 %/V
+   * - 10 to 200 kHz
+     - ``nb``: its 9 pF filter against the reference diode's 1 uS, a pole
+       near 15 kHz; the sources follow through the leg into ``pb``, whose
+       ripple cancels near 100 kHz
+     - 31.4 to 2.1 %/V
+     - 30.8 to 0.8 %/V
+   * - 200 kHz to 10 MHz
+     - the output node's capacitance to the rail that carries the ripple
+       (section 7.1); 20 dB a decade
+     - 2.1 to 269 %/V
+     - 0.8 to 220 %/V
+
+The hump between 1 kHz and 300 kHz follows the loop's slow pole at
+``pg``, which also sets the start-up tail, so it is filtered on ``nb``
+and not on ``pg`` (design note 9.3). With 0.8 pF on ``nb`` it peaked at
+49.2 %/V at 40 kHz on the sink at ss_cold and 1.62 V.
 
 8. Drift
 ========
@@ -1469,11 +1547,12 @@ given in the next table, each with its reason.
      - single PMOS mirror P1 to P3, no cascodes
      - low-voltage cascodes on every PMOS of the core, two NMOS cascodes
        over N1 and one over N2, outputs through cascoded reference diodes
-       with 0.8 pF MIM filters
+       with MIM filters
      - At L = 0.15 um the pair's DIBL turns the supply into VS, so N1's
        drain is held by two cascodes (design notes 1.2 and 1.3). The
        filters and the reference diodes keep 1 MHz supply ripple off the
-       outputs (finding 5).
+       outputs (finding 5), and the 9 pF on ``nb`` the loop's ripple
+       between 1 and 300 kHz (design note 9.3).
    * - Start-up
      - none given; the zero-current crossing of Fig. 2 is left to the
        circuit

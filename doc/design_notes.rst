@@ -355,3 +355,93 @@ brought to 5 fF, for one met1 row of about 90 um under the eighteen units,
 which the layout must hold. The sink then reads 27.39 %/V at tt and
 28.18 %/V at ff_hot, 1.62 V, against 26.9 %/V without the trim (same
 bench, every corner).
+
+9.3 Supply hump between 1 kHz and 300 kHz
+-----------------------------------------
+
+An .ac sweep of the supply from 10 Hz to 10 MHz at the reset code showed
+a hump well above the 1 MHz figure. At ss_cold and 1.62 V ``isnk0`` read
+49.2 %/V at 40 kHz and ``isrc0`` 44.3 %/V at 25 kHz, against 0.6 %/V at
+100 Hz and 27.1 %/V at 1 MHz. The ripple of each bias net against its
+rail, at 40 kHz on the same run, is given in the next table (one-off
+copy of the ``supply_ac`` deck, extracted core, start-up and cascode,
+outputs schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - ``pg`` to VDD
+     - ``pc`` to VDD
+     - ``nc`` to VSS
+     - ``nb`` to VSS
+     - ``pb`` to VDD
+   * - 3.72 %
+     - 6.06 %
+     - 7.97 %
+     - 5.04 %
+     - 6.63 %
+
+The ripple enters at ``pg``. Its capacitance to VSS (NU1's drain, the
+wires and the estimated 15 fF between blocks) draws a current of about
+230 fF times the supply's slope, and the loop's own positive feedback
+leaves ``pg`` an impedance of 2.5 MOhm up to a few kilohertz. XPL turns
+the 3.7 % on ``pg`` into the whole current ripple of the trim leg, and
+``nb``'s diode (about 1 uS) with 0.8 pF and the mirror gates cut it only
+above about 80 kHz. The cascode nets do not matter: holding ``pc`` and
+``nc`` with 100 pF each moved the sink by 0.8 %/V, while 20 fF more from
+``pg`` to VSS added 3.8 %/V. At 1.98 V the hump is a third lower, because
+NU1 then keeps 0.53 V across it against 0.17 V at 1.62 V, where its
+drain capacitance is larger.
+
+Three changes were tried, each on one-off copies of the ``supply_ac`` and
+``powerup`` decks at every corner and both supply ends (same netlists).
+
+1. Capacitance from ``pg`` to VDD. 1.8 pF brought the peak at ss_cold and
+   1.62 V to 39.3 %/V, but the start-up at ff_hot and 1.62 V rose from
+   71.0 to 87.8 us, and 3.6 pF took it to 104.3 us. ``pg`` sets the loop's
+   slow pole, which also sets the start-up tail. With 1 pF on ``pg`` and
+   3.2 pF on each of ``nb`` and ``pb`` the peak was 36.9 %/V and the
+   start-up 89.3 us, too close to both limits.
+2. A filter between ``nb`` and the mirror gates, with a MOS string as its
+   resistor. An nfet_01v8 string gated by VDD coupled the supply into its
+   channel and gave 195 %/V. Five pfet_01v8_lvt units (W = 1, L = 20 um),
+   gated by VSS in an n-well on ``nb``, removed the hump (29.4 %/V at
+   ff_hot, the 1 MHz figure), but the string charges the filter from 0 V
+   with a saturation current of about 20 nA, and the outputs took 172 us
+   to settle at ss_cold. A PMOS diode across the string brought that to
+   93.6 us at ss_cold but let the start-up overshoot through at ff_hot
+   (87.7 us).
+3. A larger filter on ``nb`` alone. Five cap_mim_m3_1 units of 30 by
+   30 um, 9 pF, put the pole near 15 kHz. With 7.2 pF also on ``pb`` the
+   sources took 140 us to settle at ss_cold, because the NMOS leg charges
+   ``pb`` slowly, so ``pb`` keeps 0.8 pF and the sources are filtered
+   through the leg's gate on ``nb``.
+
+The third change is the fix. The largest sensitivity over 100 Hz to
+1 MHz is now 31.4 %/V at ss_cold and 1.62 V (12.6 kHz), and at the other
+corners the 1 MHz figure is the largest (``supply_ac``, every corner and
+both supply ends). The larger filter also rounds the start-up overshoot,
+from 1.02 uA to 141 nA at ff_hot and 1.98 V. It costs settling time: the
+start-up now takes at most 81.0 us (71.0 us before), the restart 83.6 us
+(72.3 us) and the step 39.0 us (29.9 us), each at its worst corner
+(``powerup``, ``restart``, ``step``), and 30 mismatch samples at ff_hot
+settle within 88.0 us (76.0 us before, ``make mismatch-corners``,
+``runs/mismatch_corners.txt``). A code change now settles with a
+time constant of about 12 us (3.5 us before), so the trimmed-accuracy
+bench holds each code for 160 us in place of 60 us. A filter of 10.8 pF
+brought the peak to 29.2 %/V but the start-up to 95.3 us at ss_cold. The
+five units take 4500 um2 of MIM, which the outputs block can stack over
+its own devices, since the capacitor lies between met3 and met4.
+
+9.4 Latest load time of the trim code
+-------------------------------------
+
+A part powers up at the reset code and reaches its own code only when
+the chip loads it. With the code loaded 20, 40 and 60 us after VDD
+reaches 1.62 V, every output of a part at code 0 or 7 settled within 5 %
+at most 86.3, 86.8 and 94.4 us after 1.62 V (``startup_trimmed``, every
+corner, both supply ends, 10 us and 1 ms ramps). After a 10 us ramp the
+loop's own start-up sets the time, and after a 1 ms ramp the load does,
+16 to 28 us after it. The latest load time is 40 us, which leaves 13 us
+of margin at ff_hot and 1.98 V.

@@ -372,3 +372,95 @@ its reason.
      - low
      - None. The current still holds within 1 % at the target.
      - none in CI; a review run of the output swept at codes 0, 3 and 7
+
+7. The trim as built, the drawing still to come
+===============================================
+
+The trim as built, the model with its trim term and the plan for the
+drawing of the outputs block and the top level were read against the
+specification, the netlists, the Makefile and the recorded runs, and an
+.ac sweep of the supply from 10 Hz to 10 MHz was run at the three corners
+and both supply ends at the reset code. Findings 27 and 28 are fixed in
+the circuit and the benches. Findings 26, 29, 30 and 31 belong to the
+drawing of the outputs block and the top level, and the last column
+names the part of the drawing that will cover each. They are listed in
+the table below. The fix of finding 27 lengthens the settling after a
+code change that section 6 gives: ``isnk0`` is now within 1 % 19.6 to
+22.5 us after one line changes and 46.4 to 53.3 us after a change from
+code 7 to 0 (bench ``trimmed``, first mismatch sample at tt, ss_cold and
+ff_hot, extracted core, start-up and cascode, outputs schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The six output nets have no wire budget once drawn. The 1 MHz
+       figure falls 6.6 %/V per fF of output capacitance at ff_hot and
+       1.62 V, so about 20 um of minimum met1 over the substrate from a
+       sink's cascode to the port would fail the binding row.
+     - high
+     - Each output net, from its cascode's drain to the IP's port, gets
+       1.5 fF to the rail that carries the ripple into it (VSS for a
+       sink, VDD and the n-well for a source). The output cascodes sit at
+       the block's edge beside their ports, a sink wire runs over an
+       n-well tied to VDD and a source wire over p-tap.
+     - the outputs block's layout script and the top level's; the
+       datasheet's extracted capacitance of each output net; then
+       ``supply_sensitivity`` and ``supply_peak`` on the whole extracted IP
+   * - 27
+     - The supply sensitivity rises through a hump between DC and 1 MHz,
+       49.2 %/V on a sink at 40 kHz at ss_cold and 1.62 V, above the
+       40 %/V that the specification sets at 1 MHz.
+     - high
+     - Own row ``supply_peak`` bounds the largest figure of ``isnk0`` and
+       ``isrc0`` over 100 Hz to 1 MHz by 40 %/V. The filter on ``nb``
+       grows from 0.8 to 9 pF (design note 9.3). The worst peak is now
+       31.4 %/V.
+     - ``supply_peak`` at every corner and both supply ends; the fault
+       that cuts the filter back to 0.8 pF (49.4 %/V at ss_cold);
+       datasheet section 7.2
+   * - 28
+     - Start-up is judged only at the reset code, while a part trimmed to
+       code 7 starts 22 % low and one at code 0 27 % high until the chip
+       loads its code.
+     - high
+     - The datasheet gives 40 us after VDD reaches 1.62 V as the latest
+       load time. Own row ``startup_trimmed`` powers the circuit up
+       through the register (d_cosim) at codes 0 and 7, loaded at that
+       time, after both ramps. The worst settling is 86.8 us.
+     - ``startup_trimmed`` at every corner, both supply ends and both
+       ramps; the fault that grows the filter on ``nb`` to 14.4 pF
+       (155 us at ss_cold)
+   * - 29
+     - Once the top level is drawn, a fault in a drawn block rebuilds only
+       the patched leaf's GDS, so the faults stop reaching the extracted
+       IP.
+     - high
+     - The top level's GDS depends on the leaf GDS files that its script
+       reads, and every fault in a drawn block builds the top level.
+     - the Makefile rule of the top level's GDS and the ``build`` key of
+       each ``[[fault]]`` in a drawn block, rerun in CI
+   * - 30
+     - Once ``spuribias`` is listed with its layout, the model bench's own
+       decks would define it twice, since they include the top level's
+       schematic after the netlist that signoff supplies.
+     - high
+     - The model bench takes ``spuribias`` only from the netlist that
+       signoff supplies, and its ``cell`` list names ``spuribias``.
+     - ``model_agreement`` and ``model_trim_agreement`` on the whole
+       extracted IP, with the top level drawn
+   * - 31
+     - A steering pair beside each switched unit breaks the splitter's
+       n-well in seven places, a well-proximity shift that neither the
+       models nor the extraction show.
+     - medium
+     - The eighteen splitter units and their end dummies sit in one
+       unbroken n-well with identical neighbours, the seven steering PMOS
+       and seven dump NMOS in rows of their own beside it.
+     - the outputs block's layout script, its DRC and LVS

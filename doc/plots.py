@@ -19,7 +19,7 @@ from measure.drift import change_pct
 from measure.laws import _line_fit, strong_sat_pct, strong_triode_pct, weak_pct
 from measure.post import _law_points
 from measure.raw import read_raw
-from measure.supply import ac_sensitivity
+from measure.supply import peak_sensitivity
 
 OUTPUTS = ("isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1")
 SUPPLIES = ("1.62", "1.8", "1.98")
@@ -137,31 +137,34 @@ def drift(runs, folder):
 # -----------------------------------------------------------------------------
 
 def supply_ac(runs, folder):
-    run = run_folder(runs, "supply_ac", "tt_vdd_1.8")
-    ac = read_raw(run / "supply_ac.raw")
-    dc = read_raw(run / "supply_dc.raw")
-    freq = ac["frequency"]
+    corners = (("tt", "tab:blue"), ("ss_cold", "tab:green"), ("ff_hot", "tab:red"))
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
 
     # the deck drives 1 V of ac on the supply
-    for output in OUTPUTS:
-        style = "-" if output.startswith("isnk") else "--"
-        sensitivity = 100.0 * abs(ac[output]) / abs(dc[output][-1])
-        axis.plot(freq, sensitivity, style, label=output, linewidth=1)
-    worst = max(ac_sensitivity(freq, ac[output], dc[output][-1]) for output in OUTPUTS)
-    axis.axvline(1e6, color="gray", linestyle=":", linewidth=1)
-    axis.plot(1e6, worst, "o", color="black", markersize=4)
-    axis.annotate(f"{worst:.1f} %/V at 1 MHz", (1e6, worst), textcoords="offset points",
-                  xytext=(-8, 12), ha="right", fontsize=7)
+    for corner, color in corners:
+        run = run_folder(runs, "supply_ac", f"{corner}_vdd_1.62")
+        ac = read_raw(run / "supply_ac.raw")
+        dc = read_raw(run / "supply_dc.raw")
+        freq = ac["frequency"]
+        for output, style in (("isnk0", "-"), ("isrc0", "--")):
+            sensitivity = 100.0 * abs(ac[output]) / abs(dc[output][-1])
+            peak = peak_sensitivity(freq, ac[output], dc[output][-1])
+            axis.plot(freq, sensitivity, style, color=color, linewidth=1,
+                      label=f"{output} {corner}, peak {peak:.1f}")
+    axis.axvspan(100, 1e6, color="gray", alpha=0.08)
+    axis.axhline(40, color="gray", linestyle=":", linewidth=1, label="40 %/V, supply_peak limit")
     axis.set_xscale("log")
     axis.set_yscale("log")
     axis.set_xlim(freq.min(), freq.max())
-    axis.set_xlabel("supply frequency (Hz)")
+    axis.set_xlabel("supply frequency (Hz), shaded band 100 Hz to 1 MHz")
     axis.set_ylabel("sensitivity (%/V)")
-    title(axis, "Supply sensitivity relative to the DC output", "supply_ac", "tt, 1.8 V, 27 C", run)
-    axis.legend(fontsize=7, ncol=2)
+    # three corners make the run line too long for one
+    axis.set_title("Supply sensitivity relative to the DC output, sink solid, source dashed\n"
+                   "bench supply_ac, tt, ss_cold and ff_hot at 1.62 V, 27, 0 and 70 C\n"
+                   f"{netlists(run)}", fontsize=8)
+    axis.legend(fontsize=6, ncol=2, title="peak over the band, %/V", title_fontsize=6)
     axis.grid(alpha=0.3, which="both")
-    save(figure, folder, "supply_ac_tt.png")
+    save(figure, folder, "supply_ac_corners.png")
 
 
 # -----------------------------------------------------------------------------

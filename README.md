@@ -38,7 +38,7 @@ The function of each block is given in the next table.
 | `spuribias_core` | VDD VSS pg pc ng n3g | N1 (16 units) and N2 (4 units) of W = 100, L = 0.15 um in weak inversion, under NC1/NC2 cascodes gated from the core's own diode, with a second cascode NU1 above NC1. N3 (eight units) and N4 (two units) of W = 1.5, L = 20 um. P1 to P5 on `pg` with low-voltage cascodes on `pc`. `ng` is brought out for probing only. |
 | `spuribias_startup` | VDD VSS pg n3g | A latch, held armed by a current-starved pull-up, keeps an injector on `pg` until two N3 units on `n3g` release it. Released, it has turned its own pull-up off and draws leakage only. |
 | `spuribias_cascode` | VDD VSS pg pc nc | An uncascoded leg on `pg` feeds the stacked NMOS diode on `nc`. An NMOS leg on `nc` pulls the stacked PMOS diode on `pc`. |
-| `spuribias_outputs` | VDD VSS pg pc nc tn0..tn6 isnk0..3 isrc0..1 | The trim leg, one device on `pg` whose current is split by eighteen cascode units, seven of them steered into `nb` or dumped by `tn0..tn6`. Reference diodes on `nb` (nfet_01v8) and `pb` (pfet_01v8_lvt), four cascoded sinks, two cascoded sources and 0.8 pF cap_mim_m3_1 filters on `nb`, `nc`, `pb` and `pc`. |
+| `spuribias_outputs` | VDD VSS pg pc nc tn0..tn6 isnk0..3 isrc0..1 | The trim leg, one device on `pg` whose current is split by eighteen cascode units, seven of them steered into `nb` or dumped by `tn0..tn6`. Reference diodes on `nb` (nfet_01v8) and `pb` (pfet_01v8_lvt), four cascoded sinks, two cascoded sources, and cap_mim_m3_1 filters of 9 pF on `nb` and 0.8 pF on `nc`, `pb` and `pc`. |
 | `spuribias_trim` | rst_n load code[2:0] trim_n[6:0] | The trim register in SystemVerilog, outside the analog top level. Its outputs drive `tn0..tn6`. |
 
 ## 2. Trim
@@ -144,11 +144,11 @@ the supply sensitivity behind it.
 |---|---|---|---|---|---|
 | iout_typical | 70 to 140 nA | 101.1 nA | tt | extracted | `powerup` |
 | iout | 70 to 140 nA | 94.6 nA | ff_hot, 1.62 V | extracted | `powerup` |
-| startup_time | at most 100 us | 71.0 us | ff_hot, 1.62 V | extracted | `powerup` |
-| stability | at most 50 us | 29.9 us | ss_cold | extracted | `step` |
+| startup_time | at most 100 us | 81.0 us | ff_hot, 1.98 V | extracted | `powerup` |
+| stability | at most 50 us | 39.0 us | ss_cold | extracted | `step` |
 | line_regulation | at most 2 %/V | 0.40 %/V | ss_cold | extracted | `line` |
-| supply_sensitivity | at most 40 %/V | 28.2 %/V | ff_hot, 1.62 V | extracted | `supply_ac` |
-| supply_sensitivity_stretch | at most 10 %/V | 28.2 %/V, missed | ff_hot, 1.62 V | extracted | `supply_ac` |
+| supply_sensitivity | at most 40 %/V | 29.3 %/V | ff_hot, 1.62 V | extracted | `supply_ac` |
+| supply_sensitivity_stretch | at most 10 %/V | 29.3 %/V, missed | ff_hot, 1.62 V | extracted | `supply_ac` |
 | drift | at most 20 % | 8.5 % | tt, 1.62 V | extracted | `drift` |
 | drift_stretch | at most 10 % | 8.5 % | tt, 1.62 V | extracted | `drift` |
 | mismatch_sink | sigma/mean at most 0.08 | 0.062 | tt, 30 samples | extracted | `mismatch` |
@@ -159,7 +159,9 @@ the supply sensitivity behind it.
 | model_agreement | at most 5 % | 2.4 % | ff_hot, 70 C | extracted | `model` |
 | pmos_mirror_overdrive (own row) | at least 0.2 V | 0.238 V | ss_cold | extracted | `inversion` |
 | startup_idle (own row) | at most 1 nA | 0.011 nA | ss_cold, 1.98 V | extracted | `startup_idle` |
-| restart_time (own row) | at most 100 us | 72.3 us | ff_hot, 1.62 V | extracted | `restart` |
+| restart_time (own row) | at most 100 us | 83.6 us | ff_hot, 1.62 V | extracted | `restart` |
+| supply_peak (own row) | at most 40 %/V over 100 Hz to 1 MHz | 31.4 %/V | ss_cold, 1.62 V | extracted | `supply_ac` |
+| startup_trimmed (own row) | at most 100 us, codes 0 and 7 loaded 40 us after 1.62 V | 86.8 us | ff_hot, 1.98 V, code 0 | extracted | `startup_trimmed` |
 
 The two stretch rows gate nothing. `drift_stretch` is met since the N3/N4
 units were widened to W = 1.5 um, the first of three recorded attempts
@@ -167,7 +169,14 @@ units were widened to W = 1.5 um, the first of three recorded attempts
 `supply_sensitivity_stretch` is missed, and the output-node capacitance that
 bounds it is given in datasheet section 7. The own row `restart_time` drops the supply
 to 0 V for 2 ms and brings it back over 1 ms and over 10 us, timed like
-`startup_time`. Each mismatch figure is an estimate from 30 samples, whose
+`startup_time`. The own row `supply_peak` bounds the largest sensitivity
+of `isnk0` and `isrc0` between 100 Hz and 1 MHz, where the loop passes a
+hump of supply ripple that a 9 pF filter on `nb` holds under the 1 MHz
+figure at all but ss_cold and 1.62 V (datasheet section 7.2,
+`doc/design_notes.rst` note 9.3). The own row `startup_trimmed` powers a
+part trimmed to code 0 or 7 up through the register, with the code loaded
+40 us after VDD reaches 1.62 V, the latest time at which the chip may load
+it (datasheet section 2.5). Each mismatch figure is an estimate from 30 samples, whose
 own standard error is about 13 %.
 
 The Verilog-A model `model/spuribias.va` gives the six output currents from
@@ -178,12 +187,14 @@ compares the model with the whole circuit at each corner and temperature,
 at the reset code (`model_agreement`) and at codes 0 and 7 (own row
 `model_trim_agreement`, worst 2.78 % at ff_hot, 70 C, extracted core,
 start-up and cascode, outputs schematic).
-Three planted faults are caught: the start-up with its injector's gates
+Five planted faults are caught: the start-up with its injector's gates
 tied off, in the schematic and the layout, leaves the outputs at a few pA
 and fails `iout_typical`, N1 with 14 units in place of 16, in both views,
-moves the circuit 19.0 to 24.4 % from the model and fails
-`model_agreement`, and the trim register reset to code 4 fails
-`trim_reset` and `trim_logic` (section 2).
+moves the circuit 18.7 to 23.8 % from the model and fails
+`model_agreement`, the trim register reset to code 4 fails
+`trim_reset` and `trim_logic` (section 2), the filter on `nb` cut back to
+0.8 pF fails `supply_peak` at 49.4 %/V, and grown to 14.4 pF fails
+`startup_trimmed` at 155.1 us (ss_cold).
 
 Runs outside CI are recorded under `runs/`. `runs/crossings.txt` holds the
 locked corners at the other end of the temperature range, for the whole
@@ -195,7 +206,7 @@ holds 30 mismatch samples of the power-up at ss_cold and at ff_hot, with the
 least and greatest current and the settling time of each. On the extracted
 core, start-up and cascode bias, every sample started, within 91.8 to
 124.1 nA at ss_cold and 83.6 to 109.4 nA at ff_hot, and settled within
-76.0 us.
+88.0 us.
 `runs/laws_corners.txt` holds the device laws at every corner and
 temperature. The weak-inversion figure passes 5 % at ss_cold (7.3 to 8.7 %)
 and at ff_hot above 0 C (5.05 and 6.02 %), where its row does not bind.
@@ -206,6 +217,8 @@ mismatch budget and the output-node capacitance runs.
 ![Power-up at tt](doc/powerup_tt.png)
 
 ![Drift at tt](doc/drift_tt.png)
+
+![Supply sensitivity at 1.62 V](doc/supply_ac_corners.png)
 
 ## 4. Drawn blocks
 
@@ -263,7 +276,7 @@ The commands below are run from the project's root.
 | `make mismatch-corners` | records 30 mismatch samples of the power-up at ss_cold and ff_hot in `runs/mismatch_corners.txt` |
 | `make trimmed-drift` | records 30 trimmed samples of each process at 0, 27 and 70 C, and the code search at ff, 0 C and ss, 70 C, in `runs/trimmed_drift.txt` |
 | `make flow` | places and routes the trim register with the stock OpenROAD flow under `build/flow/` and prints its slack, violations, leakage and energy per load |
-| `make plots` | draws the power-up, drift, supply sensitivity and law plots of `doc/` from fresh tt runs |
+| `make plots` | draws the power-up, drift and law plots of `doc/` from fresh tt runs, and the supply sensitivity from fresh runs at tt, ss_cold and ff_hot at 1.62 V |
 | `make layout-plots` | draws `doc/layout_*.png` from the GDS files, the routed register's included |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
