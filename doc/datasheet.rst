@@ -1402,9 +1402,9 @@ band. Outside the locked corners the peak reaches 34.0 %/V at ss with low
 res and cap, whose smaller MIM filter passes more of the hump, and
 32.2 %/V at ff and 0 C, there at 1 MHz (``make crossings``, bench
 ``supply_ac``, recorded in ``runs/crossings_cap.txt`` and
-``runs/crossings.txt``). The sensitivity at the three corners at 1.62 V, where it is
-highest, is shown below (``make plots``, bench ``supply_ac``, same
-netlists).
+``runs/crossings.txt``). The sensitivity at the three corners at
+1.62 V, where it is highest, is shown below (``make plots``, bench
+``supply_ac``, same netlists).
 
 .. image:: supply_ac_corners.png
 

@@ -394,8 +394,9 @@ above about 80 kHz. The cascode nets do not matter: holding ``pc`` and
 NU1 then keeps 0.53 V across it against 0.17 V at 1.62 V, where its
 drain capacitance is larger.
 
-Three changes were tried, each on one-off copies of the ``supply_ac`` and
-``powerup`` decks at every corner and both supply ends (same netlists).
+Three changes were tried on one-off copies of the ``supply_ac`` and
+``powerup`` decks (same netlists), at the corners given with each figure.
+A figure given as a worst value covers every corner and both supply ends.
 
 1. Capacitance from ``pg`` to VDD. 1.8 pF brought the peak at ss_cold and
    1.62 V to 39.3 %/V, but the start-up at ff_hot and 1.62 V rose from
@@ -405,13 +406,13 @@ Three changes were tried, each on one-off copies of the ``supply_ac`` and
    start-up 89.3 us, too close to both limits.
 2. A filter between ``nb`` and the mirror gates, with a MOS string as its
    resistor. An nfet_01v8 string gated by VDD coupled the supply into its
-   channel and gave 195 %/V. Five pfet_01v8_lvt units (W = 1, L = 20 um),
-   gated by VSS in an n-well on ``nb``, removed the hump (29.4 %/V at
-   ff_hot, the 1 MHz figure), but the string charges the filter from 0 V
-   with a saturation current of about 20 nA, and the outputs took 172 us
-   to settle at ss_cold. A PMOS diode across the string brought that to
-   93.6 us at ss_cold but let the start-up overshoot through at ff_hot
-   (87.7 us).
+   channel and gave 195 %/V at ss_cold and 1.62 V. Five pfet_01v8_lvt units
+   (W = 1, L = 20 um), gated by VSS in an n-well on ``nb``, removed the
+   hump (worst 29.4 %/V, the 1 MHz figure at ff_hot and 1.62 V), but the
+   string charges the filter from 0 V with a saturation current of about
+   20 nA, and the outputs took 172 us to settle at ss_cold and 1.62 V. A
+   PMOS diode across the string brought that to 93.6 us but let the
+   start-up overshoot through at ff_hot and 1.62 V (87.7 us).
 3. A larger filter on ``nb`` alone. Five cap_mim_m3_1 units of 30 by
    30 um, 9 pF, put the pole near 15 kHz. With 7.2 pF also on ``pb`` the
    sources took 140 us to settle at ss_cold, because the NMOS leg charges
