@@ -194,7 +194,9 @@ moves the circuit 18.7 to 23.8 % from the model and fails
 `model_agreement`, the trim register reset to code 4 fails
 `trim_reset` and `trim_logic` (section 2), the filter on `nb` cut back to
 0.8 pF fails `supply_peak` at 49.4 %/V, and grown to 14.4 pF fails
-`startup_trimmed` at 155.1 us (ss_cold).
+`startup_trimmed` at 155.1 us, both at ss_cold and 1.62 V (`signoff run
+signoff/spuribias.toml`, faults, extracted core, start-up and cascode,
+outputs schematic).
 
 Runs outside CI are recorded under `runs/`. `runs/crossings.txt` holds the
 locked corners at the other end of the temperature range, for the whole
