@@ -446,3 +446,16 @@ corner, both supply ends, 10 us and 1 ms ramps). After a 10 us ramp the
 loop's own start-up sets the time, and after a 1 ms ramp the load does,
 16 to 28 us after it. The latest load time is 40 us, which leaves 13 us
 of margin at ff_hot and 1.98 V.
+
+9.5 Start-up bench through the register
+---------------------------------------
+
+The first ``startup_trimmed`` deck ran both ramps in one ngspice session,
+with ``alterparam`` and ``reset`` between them as ``powerup`` does. The
+d_cosim instance refused the second transient ("This VVP simulation has
+already run and can not be reused"), and the register's vectors came up
+empty. Each run now holds one ramp, which the row sweeps as a parameter
+(``tramp``). The code bits were first written as braced expressions inside
+the B sources, which ngspice expanded without their parentheses, so code 7
+reached the register as code 4. The post step caught it, because it reads
+the lines after the load. The bits are now parameters of their own.
