@@ -20,7 +20,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 .DEFAULT_GOAL := all
 
 .PHONY: all venv test pytest signoff model layout layout-plots headroom budget crossings mismatch-corners trim-leakage \
-        trimmed-drift trim-reset-current supply-capacitance laws-corners plots clean logic flow
+        trimmed-drift trim-reset-current supply-capacitance output-capacitance laws-corners plots clean \
+        logic flow
 
 $(VENV)/installed:
 	rm -rf $(VENV)
@@ -53,6 +54,9 @@ build/model/spuribias.osdi: model/spuribias.va
 # ---- drawn blocks -----------------------------------------------------------
 # Each script draws its block in the current folder and writes CELL.gds there.
 layout: $(LAYOUTS)
+
+# The top level reads the leaf GDS files, so a patched leaf rebuilds it too.
+build/layout/spuribias.gds: $(filter-out build/layout/spuribias.gds,$(LAYOUTS))
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
@@ -179,7 +183,7 @@ mismatch-corners: venv
 # missed row elsewhere is recorded, while a run without its three figures fails.
 laws-corners: venv
 	mkdir -p runs build/laws_corners
-	echo "# make laws-corners: bench laws at each corner and temperature, extracted core, start-up and cascode, outputs schematic (each run names its netlists)" > runs/laws_corners.txt
+	echo "# make laws-corners: bench laws at each corner and temperature, whole extracted IP (each run names its netlists)" > runs/laws_corners.txt
 	echo "# post.log order: weak_pct, strong_pct of N3 (saturation), strong_pct of N4 (triode)" >> runs/laws_corners.txt
 	@set -e; for corner in tt ss_cold ff_hot; do \
 	    for temp in 0 27 70; do \
@@ -241,9 +245,19 @@ supply-capacitance: venv
 	      build/supcap/steps/spec/supply_capacitance/tt_vdd_1.62/run.log; \
 	  echo "Steps, each undone before the next (benches/supply_capacitance.sp):"; \
 	  grep '^\* [a-z ]*:' benches/supply_capacitance.sp; } > runs/supply_capacitance.txt
-	@test "$$(grep -c '^[a-z_]* *[0-9.-]* *[0-9.-]* *[0-9.-]* *[0-9.-]*$$' runs/supply_capacitance.txt)" -eq 14 \
-	    || { echo "runs/supply_capacitance.txt: expected 14 steps"; exit 1; }
+	@test "$$(grep -c '^[a-z_]* *[0-9.-]* *[0-9.-]* *[0-9.-]* *[0-9.-]*$$' runs/supply_capacitance.txt)" -eq 11 \
+	    || { echo "runs/supply_capacitance.txt: expected 11 steps"; exit 1; }
 	cat runs/supply_capacitance.txt
+
+# wiring capacitance of each output net and of po to each rail, from Magic's
+# extraction of the whole IP
+output-capacitance: venv layout
+	mkdir -p runs
+	$(SIGNOFF) extract signoff/spuribias_top.toml spuribias > build/extract_top.log
+	{ echo "# make output-capacitance: signoff extract signoff/spuribias_top.toml spuribias, build/extracted/spuribias.spice"; \
+	  $(PYTHON) -m measure.wiring build/extracted/spuribias.spice \
+	      isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 xoutputs_po; } > runs/output_capacitance.txt
+	cat runs/output_capacitance.txt
 
 # 30 samples of each corner at 0, 27 and 70 C. Each sample keeps the code that
 # it takes at 27 C, and ff_hot at 0 C and ss_cold at 70 C also take the code

@@ -6,7 +6,6 @@
 * Run from the bench's run folder, which holds header.spice and cells.spice.
 .include header.spice
 .include cells.spice
-.include cells/spuribias.spice
 .include benches/loads.spice
 
 .param code=3

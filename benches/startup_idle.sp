@@ -3,32 +3,28 @@
 * startup_idle.sp    current drawn by the start-up once the loop runs
 * =============================================================================
 
+.include cells/spuribias.spice
+.include cells/spuribias_startup.spice
 .include benches/loads.spice
 
 .param vdd=1.8
 
-* ---- supply ------------------------------------------------------------------
+* ---- supply and device -------------------------------------------------------
 Vstim vstim 0 dc {vdd} pwl(0 0 10u {vdd})
 Rfeed vstim VDD 1
-
-* ---- the four blocks ---------------------------------------------------------
-* wired as in the top level, with 0 V sources in the start-up's VDD and pg pins
-Xcore    VDD    0 pg    pc ng n3g spuribias_core
-Xstartup su_vdd 0 su_pg n3g       spuribias_startup
-Xcascode VDD    0 pg    pc nc     spuribias_cascode
-Xoutputs VDD    0 pg    pc nc 0 0 0 VDD VDD VDD VDD
-+        isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_outputs
-Vsu_vdd  VDD su_vdd 0
-Vsu_pg   pg  su_pg  0
-
-* ---- wire loads between blocks -----------------------------------------------
-Cw_pg  pg  0 15f
-Cw_pc  pc  0 15f
-Cw_nc  nc  0 15f
-Cw_n3g n3g 0 5f
-
-* ---- loads -------------------------------------------------------------------
+* trim lines held at the reset code 3, as the logic holds them after reset
+Xdut  VDD 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 0 0 0 VDD VDD VDD VDD spuribias
 Xload VDD 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_loads
+
+* ---- copy of the start-up on the IP's own n3g and pg -------------------------
+* The start-up shares VDD and pg with the loop inside the IP, so its currents
+* are read on a second start-up that sees the same supply, n3g and pg through
+* 0 V sources.
+Epg     copy_pg  0 xdut.pg  0 1
+En3g    copy_n3g 0 xdut.n3g 0 1
+Xcopy   su_vdd 0 su_pg copy_n3g spuribias_startup
+Vsu_vdd VDD     su_vdd 0
+Vsu_pg  copy_pg su_pg  0
 
 .control
 save vsu_vdd#branch vsu_pg#branch v.xload.vsnk0#branch

@@ -50,14 +50,6 @@ let sink_pin_source = real(100 * abs(i(v.xload.vsrc0)) / op1.isrc_dc_na * 1e9)
 print sink_pin_sink sink_pin_source
 reset
 
-* sink: wire estimate Cw_s0, 1 fF to VSS, removed
-alter c.xdut.xoutputs.cw_s0 = 0
-ac lin 1 1meg 1meg
-let sink_wire_sink = real(100 * abs(i(v.xload.vsnk0)) / op1.isnk_dc_na * 1e9)
-let sink_wire_source = real(100 * abs(i(v.xload.vsrc0)) / op1.isrc_dc_na * 1e9)
-print sink_wire_sink sink_wire_source
-reset
-
 * sink: NSC0 drain area and perimeter to 0
 alter @m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[ad] = 0
 alter @m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[pd] = 0
@@ -67,9 +59,8 @@ let sink_junction_source = real(100 * abs(i(v.xload.vsrc0)) / op1.isrc_dc_na * 1
 print sink_junction_sink sink_junction_source
 reset
 
-* sink: all three above
+* sink: both above
 alter c.xload.cpin0 = 0
-alter c.xdut.xoutputs.cw_s0 = 0
 alter @m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[ad] = 0
 alter @m.xdut.xoutputs.xnsc0.msky130_fd_pr__nfet_01v8[pd] = 0
 ac lin 1 1meg 1meg
@@ -102,14 +93,6 @@ let source_pin_source = real(100 * abs(i(v.xload.vsrc0)) / op1.isrc_dc_na * 1e9)
 print source_pin_sink source_pin_source
 reset
 
-* source: wire estimate Cw_r0, 1 fF to VSS, removed
-alter c.xdut.xoutputs.cw_r0 = 0
-ac lin 1 1meg 1meg
-let source_wire_sink = real(100 * abs(i(v.xload.vsnk0)) / op1.isnk_dc_na * 1e9)
-let source_wire_source = real(100 * abs(i(v.xload.vsrc0)) / op1.isrc_dc_na * 1e9)
-print source_wire_sink source_wire_source
-reset
-
 * source: PSC0 drain area and perimeter to 0
 alter @m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[ad] = 0
 alter @m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[pd] = 0
@@ -119,9 +102,8 @@ let source_junction_source = real(100 * abs(i(v.xload.vsrc0)) / op1.isrc_dc_na *
 print source_junction_sink source_junction_source
 reset
 
-* source: all three above
+* source: both above
 alter c.xload.cpin4 = 0
-alter c.xdut.xoutputs.cw_r0 = 0
 alter @m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[ad] = 0
 alter @m.xdut.xoutputs.xpsc0.msky130_fd_pr__pfet_01v8[pd] = 0
 ac lin 1 1meg 1meg
@@ -144,14 +126,6 @@ ac lin 1 1meg 1meg
 let source_vss_sink = real(100 * abs(i(v.xload.vsnk0)) / op1.isnk_dc_na * 1e9)
 let source_vss_source = real(100 * abs(i(v.xload.vsrc0)) / op1.isrc_dc_na * 1e9)
 print source_vss_sink source_vss_source
-reset
-
-* trim leg: wire estimate Cw_po, 5 fF to VSS, removed
-alter c.xdut.xoutputs.cw_po = 0
-ac lin 1 1meg 1meg
-let trim_po_sink = real(100 * abs(i(v.xload.vsnk0)) / op1.isnk_dc_na * 1e9)
-let trim_po_source = real(100 * abs(i(v.xload.vsrc0)) / op1.isrc_dc_na * 1e9)
-print trim_po_sink trim_po_source
 reset
 .endc
 .end

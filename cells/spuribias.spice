@@ -11,10 +11,4 @@ Xcascode VDD VSS pg pc nc spuribias_cascode
 Xoutputs VDD VSS pg pc nc tn0 tn1 tn2 tn3 tn4 tn5 tn6
 +        isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_outputs
 
-* ---- estimated wire loads between blocks -------------------------------------
-Cw_pg pg VSS 15f
-Cw_pc pc VSS 15f
-Cw_nc nc VSS 15f
-Cw_n3g n3g VSS 5f
-
 .ends spuribias

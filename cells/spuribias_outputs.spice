@@ -93,17 +93,6 @@ XCnc nc VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCpb pb VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCpc pc VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* ---- estimated wire loads ----------------------------------------------------
-Cw_nb nb VSS 10f
-Cw_po po VSS 5f
-Cw_pb pb VSS 5f
-Cw_s0 isnk0 VSS 1f
-Cw_s1 isnk1 VSS 1f
-Cw_s2 isnk2 VSS 1f
-Cw_s3 isnk3 VSS 1f
-Cw_r0 isrc0 VSS 1f
-Cw_r1 isrc1 VSS 1f
-
 .ends spuribias_outputs
 
 * =============================================================================

@@ -31,8 +31,8 @@ tt, 27 C, section 3.1). No threshold voltage enters, and the current rises as UT
 times the fall of beta4 with temperature.
 
 The IP contains four leaf blocks. Every block is a SPICE subcircuit under
-``cells/``, and the core, the start-up and the cascode bias are drawn in
-Magic. The blocks are listed in the table below.
+``cells/`` and is drawn in Magic, and the top level ``spuribias`` joins
+the four drawn blocks (section 10). The blocks are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -93,10 +93,9 @@ The pins of the top level ``spuribias`` are given in the next table.
 Every figure in this section comes from ``signoff run
 signoff/spuribias.toml`` at the corners tt (tt, 1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and
-cap). The core, the start-up and the cascode bias are simulated from the
-netlists that signoff extracts from their layouts (capacitance only). The
-output block is not drawn, so it is simulated from its schematic with
-junction areas and estimated wire loads. Every output is loaded by a
+cap). The whole IP is simulated from the netlist that signoff extracts
+from its layout (capacitance only), which holds the four blocks and the
+wiring between them. Every output is loaded by a
 diode-connected W = 4, L = 4 um device on a supply that follows VDD. The
 rows of the specification are listed below with their worst value and the
 corner where it occurs. The two stretch rows gate nothing.
@@ -124,12 +123,12 @@ missed (section 7).
      - ``powerup``
    * - startup_time
      - at most 100 us
-     - 81.0 us
+     - 82.3 us
      - ff_hot, 1.98 V
      - ``powerup``
    * - stability
      - at most 50 us
-     - 39.0 us
+     - 41.0 us
      - ss_cold
      - ``step``
    * - line_regulation
@@ -139,12 +138,12 @@ missed (section 7).
      - ``line``
    * - supply_sensitivity
      - at most 40 %/V
-     - 29.3 %/V
+     - 29.0 %/V
      - ff_hot, 1.62 V
      - ``supply_ac``
    * - supply_sensitivity_stretch
      - at most 10 %/V
-     - 29.3 %/V, missed
+     - 29.0 %/V, missed
      - ff_hot, 1.62 V
      - ``supply_ac``
    * - drift
@@ -159,12 +158,12 @@ missed (section 7).
      - ``drift``
    * - mismatch_sink
      - sigma/mean at most 0.08
-     - 0.062
+     - 0.049
      - tt, 30 samples
      - ``mismatch``
    * - mismatch_source
      - sigma/mean at most 0.08
-     - 0.062
+     - 0.047
      - tt, 30 samples
      - ``mismatch``
    * - power
@@ -199,17 +198,17 @@ missed (section 7).
      - ``startup_idle``
    * - restart_time (own row)
      - at most 100 us
-     - 83.6 us
+     - 85.1 us
      - ff_hot, 1.62 V
      - ``restart``
    * - supply_peak (own row)
      - at most 40 %/V
-     - 31.4 %/V
+     - 32.8 %/V
      - ss_cold, 1.62 V
      - ``supply_ac``
    * - startup_trimmed (own row)
      - at most 100 us
-     - 86.8 us
+     - 88.6 us
      - ff_hot, 1.98 V, code 0
      - ``startup_trimmed``
    * - trim_step (own row)
@@ -229,8 +228,8 @@ missed (section 7).
      - ``trim``
    * - trim_reset (own row)
      - at most 1 %
-     - 0.000003 %
-     - ff_hot
+     - 0.000007 %
+     - ss_cold
      - ``trim``
    * - trim_logic (own row)
      - 0 failures
@@ -249,13 +248,13 @@ missed (section 7).
      - ``model``
    * - trimmed_error (own row)
      - at most 4.5 %
-     - 3.82 %
+     - 3.78 %
      - ss, 27 C, 30 samples
      - ``trimmed``
    * - trimmed_output_error (own row)
      - at most 10 %
-     - 6.18 %
-     - tt, 27 C, 30 samples
+     - 5.67 %
+     - ss, 27 C, 30 samples
      - ``trimmed``
    * - flow_setup_slack_slow (own row)
      - at least 0 ns
@@ -293,8 +292,10 @@ missed (section 7).
      - tt Liberty
      - ``flow``
 
-signoff labels every row "met on the schematic", because the output block
-has no layout. Every row of the specification is judged at the reset code
+Every row is judged on the whole extracted IP. ``startup_idle`` reads the
+start-up's currents on a second, drawn start-up beside the IP, which sees
+the IP's own supply, ``n3g`` and ``pg``, because inside the IP the start-up
+shares them with the loop. Every row of the specification is judged at the reset code
 3 of the trim. The own rows hold what the specification leaves to the
 design: the overdrive of the PMOS output mirror, the current that the
 start-up draws once the loop runs, the restart after a 2 ms outage of
@@ -305,25 +306,27 @@ the configuration is caught. The start-up with its injector tied off leaves
 the outputs at 0.0016 nA and fails ``iout_typical``, 14 N1 units in place
 of 16 move the circuit 18.7 to 23.8 % away from the model and fail
 ``model_agreement``, and the trim register reset to code 4 fails
-``trim_reset`` and ``trim_logic``. The filter on ``nb`` cut back to
-0.8 pF gives 49.4 %/V at ss_cold and 1.62 V and fails ``supply_peak``, and
-grown to 14.4 pF it lets a trimmed part settle only after 155.1 us at
-ss_cold and fails ``startup_trimmed``.
+``trim_reset`` and ``trim_logic``. The top plates of the filter on ``nb``
+tied to VSS give 59.2 %/V at ss_cold and 1.62 V and fail ``supply_peak``,
+and the filter grown to 14.4 pF lets a trimmed part settle only after
+164.1 us at ss_cold and fails ``startup_trimmed``. Each fault in a drawn
+block patches its schematic and its layout script, and rebuilds the
+top level, so it runs on the whole extracted IP.
 
-The current over 0 to 70 C is shown below (bench ``drift``, tt, 1.62, 1.8
-and 1.98 V, extracted core, start-up and cascode, outputs schematic).
+The current over 0 to 70 C is shown below (``make plots``, bench
+``drift``, tt, 1.62, 1.8 and 1.98 V, whole extracted IP).
 
 .. image:: drift_tt.png
 
 2.1 Power-up
 ------------
 
-The power-up at tt after the 10 us and the 1 ms ramp is shown below (bench
-``powerup``, tt, 1.8 V, extracted core, start-up and cascode, outputs
-schematic). After the fast ramp the start-up's kick drives the loop well
-above its final current, and the 9 pF filter on ``nb`` rounds that
-overshoot off the outputs. The sinks settle within 5 % 68.0 us and the
-sources 70.9 us after the supply reaches 1.62 V. The slow ramp lets the
+The power-up at tt after the 10 us and the 1 ms ramp is shown below
+(``make plots``, bench ``powerup``, tt, 1.8 V, whole extracted IP). After
+the fast ramp the start-up's kick drives the loop well above its final
+current, and the 9 pF filter on ``nb`` rounds that overshoot off the
+outputs. The sinks settle within 5 % 65.3 us and the sources 67.9 us after
+the supply reaches 1.62 V. The slow ramp lets the
 loop follow the supply, and the outputs have settled before the supply
 reaches 1.62 V.
 
@@ -333,9 +336,8 @@ reaches 1.62 V.
 
 No row of the specification bounds the overshoot. The peak of each output
 is given in the next table at each corner and supply (bench ``powerup`` of
-``signoff run signoff/spuribias.toml``, extracted core, start-up and
-cascode, outputs schematic). The sinks all read the same, and so do the
-sources. No output passes twice its final value after either ramp.
+``signoff run signoff/spuribias.toml``, whole extracted IP). The sinks
+all read the same, and so do the sources. No output passes twice its final value after either ramp.
 
 .. list-table::
    :header-rows: 1
@@ -347,15 +349,15 @@ sources. No output passes twice its final value after either ramp.
      - Peak, 1 ms ramp, sink / source
    * - tt
      - 1.62 V
-     - 104 / 104 nA
+     - 103 / 103 nA
      - 121 / 121 nA
    * - tt
      - 1.8 V
-     - 109 / 109 nA
+     - 107 / 107 nA
      - 120 / 120 nA
    * - tt
      - 1.98 V
-     - 120 / 119 nA
+     - 116 / 115 nA
      - 119 / 119 nA
    * - ss_cold
      - 1.62 V
@@ -363,16 +365,16 @@ sources. No output passes twice its final value after either ramp.
      - 123 / 123 nA
    * - ss_cold
      - 1.98 V
-     - 111 / 111 nA
-     - 118 / 118 nA
+     - 110 / 110 nA
+     - 117 / 117 nA
    * - ff_hot
      - 1.62 V
-     - 107 / 106 nA
+     - 104 / 104 nA
      - 116 / 116 nA
    * - ff_hot
      - 1.98 V
-     - 141 / 137 nA
-     - 115 / 115 nA
+     - 133 / 130 nA
+     - 116 / 116 nA
 
 With the filter of 0.8 pF on ``nb`` the peak reached 1.02 uA at ff_hot and
 1.98 V, and the outputs spent up to 14.7 us above twice their final value
@@ -386,9 +388,8 @@ reset code c = 3. Each code is loaded into the trim register (section 2.5),
 whose outputs drive ``tn0..tn6`` with ``tn[k]`` low for k below the code.
 The ratio of ``isnk0`` at each code to its value at code 3 is given in the
 next table (bench ``trimmed``, ``signoff sim signoff/spuribias.toml trimmed
---samples 0``, each corner at its own supply and temperature, extracted
-core, start-up and cascode, outputs schematic). ``isrc0`` follows within
-0.001.
+--samples 0``, each corner at its own supply and temperature, whole
+extracted IP). ``isrc0`` follows within 0.001.
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +410,7 @@ core, start-up and cascode, outputs schematic). ``isrc0`` follows within
      - 0.928
      - 1
      - 1.072
-     - 1.145
+     - 1.144
      - 1.217
      - 1.290
    * - ss_cold
@@ -419,7 +420,7 @@ core, start-up and cascode, outputs schematic). ``isrc0`` follows within
      - 1
      - 1.072
      - 1.145
-     - 1.218
+     - 1.217
      - 1.290
    * - ff_hot
      - 0.785
@@ -428,7 +429,7 @@ core, start-up and cascode, outputs schematic). ``isrc0`` follows within
      - 1
      - 1.072
      - 1.144
-     - 1.217
+     - 1.216
      - 1.289
    * - (11 + c) / 14
      - 0.786
@@ -444,7 +445,7 @@ The ``trim`` bench runs the register in ngspice through d_cosim, powers
 up with ``rst_n`` low, releases it, loads the codes 0 to 7 in turn and
 compares ``isnk0`` after the reset with a second instance held at code 3.
 Its figures at each corner are given in the next table (bench ``trim``,
-extracted core, start-up and cascode, outputs schematic).
+whole extracted IP).
 
 .. list-table::
    :header-rows: 1
@@ -459,17 +460,17 @@ extracted core, start-up and cascode, outputs schematic).
      - 7.17 to 7.28 %
      - 0.784
      - 1.290
-     - 0.000001 %
+     - 0.000004 %
    * - ss_cold
      - 7.18 to 7.29 %
      - 0.784
      - 1.290
-     - 0.000002 %
+     - 0.000007 %
    * - ff_hot
      - 7.17 to 7.27 %
      - 0.784 to 0.785
      - 1.289 to 1.290
-     - 0.000003 %
+     - 0.0000003 %
 
 A step of one fourteenth is 7.14 %. Every step is positive, so the trim is
 monotonic. At the reset code ``isnk0`` and ``isrc0`` lie within 0.46 % of
@@ -490,8 +491,7 @@ the code that brings ``isnk0`` nearest 100 nA. It then prints the error of
 ``isnk0`` and of every output at that code. The two own rows run 30
 samples at 27 C at tt, ss and ff, each process at its corner's supply and
 passive corner. Their figures are given in the next table (``signoff run
-signoff/spuribias.toml``, extracted core, start-up and cascode, outputs
-schematic).
+signoff/spuribias.toml``, whole extracted IP).
 
 .. list-table::
    :header-rows: 1
@@ -502,32 +502,32 @@ schematic).
      - Every output (10 %)
      - Codes chosen (code: samples)
    * - tt
-     - 3.68 %
-     - 6.18 %
-     - 1: 1, 2: 7, 3: 14, 4: 7, 5: 1
+     - 3.66 %
+     - 5.51 %
+     - 1: 2, 2: 9, 3: 15, 4: 4
    * - ss
-     - 3.82 %
-     - 5.25 %
-     - 0: 1, 1: 7, 2: 15, 3: 7
+     - 3.78 %
+     - 5.67 %
+     - 0: 1, 1: 10, 2: 16, 3: 3
    * - ff
-     - 3.29 %
-     - 4.35 %
-     - 2: 1, 3: 3, 4: 9, 5: 12, 6: 4, 7: 1
+     - 3.20 %
+     - 4.88 %
+     - 3: 3, 4: 13, 5: 11, 6: 3
 
 Half a step is one 28th of a part's code-3 current, 3.6 % at 100 nA and
 4.3 % at 121 nA, so the trimmed ``isnk0`` stays under 4.5 % while the
 code-3 current stays under 126 nA. The other outputs carry their own
-mismatch against ``isnk0``, up to 6.2 %. The ss and ff samples
-reach both ends of the range (code 0 once, code 7 once), so little range is
-left for a wider spread.
+mismatch against ``isnk0``, up to 5.7 %. One ss sample takes code 0,
+the bottom of the range, and the ff samples reach code 6, one step short of
+the top, so little range is left for a wider spread.
 
 2.4 Drift of a trimmed part
 ---------------------------
 
 The same 30 samples of each process, held at the code chosen at 27 C, were
 run at 0 and 70 C (``make trimmed-drift``, recorded with every sample in
-``runs/trimmed_drift.txt``, extracted core, start-up and cascode, outputs
-schematic). The worst errors against 100 nA are given in the next table.
+``runs/trimmed_drift.txt``, whole extracted IP). The worst errors against
+100 nA are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -539,30 +539,32 @@ schematic). The worst errors against 100 nA are given in the next table.
      - isnk0 at 70 C
      - Every output at 70 C
    * - tt
-     - 6.74 %
-     - 9.45 %
-     - 9.75 %
-     - 12.23 %
+     - 6.20 %
+     - 8.31 %
+     - 9.66 %
+     - 9.87 %
    * - ss
-     - 6.70 %
-     - 8.19 %
-     - 9.71 %
-     - 11.16 %
+     - 6.75 %
+     - 8.78 %
+     - 9.95 %
+     - 10.55 %
    * - ff
-     - 5.79 %
-     - 7.93 %
-     - 9.33 %
-     - 10.94 %
+     - 4.90 %
+     - 6.87 %
+     - 9.09 %
+     - 10.53 %
 
 The trim removes the process and mismatch error at 27 C only. The current
-still rises by 8 to 9 % from 0 to 70 C (section 8), so at 70 C 17 to 20
+still rises by 8 to 9 % from 0 to 70 C (section 8), so at 70 C 16 to 22
 of the 30 samples of each process lie more than 4.5 % above 100 nA, and
-one output of a trimmed part can reach 12.2 %. A system that needs the
+one output of a trimmed part can reach 10.6 %. A system that needs the
 4.5 % over temperature must trim at its operating temperature. At the
-crossing corners, ff at 0 C and ss at 70 C, a code searched at that
-temperature brings every sample within 4.5 % (worst 3.02 % at ff, 0 C,
-codes 2 to 7, and 3.93 % at ss, 70 C, codes 0 to 2), and no sample was
-left outside.
+crossing corners, ff at 0 C and ss at 70 C, a code was also searched at
+that temperature. At ff and 0 C it brings every sample within 4.5 %
+(worst 3.07 %, codes 3 to 7). At ss and 70 C it brings 29 of the 30
+samples within 4.5 % with codes 0 to 2, and sample 30 stays 4.57 % high at
+code 0, the bottom of the range. A part at the high end of the ss spread
+that runs at 70 C is therefore just outside the trim's reach.
 
 2.5 Trim register
 -----------------
@@ -598,25 +600,25 @@ the seven lines may hold any pattern, so the output current is unknown
 within 11/14 to 18/14 of its reset value. After every power-up the register
 is back at code 3 until the chip loads its code, so a part trimmed to
 code 7 starts 22 % low and one trimmed to code 0 27 % high. A later load
-settles through the filter on ``nb``, within 1 % in 19.6 to 22.5 us when
-one line changes and 46.4 to 53.3 us from code 7 to 0 (bench
-``trimmed``, first mismatch sample at tt, ss_cold and ff_hot, extracted
-core, start-up and cascode, outputs schematic).
+settles through the filter on ``nb``, within 1 % in 15.9 to 26.3 us when
+one line changes and 43.2 to 50.4 us from code 7 to 0 (bench
+``trimmed``, first mismatch sample at tt, ss_cold and ff_hot, whole
+extracted IP).
 
 The chip must load its code at most 40 us after VDD reaches 1.62 V. Loaded
 then, every output of a part at code 0 or 7 is within 5 % of its final
-value at most 86.8 us after VDD reaches 1.62 V, at ff_hot and 1.98 V at
+value at most 88.6 us after VDD reaches 1.62 V, at ff_hot and 1.98 V at
 code 0 after the 10 us ramp (own row ``startup_trimmed``, at most 100 us,
-``signoff run signoff/spuribias.toml``, bench ``startup_trimmed``, extracted
-core, start-up and cascode, outputs schematic). The bench powers the
+``signoff run signoff/spuribias.toml``, bench ``startup_trimmed``, whole
+extracted IP). The bench powers the
 circuit up with the register running in ngspice through d_cosim,
 ``rst_n`` low until VDD reaches 1.62 V, and every register input and trim
 line scaled by VDD, so none sits above the ramping supply. Its post step
 refuses a run whose lines do not hold code 3 before the load and the run's
 code after it. After a 10 us ramp the loop's own start-up sets the time,
-and after a 1 ms ramp the load does, 16 to 28 us after it. Loaded 20 or
-60 us after 1.62 V, the worst output settled at 86.3 and 94.4 us (design
-note 9.4).
+and after a 1 ms ramp the load does, 14 to 30 us after it. Loaded 20 or
+60 us after 1.62 V, the worst output settled at 86.3 and 94.4 us, before
+the outputs block was drawn (design note 9.4).
 
 The register is taken through the kit's stock OpenROAD flow for sky130hd
 by ``logic/flow.sh`` (``make flow``), with ``logic/config.mk`` and
@@ -802,8 +804,8 @@ temperature, under the standard loads, at the reset code and at codes 0
 and 7, and prints the error of each output at each code. The circuit's
 lines are held as the register holds them and follow the supply ramp. At
 the reset code the sinks and the sources are compared in the next table
-(``signoff sim signoff/spuribias.toml model``, extracted core, start-up and
-cascode, schematic outputs). The worst error is 2.41 % at ff_hot and 70 C,
+(``signoff run signoff/spuribias.toml``, bench ``model``, whole extracted
+IP). The worst error is 2.41 % at ff_hot and 70 C,
 against 5 % for ``model_agreement``.
 
 .. list-table::
@@ -849,7 +851,7 @@ against 5 % for ``model_agreement``.
      - 27 C
      - 110.26 nA
      - 109.48 nA
-     - 109.51 nA
+     - 109.52 nA
      - 0.71 %
      - 0.68 %
    * - ss_cold
@@ -863,7 +865,7 @@ against 5 % for ``model_agreement``.
      - 0 C
      - 86.46 nA
      - 88.05 nA
-     - 88.14 nA
+     - 88.15 nA
      - 1.81 %
      - 1.91 %
    * - ff_hot
@@ -920,14 +922,14 @@ of each error is the loop's own, as at the reset code.
      - 83.47 / 83.50 nA
      - 135.91 nA
      - 137.18 / 137.34 nA
-     - 1.05 %
+     - 1.04 %
    * - ss_cold
      - 0 C
      - 84.01 nA
      - 83.06 / 83.08 nA
      - 137.18 nA
      - 136.68 / 136.73 nA
-     - 1.15 %
+     - 1.14 %
    * - ss_cold
      - 27 C
      - 86.71 nA
@@ -961,7 +963,7 @@ of each error is the loop's own, as at the reset code.
      - 72.73 nA
      - 74.30 / 74.35 nA
      - 118.88 nA
-     - 122.06 / 122.28 nA
+     - 122.07 / 122.28 nA
      - 2.78 %
 
 A corner's supply stays at its own value (1.8, 1.62 and 1.98 V) at every
@@ -977,8 +979,8 @@ read in the running loop. The strong-inversion figures compare the N3 and N4
 currents at the loop's operating point with a square law (N3) and a triode
 line (N4) fitted 0.1 V and more above that point, on copies of the strings.
 The rows bind at tt, 27 C. The table below gives every corner at 0, 27 and
-70 C (``make laws-corners``, bench ``laws``, extracted core, start-up and
-cascode, schematic outputs, recorded in ``runs/laws_corners.txt``).
+70 C (``make laws-corners``, bench ``laws``, whole extracted IP, recorded
+in ``runs/laws_corners.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -1046,8 +1048,8 @@ model gives 110.7 nA at ss and 89.3 nA at ff against 101.5 nA at tt, and
 rho squared alone accounts for +12.7 % and -14.3 % of that (section 3.1).
 The model takes rho from the same pair, so it follows the shift.
 
-The fits at tt are shown below (bench ``laws``, tt, 1.8 V, extracted core,
-start-up and cascode).
+The fits at tt are shown below (``make plots``, bench ``laws``, tt, 1.8 V,
+whole extracted IP).
 
 .. image:: laws_strong_tt.png
 
@@ -1105,9 +1107,9 @@ the Monte Carlo figures of the ``mismatch`` bench.
      - 0.0543
      - 0.0550
    * - Monte Carlo, 30 samples
-     - extracted core, start-up and cascode, tt
-     - 0.0620
-     - 0.0622
+     - whole extracted IP, tt
+     - 0.0492
+     - 0.0470
 
 In the trim leg, PL is the device on ``pg``, PC the eleven always-on
 cascode units (one common shift of sigma over the square root of 11) and
@@ -1115,8 +1117,8 @@ PT the seven steered units. PT takes one common shift of one unit's sigma
 for all seven, which overstates its term, because at the reset code three
 of them add to the output and four take from it. A sigma estimated from 30
 samples has a standard error of about 13 %, and the root sum of squares
-lies within it of the schematic run and about 1.7 standard errors below the
-extracted one. The other devices (cascodes,
+lies within one standard error of the schematic run and of the whole
+extracted IP's. The other devices (cascodes,
 cascode-gate branches and the cascode bias) added 0.0009 in quadrature in a
 one-off run of the same method with the earlier N3/N4 units of W = 1 um,
 which left those devices unchanged. The largest single terms of the sink are given below.
@@ -1309,7 +1311,7 @@ The reference and source units sit under equal cascodes, so they reach
 the edge together and their ratio moves by less than 0.2 % between codes 3
 and 7 at every corner. The line regulation of the sources rises from 0.40
 to 0.47 %/V at ss_cold at code 7 (bench ``line`` on a copy with the lines
-at code 7, extracted core, start-up and cascode, outputs schematic).
+at code 7, whole extracted IP).
 
 
 7. Supply sensitivity
@@ -1326,16 +1328,15 @@ output follows VDD through its load diode, so capacitance to VSS, or to
 ``nc``, which its filter holds to VSS, counts. The source output is held
 near VSS by its load diode, so capacitance to VDD, to the n-well and to
 ``pc`` counts. Adding 1.5 fF to the counting side raised the figure by
-9.27 %/V on the sink and 9.26 %/V on the source, and 10 fF on the other
+9.28 %/V on the sink and 9.29 %/V on the source, and 10 fF on the other
 side changed it by at most 0.2 %/V. The contributions were found by
 ``.ac`` runs at tt, 1.62 V and 27 C on the schematic, each removing or
 adding one capacitance (``make supply-capacitance``, bench
 ``supply_capacitance``, recorded in ``runs/supply_capacitance.txt``).
 They are given in the next table, each as the change of the figure and
-the capacitance that change stands for. The fifth sink row is what
-removing the first three leaves, less the trim leg's share. The rows add
-up to a little more than each total, because the contributions do not add
-exactly in phase.
+the capacitance that change stands for. The third row of each output is
+what removing the rows above it leaves. The schematic carries no wiring,
+which the extraction supplies (section 10).
 
 .. list-table::
    :header-rows: 1
@@ -1347,44 +1348,43 @@ exactly in phase.
    * - Sink, pin of the load (to VSS)
      - 1.99 fF
      - 12.4 %/V
-   * - Sink, wire estimate (to VSS)
-     - 0.99 fF
-     - 6.2 %/V
    * - Sink, NSC0 drain junction, area and perimeter
      - 0.69 fF
      - 4.3 %/V
-   * - Sink, trim leg wiring on ``po`` (5 fF to VSS)
-     - 0.05 fF
-     - 0.3 %/V
    * - Sink, NSC0 overlap to ``nc`` and gate-edge junction, the rest
      - 0.91 fF
-     - 5.6 %/V
+     - 5.7 %/V
    * - Sink, total (bench ``supply_ac``)
-     - 4.62 fF
-     - 28.8 %/V
+     - 3.58 fF
+     - 22.3 %/V
    * - Source, PSC0 drain junction to the n-well, area and perimeter
-     - 1.85 fF
-     - 11.5 %/V
-   * - Source, PSC0 gate-edge junction and overlap to ``pc``
-     - 1.65 fF
-     - 10.3 %/V
-   * - Source, pin and wire to VSS
-     - 0.004 fF
+     - 1.86 fF
+     - 11.6 %/V
+   * - Source, pin to VSS
+     - 0.003 fF
      - 0.0 %/V
+   * - Source, PSC0 gate-edge junction and overlap to ``pc``, the rest
+     - 1.79 fF
+     - 11.2 %/V
    * - Source, total (bench ``supply_ac``)
-     - 3.49 fF
-     - 21.7 %/V
+     - 3.65 fF
+     - 22.7 %/V
 
-The sink cannot meet 10 %/V under the standard loads, because their 2 fF
-pin and the 1 fF wire estimate give 18.6 %/V on their own. NSC0 (W = 2,
+On the whole extracted IP the same bench reads 25.1 to 25.8 %/V on the
+sinks and 28.3 to 28.7 %/V on the sources at tt and 1.62 V (``signoff run
+signoff/spuribias.toml``), because the drawn output nets add their wiring
+to the counting side, 0.3 to 0.5 fF on a sink (to VSS and ``nc``) and
+about 1 fF on a source (to VDD and ``pc``). The sink cannot meet 10 %/V
+under the standard loads, because their 2 fF pin gives 12.4 %/V on its
+own. NSC0 (W = 2,
 L = 0.5 um) has 1.02 fF of drain junction and 0.49 fF of drain overlap at
 its operating point, and PSC0 (W = 8, L = 0.5 um) 3.00 fF and 0.59 fF, so
 on the source PSC0 makes almost all of the figure. A smaller PSC0 would
 lower it, but needs a larger gate drive and takes drain voltage from PS0,
 which keeps 47 mV at ss_cold (section 6). No smaller cascode has been run
-against the rows. The stretch row therefore stays missed at 29.3 %/V
-(ff_hot, 1.62 V, extracted core, start-up and cascode, outputs schematic),
-bound by the load's own pin on the sinks. With the filter of 0.8 pF on
+against the rows. The stretch row therefore stays missed at 29.0 %/V
+(ff_hot, 1.62 V, whole extracted IP), bound by the load's own pin on the
+sinks. With the filter of 0.8 pF on
 ``nb`` the figure was 28.2 %/V there, because the ripple that ``nb`` still
 passed at 1 MHz partly cancelled the output node's own.
 
@@ -1394,15 +1394,15 @@ passed at 1 MHz partly cancelled the output node's own.
 Own row ``supply_peak`` holds the largest sensitivity of ``isnk0`` and
 ``isrc0`` over 100 Hz to 1 MHz, relative to the DC output, to the 40 %/V
 that the specification sets at 1 MHz, at every corner and both supply
-ends. The worst figure is 31.4 %/V, on the sink at ss_cold and 1.62 V
+ends. The worst figure is 32.8 %/V, on the sink at ss_cold and 1.62 V
 near 12.6 kHz (``signoff run signoff/spuribias.toml``, bench
-``supply_ac``, extracted core, start-up and cascode, outputs schematic).
-At every other corner and supply the 1 MHz figure is the largest in the
-band. Outside the locked corners the peak reaches 34.0 %/V at ss with low
-res and cap, whose smaller MIM filter passes more of the hump, and
-32.2 %/V at ff and 0 C, there at 1 MHz (``make crossings``, bench
-``supply_ac``, recorded in ``runs/crossings_cap.txt`` and
-``runs/crossings.txt``). The sensitivity at the three corners at
+``supply_ac``, whole extracted IP). At every other corner and supply the
+1 MHz figure is the largest in the band. Outside the locked corners the
+peak reaches 35.6 %/V at ss with low res and cap, whose smaller MIM filter
+passes more of the hump, and 31.2 %/V at ff and 0 C, there at 1 MHz
+(``make crossings``, bench ``supply_ac``, recorded in
+``runs/crossings_cap.txt`` and ``runs/crossings.txt``). The sensitivity
+at the three corners at
 1.62 V, where it is highest, is shown below (``make plots``, bench
 ``supply_ac``, same netlists).
 
@@ -1422,25 +1422,25 @@ the sink and the source at ss_cold and 1.62 V (same run).
    * - 10 to 100 Hz
      - the loop's own regulation through the cascoded N1 and P branches,
        as the line regulation at DC
-     - 0.3 to 0.6 %/V
-     - 0.4 to 0.7 %/V
+     - 0.3 to 0.7 %/V
+     - 0.4 to 0.8 %/V
    * - 100 Hz to 10 kHz
      - ``pg``: its capacitance to VSS (NU1's drain and the wiring, about
        230 fF) draws ripple into the loop's slow node, which XPL passes
        to the trim leg; 20 dB a decade
-     - 0.6 to 31.1 %/V
-     - 0.7 to 30.8 %/V
+     - 0.7 to 32.7 %/V
+     - 0.8 to 32.3 %/V
    * - 10 to 200 kHz
      - ``nb``: its 9 pF filter against the reference diode's 1 uS, a pole
        near 15 kHz; the sources follow through the leg into ``pb``, whose
        ripple cancels near 100 kHz
-     - 31.4 to 2.1 %/V
-     - 30.8 to 0.8 %/V
+     - 32.8 to 3.4 %/V
+     - 32.3 to 0.5 %/V
    * - 200 kHz to 10 MHz
      - the output node's capacitance to the rail that carries the ripple
        (section 7.1); 20 dB a decade
-     - 2.1 to 269 %/V
-     - 0.8 to 220 %/V
+     - 3.1 to 245 %/V
+     - 5.6 to 287 %/V
 
 The hump between 1 kHz and 300 kHz follows the loop's slow pole at
 ``pg``, which also sets the start-up tail, so it is filtered on ``nb``
@@ -1496,8 +1496,9 @@ area that they put on ``n3g`` slows the start-up. At W = 3 um the loop no
 longer restarted after the 2 ms outage at ss_cold and 1.62 V, and at
 W = 2 um the start-up lost 18 us of its margin for 0.75 % of drift. With the
 kept units ``drift_stretch`` was met at 8.42 % (bench ``drift``, tt,
-1.62 V, extracted core, start-up and cascode), and with the trim leg at
-the reset code it is met at 8.50 % (same bench). The curve is shown in
+1.62 V, extracted core, start-up and cascode), and on the whole extracted
+IP, with the trim leg at the reset code, it is met at 8.50 % (same
+bench). The curve is shown in
 section 2. The unit area went from 13.5 to 30 um2 and the loop from 93.8 to
 101.3 nA on the schematic.
 
@@ -1608,14 +1609,135 @@ with the figures of the last run.
      - 351 fF
      - ``cascode_headroom``, at least 0.05 V
      - 0.114 V (ss_cold)
+   * - ``spuribias_outputs``
+     - 10 759 um2
+     - 1 122 fF
+     - ``outputs_ratio``, each output over a 100 nA input leg, 0.97 to
+       1.02
+     - 0.992 (ss_cold)
+   * - ``spuribias`` (top level, ``signoff/spuribias_top.toml``)
+     - 36 899 um2
+     - 3 068 fF
+     - ``output_spread``, spread of the six outputs, at most 2 %
+     - 0.10 % (ff_hot)
 
 In the core, the 20 pair units form a common centroid of 4 rows of 5, with
 the four N2 units in the two inner positions of the two middle rows, a
 dummy at each row end and p-tap strips between the rows. The cascodes and
 the N3/N4 row sit beside the array. The N3/N4 units are turned together,
 with N4's two units in the middle and a dummy at each end, and P1 and P2
-sit side by side in the middle of the PMOS row. The pictures below are drawn
-by ``make layout-plots`` from the GDS files.
+sit side by side in the middle of the PMOS row.
+
+In the outputs block, XPL stands at the left end of the row of eighteen
+splitter units, which share one unbroken n-well with a dummy at each end.
+The seven switched units are spread through the row, tn0's unit next to
+the centre and each following line on the other side, one slot further
+out, so that a gradient along the row does not pile up along the code. The
+seven steering PMOS and the seven dump NMOS stand in rows of their own
+under their units, so no switched unit sees a well edge that an always-on
+unit lacks. ``po`` is one metal1 row under the units. The NMOS reference
+and the NL leg form a cross-coupled group of four in the two middle rows
+of the NMOS mirror, with the sinks on either side and dummy rows at both
+ends; the lower half of the rows is mirrored about the row axis, with the
+current in the same direction. The PMOS reference sits between the two
+sources, with dummy rows at both ends. The output cascodes stand at the
+right edge beside their pins, a sink wire runs over an n-well tied to VDD
+and a source wire over p-tap. The five 30 um and three 20 um MIM units
+fill the lower part of the block at a 31.85 um pitch, partly over the NMOS
+mirror and the dump row, with only metal1 and metal2 wiring under them and
+no output net.
+
+The top level places the core at its origin and the outputs block to its
+right, with XPL on the side nearest P1, and runs ``pg``, ``pc``, ``nc``
+and ``n3g`` in a channel of metal2 tracks above both, under the start-up
+and the cascode bias. Pins on the left edges reach metal3 risers, and the
+block rails reach a VDD and a VSS strap of metal2 on the left edge. Its
+outline runs from (-8.5, 0) to (305.8, 117.4) um, 314.3 by 117.4 um, and
+its pins are given in the next table. Every pin is a metal2 label in the
+top cell. The trim register is a separate macro of 60 by 60 um from the
+stock flow (section 2.5), whose ``trim_n[6:0]`` drive ``tn0..tn6``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Pin
+     - Edge
+     - Centre, um
+   * - VDD
+     - left
+     - (-6.0, 116.9), on a strap the full height of the IP
+   * - VSS
+     - left
+     - (-8.0, 0.5), on a strap the full height of the IP
+   * - isnk0 to isnk3
+     - right
+     - (305.5, 20.1), (305.5, 17.3), (305.5, 8.9), (305.5, 6.1)
+   * - isrc0, isrc1
+     - right
+     - (305.5, 72.0), (305.5, 65.6)
+   * - tn0 to tn6
+     - bottom
+     - x = 215.6, 209.8, 221.4, 204.0, 227.2, 198.2, 233.0 at y = 0.35
+
+Each output net has a budget of 1.5 fF of wiring, from its cascode's drain
+to its pin, to the rail that carries the supply ripple into it: VSS for a
+sink and VDD with the n-well for a source. The extracted capacitance of
+each output net and of ``po`` is given in the next table (``make
+output-capacitance``, Magic's extraction of the whole IP by ``signoff
+extract``, ``runs/output_capacitance.txt``). The last column sums the
+capacitance to every other net, most of it to the cascode's own source and
+to ``nc`` or ``pc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Net
+     - To VSS
+     - To VDD
+     - To other nets
+   * - isnk0
+     - 0.204 fF
+     - 0.520 fF
+     - 0.624 fF
+   * - isnk1
+     - 0.139 fF
+     - 0.483 fF
+     - 0.717 fF
+   * - isnk2
+     - 0.146 fF
+     - 0.513 fF
+     - 0.626 fF
+   * - isnk3
+     - 0.250 fF
+     - 0.470 fF
+     - 0.544 fF
+   * - isrc0
+     - 0.183 fF
+     - 0.752 fF
+     - 1.130 fF
+   * - isrc1
+     - 0.345 fF
+     - 0.621 fF
+     - 1.200 fF
+   * - ``po``
+     - 0.254 fF
+     - 5.728 fF
+     - 6.298 fF
+
+The sinks keep at most 0.25 fF to VSS and the sources at most 0.75 fF to
+VDD. ``po`` has 12.3 fF in all against the 5 fF of wiring that its
+schematic once carried to VSS, but only 0.25 fF of it goes to VSS, and
+most of the rest lies inside the kit's device cells (design note 6.4).
+
+The planted layout fault of the core, a wire across one N4 unit in the
+core's script alone, is caught by the core's LVS. The pictures below are
+drawn by ``make layout-plots`` from the GDS files.
+
+.. image:: layout_top.png
+
+.. image:: layout_outputs.png
 
 .. image:: layout_core.png
 

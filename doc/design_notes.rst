@@ -187,6 +187,83 @@ its spacing to the source and drain metal beside it, so the five devices
 were lengthened to L = 1 um. The start-up was then simulated again at every
 corner (``powerup``, ``startup_idle`` and ``step``).
 
+6.2 Outputs block wiring on the bias nets
+-----------------------------------------
+
+The first drawing of the outputs block ran both rows of ``nb`` inside the
+splitter's n-well, which gave ``nb`` 15.5 fF to VDD, and ran ``pb`` over
+the substrate, which gave it 7.8 fF to VSS (``signoff extract`` of the
+block). Either couples the supply into a mirror gate, as ``po`` to VSS does
+(note 9.2). The well now stops 0.18 um past the units' diffusion, an n-tap
+strip runs between ``po`` and the steering PMOS, the ``nb`` rows run over
+the substrate beside the rail, and ``pb`` rises on metal3 over an n-well
+neck that joins the sink-output well to the PMOS well. Then ``nb`` has
+6.3 fF to VDD and ``pb`` has 4.6 fF to VSS, of which 2.1 fF is the MIM
+cell's own top plate to the substrate.
+
+6.3 Spacing of the MIM filters
+------------------------------
+
+DRC of the first filter rows failed on two rules. A unit's metal4 strip
+must keep 0.4 um from the next unit's wide top plate (met4.5b), and any
+other metal3 must keep 1.34 um from a capacitor (capm.11). The units now
+stand at a 31.85 um pitch, the bottom plates are joined by full-width metal3 bridges
+on VSS, and the top-plate vias of the 20 um units sit in a channel above
+them.
+
+6.4 Budget of ``po``
+--------------------
+
+``po`` was given 5 fF of wiring to VSS in the schematic (note 9.2). Drawn
+as one metal1 row under the units, it extracts at 12.3 fF in all (``make
+output-capacitance``, whole extracted IP), of which about 6.8 fF lies inside
+the kit's device cells: each unit's source strip to its well and gate, and
+XPL's drain strip. Only 0.25 fF goes to VSS, and the rest to VDD, ``pc``
+and ``pg``, which follow the supply as ``po`` does. ``supply_ac`` on the
+whole extracted IP is the measure of it (datasheet section 7).
+
+6.5 Top level joined only in part
+---------------------------------
+
+The first top level passed the kit's DRC but failed LVS in three ways. The
+risers on the left edge reached every pin of the start-up and the cascode
+bias but had no via down to the channel tracks, so ``pg``, ``pc``, ``nc``
+and ``n3g`` of those blocks stood apart. The VDD and VSS port labels were
+placed on a box with no paint, and the VSS label fell off the strap, which
+left the IP's VSS unnamed and the substrate apart from it. Once the leaf
+GDS files were read, Magic also placed the blocks at twice the offsets
+given as bare numbers. Every coordinate now carries its unit, each port is
+painted before it is labelled, and each riser has its via at its track.
+signoff extracts a flattened copy with the leaf labels removed, so only
+drawn connections count there, while a hierarchical extraction in Magic had
+joined the nets by their labels.
+
+6.6 Start-up current inside the whole IP
+----------------------------------------
+
+``startup_idle`` read the start-up's supply and ``pg`` currents through
+0 V sources in its pins, with the four blocks wired in the deck. With the
+whole IP extracted as one netlist the start-up shares VDD and ``pg`` with
+the loop, and the leaf blocks came from their schematics, so the row ran on
+the schematic. The bench now runs the whole extracted IP and reads the
+currents of a second, drawn start-up that sees the IP's own supply,
+``n3g`` and ``pg`` (0.0105 nA at ff_hot, 1.98 V). ``inversion`` read
+device parameters by name, which the extraction renumbers, so it now reads
+a copy of the PMOS reference string that carries ``isrc1`` with its
+cascode gate on the IP's ``pc``. The copy gives the drain-end unit's
+overdrive within 0.1 mV of the schematic's own device.
+
+6.7 Filter fault on the drawn IP
+--------------------------------
+
+The planted fault that cut ``nb``'s filter back to one 0.8 pF unit could
+not be drawn without breaking the VSS chain of the bottom plates, which
+also carries ``nc``'s filter. One 30 um unit (1.8 pF) left ``supply_peak``
+at 32.8 %/V on the schematic at ss_cold and 1.62 V, which passes. The fault
+now ties the top plates of all five units to VSS in the schematic and the
+layout, which leaves ``nb`` without a filter: 59.2 %/V on the whole
+extracted IP at ss_cold and 1.62 V (``supply_ac``).
+
 7. Model
 ========
 

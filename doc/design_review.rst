@@ -277,11 +277,12 @@ which the last column names.
      - Steps of one fourteenth, (11 + c)/14 from 0.786 to 1.286 with reset
        code 3, leave at most I/28. The trim is judged at 27 C at tt, ss and
        ff with a bound of 4.5 %.
-     - own rows ``trimmed_error`` (worst 3.82 % at ss) and
-       ``trimmed_output_error`` (worst 6.18 % at tt), 30 samples at 27 C
+     - own rows ``trimmed_error`` (worst 3.78 % at ss) and
+       ``trimmed_output_error`` (worst 5.67 % at ss), 30 samples at 27 C
        at tt, ss and ff; ``make trimmed-drift`` (``runs/trimmed_drift.txt``,
-       every sample within 4.5 % at ff, 0 C and ss, 70 C with its code
-       searched there); the ratios read 0.784 and 1.290 (``trim``)
+       with its code searched there every sample is within 4.5 % at ff,
+       0 C, and 29 of 30 at ss, 70 C, where one stays 4.57 % high at
+       code 0); the ratios read 0.784 and 1.290 (``trim``)
    * - 19
      - A 50 MHz free-running clock on the logic's flip-flops draws about
        25 uW, fifteen times the IP's power.
@@ -298,8 +299,9 @@ which the last column names.
      - medium
      - The sign-off configuration lists ``spuribias`` itself with its
        layout in place of the leaf blocks.
-     - every row on the whole extracted IP, once the outputs block and the
-       top level are drawn
+     - every row of ``signoff/spuribias.toml`` on the whole extracted IP,
+       which the top level's own configuration ``spuribias_top`` passes
+       through DRC, LVS and extraction
    * - 21
      - Outputs that reset one code low pass the step and range rows, and
        the locked rows hold the lines as constants, so the IP would power
@@ -381,14 +383,13 @@ drawing of the outputs block and the top level were read against the
 specification, the netlists, the Makefile and the recorded runs, and an
 .ac sweep of the supply from 10 Hz to 10 MHz was run at the three corners
 and both supply ends at the reset code. Findings 27 and 28 are fixed in
-the circuit and the benches. Findings 26, 29, 30 and 31 belong to the
-drawing of the outputs block and the top level, and the last column
-names the part of the drawing that will cover each. They are listed in
-the table below. The fix of finding 27 lengthens the settling after a
-code change that section 6 gives: ``isnk0`` is now within 1 % 19.6 to
-22.5 us after one line changes and 46.4 to 53.3 us after a change from
-code 7 to 0 (bench ``trimmed``, first mismatch sample at tt, ss_cold and
-ff_hot, extracted core, start-up and cascode, outputs schematic).
+the circuit and the benches, and findings 26, 29, 30 and 31 in the
+drawing of the outputs block and the top level. They are listed in the
+table below. The fix of finding 27 lengthens the settling after a code
+change that section 6 gives: ``isnk0`` is now within 1 % 15.9 to 26.3 us
+after one line changes and 43.2 to 50.4 us after a change from code 7 to
+0 (bench ``trimmed``, first mismatch sample at tt, ss_cold and ff_hot,
+whole extracted IP).
 
 .. list-table::
    :header-rows: 1
@@ -410,9 +411,11 @@ ff_hot, extracted core, start-up and cascode, outputs schematic).
        sink, VDD and the n-well for a source). The output cascodes sit at
        the block's edge beside their ports, a sink wire runs over an
        n-well tied to VDD and a source wire over p-tap.
-     - the outputs block's layout script and the top level's; the
-       datasheet's extracted capacitance of each output net; then
-       ``supply_sensitivity`` and ``supply_peak`` on the whole extracted IP
+     - the outputs block's layout script and the top level's; each
+       output net's extracted capacitance, at most 0.25 fF to VSS on a
+       sink and 0.75 fF to VDD on a source (``make output-capacitance``);
+       ``supply_sensitivity`` (29.0 %/V) and ``supply_peak`` (32.8 %/V)
+       on the whole extracted IP
    * - 27
      - The supply sensitivity rises through a hump between DC and 1 MHz,
        49.2 %/V on a sink at 40 kHz at ss_cold and 1.62 V, above the
@@ -421,10 +424,10 @@ ff_hot, extracted core, start-up and cascode, outputs schematic).
      - Own row ``supply_peak`` bounds the largest figure of ``isnk0`` and
        ``isrc0`` over 100 Hz to 1 MHz by 40 %/V. The filter on ``nb``
        grows from 0.8 to 9 pF (design note 9.3). The worst peak is now
-       31.4 %/V.
+       32.8 %/V on the whole extracted IP.
      - ``supply_peak`` at every corner and both supply ends; the fault
-       that cuts the filter back to 0.8 pF (49.4 %/V at ss_cold);
-       datasheet section 7.2
+       that ties the filter's top plates to VSS (59.2 %/V at ss_cold,
+       design note 6.7); datasheet section 7.2
    * - 28
      - Start-up is judged only at the reset code, while a part trimmed to
        code 7 starts 22 % low and one at code 0 27 % high until the chip
@@ -433,10 +436,11 @@ ff_hot, extracted core, start-up and cascode, outputs schematic).
      - The datasheet gives 40 us after VDD reaches 1.62 V as the latest
        load time. Own row ``startup_trimmed`` powers the circuit up
        through the register (d_cosim) at codes 0 and 7, loaded at that
-       time, after both ramps. The worst settling is 86.8 us.
+       time, after both ramps. The worst settling is 88.6 us on the
+       whole extracted IP.
      - ``startup_trimmed`` at every corner, both supply ends and both
-       ramps; the fault that grows the filter on ``nb`` to 14.4 pF
-       (155 us at ss_cold)
+       ramps; the fault that grows the filter on ``nb`` to 14.4 pF in
+       the schematic and the layout (164 us at ss_cold)
    * - 29
      - Once the top level is drawn, a fault in a drawn block rebuilds only
        the patched leaf's GDS, so the faults stop reaching the extracted
@@ -444,8 +448,10 @@ ff_hot, extracted core, start-up and cascode, outputs schematic).
      - high
      - The top level's GDS depends on the leaf GDS files that its script
        reads, and every fault in a drawn block builds the top level.
-     - the Makefile rule of the top level's GDS and the ``build`` key of
-       each ``[[fault]]`` in a drawn block, rerun in CI
+     - the Makefile rule of the top level's GDS and ``build = "make
+       layout"`` on each ``[[fault]]`` in a drawn block; the four faults
+       in drawn blocks of ``signoff/spuribias.toml`` caught on the whole
+       extracted IP in CI
    * - 30
      - Once ``spuribias`` is listed with its layout, the model bench's own
        decks would define it twice, since they include the top level's
@@ -453,8 +459,9 @@ ff_hot, extracted core, start-up and cascode, outputs schematic).
      - high
      - The model bench takes ``spuribias`` only from the netlist that
        signoff supplies, and its ``cell`` list names ``spuribias``.
-     - ``model_agreement`` and ``model_trim_agreement`` on the whole
-       extracted IP, with the top level drawn
+     - ``model_agreement`` (2.41 %) and ``model_trim_agreement``
+       (2.78 %) on the whole extracted IP, and the N1-count fault caught
+       there
    * - 31
      - A steering pair beside each switched unit breaks the splitter's
        n-well in seven places, a well-proximity shift that neither the
@@ -463,4 +470,6 @@ ff_hot, extracted core, start-up and cascode, outputs schematic).
      - The eighteen splitter units and their end dummies sit in one
        unbroken n-well with identical neighbours, the seven steering PMOS
        and seven dump NMOS in rows of their own beside it.
-     - the outputs block's layout script, its DRC and LVS
+     - ``layout/spuribias_outputs.tcl`` (one well for the unit row, the
+       steering and dump rows under it), with DRC and LVS of
+       ``signoff/spuribias_outputs.toml``

@@ -27,7 +27,9 @@ def layer_file():
 
 def short_name(gds):
     stem = gds.stem
-    return stem[len(PREFIX):] if stem.startswith(PREFIX) and stem != PREFIX else stem
+    if stem == PREFIX.rstrip("_"):
+        return "top"
+    return stem[len(PREFIX):] if stem.startswith(PREFIX) else stem
 
 
 def picture(gds, layers, png, width=WIDTH):

@@ -23,7 +23,7 @@ from measure.supply import peak_sensitivity
 
 OUTPUTS = ("isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1")
 SUPPLIES = ("1.62", "1.8", "1.98")
-BLOCKS = {"spuribias_core": "core", "spuribias_startup": "start-up",
+BLOCKS = {"spuribias": "whole IP", "spuribias_core": "core", "spuribias_startup": "start-up",
           "spuribias_cascode": "cascode", "spuribias_outputs": "outputs"}
 
 SIZE = (6, 3.4)

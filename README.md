@@ -13,8 +13,8 @@ fourteenth of the reset-code current.
 ## 1. Blocks
 
 The IP contains four leaf blocks, wired by the top level `spuribias` as shown
-below. Every block is a SPICE subcircuit under `cells/`. The core, the
-start-up and the cascode bias are also drawn in Magic (`layout/`).
+below. Every block is a SPICE subcircuit under `cells/` and is drawn in
+Magic (`layout/`), and the top level joins the four drawn blocks.
 
 ```
 VDD ──┬───────────────┬────────────────────┬──────────────────────────┐
@@ -44,9 +44,9 @@ The function of each block is given in the next table.
 ## 2. Trim
 
 Untrimmed, the current of a part spreads with process and mismatch, over
-83.6 to 124.1 nA in 30 samples at each extreme corner (bench `powerup`,
-ss_cold and ff_hot, extracted core, start-up and cascode, outputs
-schematic, `runs/mismatch_corners.txt`). The trim scales the leg that feeds the output
+86.3 to 121.7 nA in 30 samples at each extreme corner (`make
+mismatch-corners`, bench `powerup`, ss_cold and ff_hot, whole extracted
+IP, `runs/mismatch_corners.txt`). The trim scales the leg that feeds the output
 mirrors, and with it all six outputs, to (11 + code) / 14 of the current
 at code 3, from 11/14 at code 0 to 18/14 at code 7. The leg is one PMOS
 device on `pg` of eighteen fourteenths of P1's W/L, whose current is split
@@ -82,18 +82,18 @@ ngspice through d_cosim, releases the reset, loads the codes 0 to 7 in
 turn and compares `isnk0` after the reset with a second instance whose
 lines are held at code 3. The rows and their worst figures over the three
 corners are given in the next table (`signoff run signoff/spuribias.toml`,
-extracted core, start-up and cascode, outputs schematic).
+whole extracted IP).
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | trim_step | each step 5.5 to 9 % of the code-3 current, on `isnk0` and `isrc0` | 7.17 to 7.29 % | ff_hot, ss_cold | `trim` |
 | trim_range_code0 | code 0 at most 0.82 of code 3 | 0.785 | ff_hot | `trim` |
 | trim_range_code7 | code 7 at least 1.25 of code 3 | 1.289 | ff_hot | `trim` |
-| trim_reset | within 1 % of the held code 3 | 0.000003 % | ff_hot | `trim` |
+| trim_reset | within 1 % of the held code 3 | 0.000007 % | ss_cold | `trim` |
 | trim_logic | no failure of the register's self-checking testbench | 0 of 931 checks | RTL | `trim_logic` |
 | trim_logic_reset | no X or Z output with reset asserted before any `load` | 0 | RTL | `trim_logic_reset` |
-| trimmed_error | `isnk0` of a part trimmed at 27 C within 4.5 % of 100 nA | 3.82 % | ss, 30 samples | `trimmed` |
-| trimmed_output_error | every output of a trimmed part within 10 % of 100 nA | 6.18 % | tt, 30 samples | `trimmed` |
+| trimmed_error | `isnk0` of a part trimmed at 27 C within 4.5 % of 100 nA | 3.78 % | ss, 30 samples | `trimmed` |
+| trimmed_output_error | every output of a trimmed part within 10 % of 100 nA | 5.67 % | ss, 30 samples | `trimmed` |
 | model_trim_agreement | model against circuit at codes 0 and 7, at most 5 % | 2.78 % | ff_hot, 70 C | `model` |
 | flow_setup_slack_slow, _fast | no negative setup slack, `load` at 50 MHz | 8.06 ns, 9.16 ns | slow, fast Liberty | `flow` |
 | flow_hold_slack_slow, _fast | no negative hold slack | 0.528 ns, 0.159 ns | slow, fast Liberty | `flow` |
@@ -105,11 +105,12 @@ in Icarus Verilog and have no corner, so they are judged once, as is the
 flow, which reads its own slow, fast and tt Liberty files. The `trimmed`
 bench steps each of 30 mismatch samples a process through the eight codes
 at 27 C and keeps the code that brings `isnk0` nearest 100 nA. Held at that
-code, a trimmed part drifts to 9.8 % on `isnk0` and 12.2 % on its worst
-output at 70 C, and at most 6.7 % and 9.5 % at 0 C (`make trimmed-drift`,
-bench `trimmed`, tt, ss and ff, extracted core, start-up and cascode,
-outputs schematic, `runs/trimmed_drift.txt`), so the 4.5 % holds at the
-trim temperature only. A load with the code unchanged costs 0.66 pJ, and
+code, a trimmed part drifts to 9.95 % on `isnk0` and 10.6 % on its worst
+output at 70 C, and at most 6.75 % and 8.8 % at 0 C (`make trimmed-drift`,
+bench `trimmed`, tt, ss and ff, whole extracted IP,
+`runs/trimmed_drift.txt`), so the 4.5 % holds at the trim temperature
+only. Trimmed at ss and 70 C, one sample of 30 stays 4.57 % high at
+code 0, the bottom of the range (datasheet section 2.4). A load with the code unchanged costs 0.66 pJ, and
 the register's leakage is 0.01 % of the IP's power (bench `flow`, tt
 Liberty, routed layout with the flow's parasitics). Datasheet sections 2.2 to
 2.5 give the ratio of each code at every corner, the trimmed accuracy, the
@@ -129,12 +130,11 @@ seven off switches leak 9.9 pA at code 0 and 12.6 pA at code 7, at most
 
 The figures below come from `signoff run signoff/spuribias.toml` at the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high res and cap) and
-ff_hot (ff, 1.98 V, 70 C, low res and cap). The core, the start-up and the
-cascode bias are simulated from the netlists that signoff extracts from
-their layouts (capacitance only). The output block is not drawn, so it is
-simulated from its schematic with junction areas and estimated wire loads,
-as are the wires between the blocks. signoff therefore reports every row as
-met "on the schematic". Each output is loaded by a diode-connected
+ff_hot (ff, 1.98 V, 70 C, low res and cap). The whole IP is simulated from
+the netlist that signoff extracts from its layout (capacitance only), which
+holds the four drawn blocks and the wiring between them. `startup_idle`
+reads the start-up's currents on a second, drawn start-up that sees the
+IP's own supply, `n3g` and `pg`. Each output is loaded by a diode-connected
 W = 4, L = 4 um device, and the trim lines are held at the reset code 3. The
 trim rows are given in section 2. The datasheet, `doc/datasheet.rst`, gives the same
 table with the model, the device laws, the mismatch budget, the headroom and
@@ -144,24 +144,24 @@ the supply sensitivity behind it.
 |---|---|---|---|---|---|
 | iout_typical | 70 to 140 nA | 101.1 nA | tt | extracted | `powerup` |
 | iout | 70 to 140 nA | 94.6 nA | ff_hot, 1.62 V | extracted | `powerup` |
-| startup_time | at most 100 us | 81.0 us | ff_hot, 1.98 V | extracted | `powerup` |
-| stability | at most 50 us | 39.0 us | ss_cold | extracted | `step` |
+| startup_time | at most 100 us | 82.3 us | ff_hot, 1.98 V | extracted | `powerup` |
+| stability | at most 50 us | 41.0 us | ss_cold | extracted | `step` |
 | line_regulation | at most 2 %/V | 0.40 %/V | ss_cold | extracted | `line` |
-| supply_sensitivity | at most 40 %/V | 29.3 %/V | ff_hot, 1.62 V | extracted | `supply_ac` |
-| supply_sensitivity_stretch | at most 10 %/V | 29.3 %/V, missed | ff_hot, 1.62 V | extracted | `supply_ac` |
+| supply_sensitivity | at most 40 %/V | 29.0 %/V | ff_hot, 1.62 V | extracted | `supply_ac` |
+| supply_sensitivity_stretch | at most 10 %/V | 29.0 %/V, missed | ff_hot, 1.62 V | extracted | `supply_ac` |
 | drift | at most 20 % | 8.5 % | tt, 1.62 V | extracted | `drift` |
 | drift_stretch | at most 10 % | 8.5 % | tt, 1.62 V | extracted | `drift` |
-| mismatch_sink | sigma/mean at most 0.08 | 0.062 | tt, 30 samples | extracted | `mismatch` |
-| mismatch_source | sigma/mean at most 0.08 | 0.062 | tt, 30 samples | extracted | `mismatch` |
+| mismatch_sink | sigma/mean at most 0.08 | 0.049 | tt, 30 samples | extracted | `mismatch` |
+| mismatch_source | sigma/mean at most 0.08 | 0.047 | tt, 30 samples | extracted | `mismatch` |
 | power | at most 2 uW | 1.70 uW | tt | extracted | `power` |
 | weak_inversion_law | at most 5 % | 2.0 % | tt | extracted | `laws` |
 | strong_inversion_law | at most 5 % | 2.9 % (N4) | tt | extracted | `laws` |
 | model_agreement | at most 5 % | 2.4 % | ff_hot, 70 C | extracted | `model` |
 | pmos_mirror_overdrive (own row) | at least 0.2 V | 0.238 V | ss_cold | extracted | `inversion` |
 | startup_idle (own row) | at most 1 nA | 0.011 nA | ss_cold, 1.98 V | extracted | `startup_idle` |
-| restart_time (own row) | at most 100 us | 83.6 us | ff_hot, 1.62 V | extracted | `restart` |
-| supply_peak (own row) | at most 40 %/V over 100 Hz to 1 MHz | 31.4 %/V | ss_cold, 1.62 V | extracted | `supply_ac` |
-| startup_trimmed (own row) | at most 100 us, codes 0 and 7 loaded 40 us after 1.62 V | 86.8 us | ff_hot, 1.98 V, code 0 | extracted | `startup_trimmed` |
+| restart_time (own row) | at most 100 us | 85.1 us | ff_hot, 1.62 V | extracted | `restart` |
+| supply_peak (own row) | at most 40 %/V over 100 Hz to 1 MHz | 32.8 %/V | ss_cold, 1.62 V | extracted | `supply_ac` |
+| startup_trimmed (own row) | at most 100 us, codes 0 and 7 loaded 40 us after 1.62 V | 88.6 us | ff_hot, 1.98 V, code 0 | extracted | `startup_trimmed` |
 
 The two stretch rows gate nothing. `drift_stretch` is met since the N3/N4
 units were widened to W = 1.5 um, the first of three recorded attempts
@@ -185,18 +185,19 @@ The `model` bench fits its parameters on copies of the core's devices and of
 the trim leg's units at 0, 27 and 70 C at the corner of its run, and
 compares the model with the whole circuit at each corner and temperature,
 at the reset code (`model_agreement`) and at codes 0 and 7 (own row
-`model_trim_agreement`, worst 2.78 % at ff_hot, 70 C, extracted core,
-start-up and cascode, outputs schematic).
+`model_trim_agreement`, worst 2.78 % at ff_hot, 70 C, whole extracted
+IP).
 Five planted faults are caught: the start-up with its injector's gates
 tied off, in the schematic and the layout, leaves the outputs at a few pA
 and fails `iout_typical`, N1 with 14 units in place of 16, in both views,
 moves the circuit 18.7 to 23.8 % from the model and fails
 `model_agreement`, the trim register reset to code 4 fails
-`trim_reset` and `trim_logic` (section 2), the filter on `nb` cut back to
-0.8 pF fails `supply_peak` at 49.4 %/V, and grown to 14.4 pF fails
-`startup_trimmed` at 155.1 us, both at ss_cold and 1.62 V (`signoff run
-signoff/spuribias.toml`, faults, extracted core, start-up and cascode,
-outputs schematic).
+`trim_reset` and `trim_logic` (section 2), the top plates of the filter on
+`nb` tied to VSS fail `supply_peak` at 59.2 %/V, and the filter grown to
+14.4 pF fails `startup_trimmed` at 164.1 us, both at ss_cold and 1.62 V
+(`signoff run signoff/spuribias.toml`, faults, whole extracted IP). Each
+fault in a drawn block patches its schematic and its layout script and
+rebuilds the top level, whose GDS depends on the leaf GDS files.
 
 Runs outside CI are recorded under `runs/`. `runs/crossings.txt` holds the
 locked corners at the other end of the temperature range, for the whole
@@ -205,10 +206,9 @@ holds ss with low and ff with high res and cap. The first temperature
 crossing found line regulation at 2.38 %/V at ff and 0 C, which the second
 N1 cascode mends (`doc/design_notes.rst`, note 1.3). `runs/mismatch_corners.txt`
 holds 30 mismatch samples of the power-up at ss_cold and at ff_hot, with the
-least and greatest current and the settling time of each. On the extracted
-core, start-up and cascode bias, every sample started, within 91.8 to
-124.1 nA at ss_cold and 83.6 to 109.4 nA at ff_hot, and settled within
-88.0 us.
+least and greatest current and the settling time of each. On the whole
+extracted IP every sample started, within 95.4 to 121.7 nA at ss_cold and
+86.3 to 107.5 nA at ff_hot, and settled within 88.9 us.
 `runs/laws_corners.txt` holds the device laws at every corner and
 temperature. The weak-inversion figure passes 5 % at ss_cold (7.3 to 8.7 %)
 and at ff_hot above 0 C (5.05 and 6.02 %), where its row does not bind.
@@ -237,15 +237,38 @@ of the last run are given below.
 | `spuribias_core` | 10 900 um² | 1 248 fF | `loop_current`, 70 to 140 nA | 94.9 nA (ff_hot) |
 | `spuribias_startup` | 2 478 um² | 259 fF | `startup_kick`, at least 300 nA, and `startup_release`, at most 1 nA | 642 nA, 0.011 nA |
 | `spuribias_cascode` | 5 264 um² | 351 fF | `cascode_headroom`, at least 0.05 V | 0.114 V (ss_cold) |
+| `spuribias_outputs` | 10 759 um² | 1 122 fF | `outputs_ratio`, each output over a 100 nA input leg, 0.97 to 1.02 | 0.992 (ss_cold) |
+| `spuribias` (top level, `signoff/spuribias_top.toml`) | 36 899 um² | 3 068 fF | `output_spread`, spread of the six outputs, at most 2 % | 0.10 % (ff_hot) |
 
 In the core, the 20 pair units form a common centroid of 4 rows of 5, with
 the four N2 units in the two inner positions of the two middle rows, a dummy
 at each row end and p-tap strips between the rows. The cascodes and the
 N3/N4 row sit beside the array. The N3/N4 units are turned together, with
 N4's two units in the middle and a dummy at each end, and P1 and P2 sit side
-by side in the middle of the PMOS row. The planted layout fault, a wire across
-one N4 unit in the core's script alone, is caught by the core's LVS. The
-pictures below are drawn by `make layout-plots`.
+by side in the middle of the PMOS row. In the outputs block the eighteen
+splitter units and their end dummies share one unbroken n-well beside XPL,
+the seven switched units alternate about the row's centre in the order of
+the code, and the steering PMOS and dump NMOS stand in rows of their own.
+The output cascodes sit at the block's right edge beside their pins, and
+every output net keeps under 1.5 fF of wiring to the rail that carries the
+ripple into it (datasheet section 10, `make output-capacitance`,
+`runs/output_capacitance.txt`).
+
+The top level (`layout/spuribias.tcl`) places the core at its origin, the
+outputs block to its right with XPL on the side nearest P1, and the start-up
+and the cascode bias above a channel that carries `pg`, `pc`, `nc` and
+`n3g`. Its outline is 314.3 by 117.4 um, with VDD and VSS on the left edge,
+the six outputs on the right edge and `tn0..tn6` on the bottom edge; the
+datasheet gives each pin's position. The trim register is a separate macro
+of 60 by 60 um. `signoff/spuribias.toml` lists `spuribias` itself with its
+layout, so every row runs on the whole extracted IP. The planted layout
+fault of the core, a wire across one N4 unit in the core's script alone, is
+caught by the core's LVS. The pictures below are drawn by `make
+layout-plots`.
+
+![Top level layout](doc/layout_top.png)
+
+![Outputs layout](doc/layout_outputs.png)
 
 ![Core layout](doc/layout_core.png)
 
@@ -265,7 +288,7 @@ The commands below are run from the project's root.
 |---|---|
 | `make` | draws the blocks, builds the model, powers the whole circuit up at tt and ends with a table of each output's current and settling time after each ramp, then the model's currents beside the circuit's at tt, 27 C, with their difference |
 | `make model` | compiles `model/spuribias.va` with OpenVAF into `build/model/spuribias.osdi` |
-| `make layout` | draws the core, the start-up and the cascode bias into `build/layout/` |
+| `make layout` | draws the four blocks and the top level into `build/layout/` |
 | `make logic` | compiles the trim register's testbenches and its d_cosim wrapper with Icarus Verilog into `build/logic/` |
 | `make test` | draws the blocks, builds the model and the logic, runs pytest on the measurements, then `signoff run` on every configuration in `signoff/` |
 | `make headroom` | records VDS, VDSsat and margin of the worst stacks at ss_cold and ff_hot, at codes 3 and 7, on the schematic, in `runs/headroom.txt` |
@@ -274,6 +297,7 @@ The commands below are run from the project's root.
 | `make crossings` | records the temperature and passive crossings in `runs/crossings.txt` and `runs/crossings_cap.txt` |
 | `make trim-reset-current` | records the reset-code outputs against P1's own current at every corner and at 0, 27 and 70 C, on the schematic, in `runs/trim_reset_current.txt` |
 | `make supply-capacitance` | records each output-node capacitance's share of the 1 MHz supply sensitivity at tt and 1.62 V, on the schematic, in `runs/supply_capacitance.txt` |
+| `make output-capacitance` | records the extracted wiring capacitance of each output net and of `po` to VSS, to VDD and to other nets, from the whole IP, in `runs/output_capacitance.txt` |
 | `make trim-leakage` | records the leakage of the off trim switches at codes 0 and 7 at ff_hot, on the schematic, in `runs/trim_leakage.txt` |
 | `make mismatch-corners` | records 30 mismatch samples of the power-up at ss_cold and ff_hot in `runs/mismatch_corners.txt` |
 | `make trimmed-drift` | records 30 trimmed samples of each process at 0, 27 and 70 C, and the code search at ff, 0 C and ss, 70 C, in `runs/trimmed_drift.txt` |
