@@ -247,11 +247,12 @@ whole IP extracted as one netlist the start-up shares VDD and ``pg`` with
 the loop, and the leaf blocks came from their schematics, so the row ran on
 the schematic. The bench now runs the whole extracted IP and reads the
 currents of a second, drawn start-up that sees the IP's own supply,
-``n3g`` and ``pg`` (0.0105 nA at ff_hot, 1.98 V). ``inversion`` read
-device parameters by name, which the extraction renumbers, so it now reads
-a copy of the PMOS reference string that carries ``isrc1`` with its
-cascode gate on the IP's ``pc``. The copy gives the drain-end unit's
-overdrive within 0.1 mV of the schematic's own device.
+``n3g`` and ``pg`` (bench ``startup_idle``, 0.0105 nA at ff_hot and
+1.98 V). ``inversion`` read device parameters by name, which the
+extraction renumbers, so it now reads a copy of the PMOS reference string
+that carries ``isrc1`` with its cascode gate on the IP's ``pc``. The copy
+gives the drain-end unit's overdrive within 0.1 mV of the schematic's own
+device at tt and ss_cold.
 
 6.7 Filter fault on the drawn IP
 --------------------------------
