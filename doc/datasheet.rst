@@ -1582,7 +1582,9 @@ kit's generated devices and joins them with straight wires (``make
 layout``). Each has its own configuration ``signoff/CELL.toml``, which runs
 the kit's DRC decks, LVS against the schematic, the extraction and one row
 on the block alone at the three corners. The drawn blocks are listed below
-with the figures of the last run.
+with the figures of the last run of each (``signoff run
+signoff/CELL.toml``, extracted netlist, worst over tt, ss_cold and
+ff_hot).
 
 .. list-table::
    :header-rows: 1

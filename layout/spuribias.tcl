@@ -73,7 +73,6 @@ lassign [outline spuribias_cascode] casc_x1    casc_y1    casc_x2    casc_y2
 lassign [outline spuribias_outputs] out_x1     out_y1     out_x2     out_y2
 
 set left     0.3      ;# left edge of every block
-set gap      4.0      ;# between blocks side by side
 set spacing  2.0      ;# between rows of blocks
 set pitch    1.0      ;# channel tracks and risers
 
@@ -103,7 +102,6 @@ set casc_dx  [expr {$left - $casc_x1}]
 set casc_dy  [expr {$start_dy + $start_y2 + $spacing - $casc_y1}]
 place spuribias_cascode xcascode $casc_dx $casc_dy
 set ip_top   [expr {$casc_dy + $casc_y2}]
-set ip_right [expr {max($out_dx + $out_x2, $casc_dx + $casc_x2)}]
 
 # ---- risers and rails on the left ------------------------------------------------
 # Pins on the left edges reach metal3 risers by metal2 stubs, and the rails
@@ -114,7 +112,6 @@ set riser(pc)  -3.0
 set riser(nc)  -4.0
 set strap(VDD) -6.0
 set strap(VSS) -8.0
-set ip_left    -8.8
 set ip_bottom  0.0
 
 proc riser_stub {net y x_pin} {
@@ -166,10 +163,7 @@ foreach net {nc pc pg n3g} {
 }
 
 # core pins: metal3 trunks up to their tracks
-set channel_end(n3g) 0
-set channel_end(pc)  0
-set channel_end(pg)  0
-set channel_end(nc)  0
+foreach net {nc pc pg n3g} { set channel_end($net) 0 }
 foreach net {pc pg n3g} {
     set x [lindex [pin spuribias_core $net] 0]
     vwire metal3 $x [expr {$core_y2 - 0.3}] [expr {$track($net) + 0.2}] 0.2

@@ -230,7 +230,8 @@ the GDS files under `build/layout/`. Each block has its own configuration
 `signoff/CELL.toml` of kind analog, which runs the kit's KLayout deck and
 Magic's full rules, LVS against the schematic, the extraction and one row on
 the block alone at the three corners on its extracted netlist. The figures
-of the last run are given below.
+of the last run of each (`signoff run signoff/CELL.toml`, extracted
+netlist, worst over tt, ss_cold and ff_hot) are given below.
 
 | Block | Area | Wiring | Own row | Worst |
 |---|---|---|---|---|
