@@ -310,7 +310,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
 `SIGNOFF OPEN` means that every failure is on the pending list. Every
 configuration in `signoff/` ends in `SIGNOFF PASS`. On an eight-core machine
 whose Debian packages were already installed, `.ci/run` in a clean clone,
-with its virtual environment built afresh, took 713 s.
+with its virtual environment built afresh, took 771 s.
 
 ## 6. Tools
 
