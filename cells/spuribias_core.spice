@@ -9,8 +9,13 @@
 XP1  p1 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP2  p2 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP3  p3 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XP4  p4 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XP5  p5 pg VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* P4 and P5 feed the cascode-gate diodes at a quarter of the loop current
+* with half of P1's gate area. A single W = 1.25 um unit carried half of P1's
+* current, because narrow units of this bin have a lower threshold.
+XP4a p4m pg VDD VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XP4b p4  pg p4m VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XP5a p5m pg VDD VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XP5b p5  pg p5m VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * low-voltage cascodes, short so that they cost little headroom
 XPC1 pg  pc p1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,28 +25,39 @@ XPC4 ncg pc p4 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 XPC5 ncu pc p5 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- N1/N2 cascodes ----------------------------------------------------------
-* NC1 has three times the width of NC2, so that its lower VGS lifts N1's drain
-* by about VS and both pair devices see the same VDS. Each unit is two 20 um
-* fingers on a shared drain, which keeps it within reach of the p-taps.
-XNC1a n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XNC1b n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XNC1c n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XNC2  ng  ncg n2 VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* NC1 has about three times the width of NC2, so that its lower VGS lifts N1's
+* drain by about VS and both pair devices see the same VDS. That holds in weak
+* inversion only: W/L = 5 keeps NC2 near an inversion coefficient of 0.05, and
+* L = 2 um keeps the gate on ncg small enough to charge at 25 nA. NC2 is
+* W = 9.4 um, which centres N1's VDS on N2's over the corners: the pair's VS
+* moves with process and the cascodes' lift does not.
+XNC1a n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNC1b n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNC1c n1c ncg n1 VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNC2  ng  ncg n2 VSS sky130_fd_pr__nfet_01v8 W=9.4 L=2 nf=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
 
 * Under NC1 alone, N1's drain still followed pg through NC1's DIBL, which does
-* not fall with L (2.4 %/V at ff, 0 C). NU1 on its own gate shields NC1.
-XNU1a pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XNU1b pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XNU1c pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* not fall with L (2.4 %/V at ff, 0 C). NU1 on its own gate shields NC1. Its
+* drain is pg, so it is no larger than NC1 needs.
+XNU1a pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNU1b pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNU1c pg  ncu n1c VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* cascode gate, one diode on its own 100 nA branch, which puts the drains of
+* cascode gate, one diode on its own 25 nA branch, which puts the drains of
 * N1 and N2 near 0.14 V at tt
-XNCD  ncg ncg VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCDa ncg ncg ncd VSS sky130_fd_pr__nfet_01v8 W=1 L=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCDb ncd ncg VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* upper cascode gate on its own 100 nA branch, two units in series so that
+* upper cascode gate on its own 25 nA branch, eight units in series so that
 * NC1 keeps its VDS at ss, 0 C and 1.62 V
-XNCEa ncu ncu nce VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNCEb nce ncu VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCE1 ncu  ncu nce1 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCE2 nce1 ncu nce2 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCE3 nce2 ncu nce3 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCE4 nce3 ncu nce4 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCE5 nce4 ncu nce5 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCE6 nce5 ncu nce6 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCE7 nce6 ncu nce7 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCE8 nce7 ncu VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- weak-inversion pair, K1 = 16/4 ------------------------------------------
 * L = 0.15 um is the one bin whose weak-inversion slope and body-effect slope

@@ -80,18 +80,16 @@ XPSC1   isrc1  pc   ys1    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as
 
 * ---- bias filters ------------------------------------------------------------
 * top plate on the bias net, bottom plate on the rail it is referred to
-* nb takes 9 pF in five units: against the diode's 1 uS its pole falls to about
-* 15 kHz, under the loop's supply hump, and it rounds the start-up overshoot
+* nb takes 3.6 pF in two units: against the diode's 1 uS its pole falls to
+* about 45 kHz, which holds the loop's supply hump under the 1 MHz figure
 XCnb1 nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCnb2 nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCnb3 nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCnb4 nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCnb5 nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
-* nc, pb and pc, 0.8 pF each
-XCnc nc VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* pb 0.8 pF on its loop-current leg; nc and pc 0.2 pF, because their legs run
+* at a quarter of the loop current and must charge them at power-up
+XCnc nc VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCpb pb VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-XCpc pc VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCpc pc VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 .ends spuribias_outputs
 

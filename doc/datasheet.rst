@@ -12,7 +12,7 @@ spuribias 100 nA bias generator IP
 spuribias is a resistorless bias generator for SKY130. It runs from one
 supply of 1.62 to 1.98 V over 0 to 70 C, sinks about 101 nA into each of
 four NMOS outputs and sources the same from each of two PMOS outputs, and
-draws 1.70 uW at 1.8 V (section 2 gives each figure with its run). A 3-bit
+draws 1.15 uW at 1.8 V (section 2 gives each figure with its run). A 3-bit
 trim scales every output from 11/14 to 18/14 of its reset-code value
 (section 2.2). The
 current is set by an Oguey-Aebischer loop. Two weak-inversion devices N1
@@ -43,24 +43,29 @@ the four drawn blocks (section 10). The blocks are listed in the table below.
      - Contents
    * - ``spuribias_core``
      - VDD VSS pg pc ng n3g
-     - N1 (16 units) and N2 (4 units) of W = 100, L = 0.15 um, each with
-       two stacked NMOS cascodes on N1 and one on N2. N3 (eight units in
-       series) and N4 (two units in series) of W = 1.5, L = 20 um. P1 to
-       P5 of W = 5, L = 20 um on ``pg`` with cascodes on ``pc``.
+     - N1 (16 units) and N2 (4 units) of W = 100, L = 0.15 um, with two
+       stacked NMOS cascodes of W = 3 x 10, L = 2 um on N1 and one of
+       W = 9.4, L = 2 um on N2, gated from diodes on a quarter of the loop
+       current. N3 (eight units in series) and N4 (two units in series)
+       of W = 1.5, L = 20 um. P1 to P3 of W = 5, L = 20 um on ``pg``, P4
+       and P5 each two W = 1.25, L = 20 um units in series, all with
+       cascodes on ``pc``.
    * - ``spuribias_startup``
      - VDD VSS pg n3g
      - A latch that drives an injector on ``pg`` until two N3 units on
        ``n3g`` release it, and then turns its own pull-up off.
    * - ``spuribias_cascode``
      - VDD VSS pg pc nc
-     - The gate voltages of the NMOS and PMOS output cascodes.
+     - The gate voltages of the NMOS and PMOS output cascodes, from two
+       legs on a quarter of the loop current.
    * - ``spuribias_outputs``
      - VDD VSS pg pc nc tn0..tn6 isnk0..3 isrc0..1
      - The trim leg XPL (W = 5, L = 15.56 um) on ``pg``, split by eighteen
        cascode units of W = 2, L = 4 um, seven of them steered into ``nb``
        or dumped to VSS by ``tn0..tn6``. Reference diodes on ``nb`` and
        ``pb``, four cascoded sinks, two cascoded sources, and MIM filters
-       of 9 pF on ``nb`` and 0.8 pF on ``nc``, ``pb`` and ``pc``.
+       of 3.6 pF on ``nb``, 0.8 pF on ``pb`` and 0.2 pF on ``nc`` and
+       ``pc``.
 
 The pins of the top level ``spuribias`` are given in the next table.
 
@@ -113,77 +118,77 @@ missed (section 7).
      - Bench
    * - iout_typical
      - 70 to 140 nA
-     - 101.1 nA
+     - 101.7 nA
      - tt
      - ``powerup``
    * - iout
      - 70 to 140 nA
-     - 94.6 nA
+     - 95.9 nA
      - ff_hot, 1.62 V
      - ``powerup``
    * - startup_time
      - at most 100 us
-     - 82.3 us
-     - ff_hot, 1.98 V
+     - 64.7 us
+     - ff_hot, 1.62 V
      - ``powerup``
    * - stability
      - at most 50 us
-     - 41.0 us
+     - 19.1 us
      - ss_cold
      - ``step``
    * - line_regulation
      - at most 2 %/V
-     - 0.40 %/V
+     - 0.42 %/V
      - ss_cold
      - ``line``
    * - supply_sensitivity
      - at most 40 %/V
-     - 29.0 %/V
-     - ff_hot, 1.62 V
+     - 30.1 %/V
+     - ss_cold, 1.62 V
      - ``supply_ac``
    * - supply_sensitivity_stretch
      - at most 10 %/V
-     - 29.0 %/V, missed
-     - ff_hot, 1.62 V
+     - 30.1 %/V, missed
+     - ss_cold, 1.62 V
      - ``supply_ac``
    * - drift
      - at most 20 %
-     - 8.5 %
+     - 8.7 %
      - tt, 1.62 V
      - ``drift``
    * - drift_stretch
      - at most 10 %
-     - 8.5 %
+     - 8.7 %
      - tt, 1.62 V
      - ``drift``
    * - mismatch_sink
      - sigma/mean at most 0.08
-     - 0.049
+     - 0.046
      - tt, 30 samples
      - ``mismatch``
    * - mismatch_source
      - sigma/mean at most 0.08
-     - 0.047
+     - 0.044
      - tt, 30 samples
      - ``mismatch``
    * - power
      - at most 2 uW
-     - 1.70 uW
+     - 1.15 uW
      - tt
      - ``power``
    * - weak_inversion_law
      - at most 5 %
-     - 2.0 %
+     - 2.3 %
      - tt
      - ``laws``
    * - strong_inversion_law
      - at most 5 %
-     - 2.9 % (N4)
+     - 2.7 % (N4)
      - tt
      - ``laws``
    * - model_agreement
      - at most 5 %
-     - 2.4 %
+     - 3.7 %
      - ff_hot, 70 C
      - ``model``
    * - pmos_mirror_overdrive (own row)
@@ -198,19 +203,54 @@ missed (section 7).
      - ``startup_idle``
    * - restart_time (own row)
      - at most 100 us
-     - 85.1 us
+     - 63.9 us
      - ff_hot, 1.62 V
      - ``restart``
    * - supply_peak (own row)
-     - at most 40 %/V
-     - 32.8 %/V
+     - at most 25 %/V
+     - 30.1 %/V, missed
      - ss_cold, 1.62 V
      - ``supply_ac``
    * - startup_trimmed (own row)
      - at most 100 us
-     - 88.6 us
-     - ff_hot, 1.98 V, code 0
+     - 68.0 us
+     - ff_hot, 1.62 V, code 0
      - ``startup_trimmed``
+   * - power_target (own row)
+     - at most 1.2 uW
+     - 1.15 uW
+     - tt
+     - ``power``
+   * - startup_margin (own row)
+     - at most 70 us
+     - 64.7 us
+     - ff_hot, 1.62 V
+     - ``powerup``
+   * - startup_margin_restart (own row)
+     - at most 70 us
+     - 63.9 us
+     - ff_hot, 1.62 V
+     - ``restart``
+   * - startup_margin_trimmed (own row)
+     - at most 70 us
+     - 68.0 us
+     - ff_hot, 1.62 V, code 0
+     - ``startup_trimmed``
+   * - overshoot_powerup (own row)
+     - peak at most 1.5 times final
+     - 4.45, missed
+     - ff_hot, 1.98 V
+     - ``powerup``
+   * - overshoot_restart (own row)
+     - peak at most 1.5 times final
+     - 5.66, missed
+     - tt, 1.98 V
+     - ``restart``
+   * - code_settle (own row)
+     - at most 30 us
+     - 25.1 us
+     - ff_hot, code 0
+     - ``code_settle``
    * - trim_step (own row)
      - 5.5 to 9 % a step
      - 7.17 to 7.29 %
@@ -228,7 +268,7 @@ missed (section 7).
      - ``trim``
    * - trim_reset (own row)
      - at most 1 %
-     - 0.000007 %
+     - 0.0000006 %
      - ss_cold
      - ``trim``
    * - trim_logic (own row)
@@ -243,7 +283,7 @@ missed (section 7).
      - ``trim_logic_reset``
    * - model_trim_agreement (own row)
      - at most 5 %
-     - 2.78 %
+     - 4.07 %
      - ff_hot, 70 C, code 7
      - ``model``
    * - trimmed_error (own row)
@@ -253,8 +293,8 @@ missed (section 7).
      - ``trimmed``
    * - trimmed_output_error (own row)
      - at most 10 %
-     - 5.67 %
-     - ss, 27 C, 30 samples
+     - 6.45 %
+     - tt, 27 C, 30 samples
      - ``trimmed``
    * - flow_setup_slack_slow (own row)
      - at least 0 ns
@@ -301,15 +341,28 @@ design: the overdrive of the PMOS output mirror, the current that the
 start-up draws once the loop runs, the restart after a 2 ms outage of
 the supply, the largest supply sensitivity over 100 Hz to 1 MHz
 (section 7.2), the start-up of a part trimmed to code 0 or 7
-(section 2.5), and the trim (sections 2.2 to 2.5). Every planted fault of
-the configuration is caught. The start-up with its injector tied off leaves
-the outputs at 0.0016 nA and fails ``iout_typical``, 14 N1 units in place
-of 16 move the circuit 18.7 to 23.8 % away from the model and fail
-``model_agreement``, and the trim register reset to code 4 fails
-``trim_reset`` and ``trim_logic``. The top plates of the filter on ``nb``
-tied to VSS give 59.2 %/V at ss_cold and 1.62 V and fail ``supply_peak``,
-and the filter grown to 14.4 pF lets a trimmed part settle only after
-164.1 us at ss_cold and fails ``startup_trimmed``. Each fault in a drawn
+(section 2.5), and the trim (sections 2.2 to 2.5). The rows of the
+margin at lower power bound the power at tt to 1.2 uW, every start-up
+to 70 us, the overshoot to 1.5 times the final value (section 2.1) and
+the settling after a code change to 30 us. ``supply_peak`` (25 %/V),
+both overshoot rows and ``pair_vds_match`` of the core's configuration
+(section 10) are missed and stand in ``signoff/pending`` with their best
+figures, after three recorded attempts each (design notes 10.2 to 10.4).
+
+Every planted fault of the configuration is caught but one. The start-up
+with its injector tied off leaves the outputs at 0.0016 nA and fails
+``iout_typical``, 14 N1 units in place of 16 move the circuit 16.8 to
+23.3 % away from the model and fail ``model_agreement``, and the trim
+register reset to code 4 fails ``trim_reset`` and ``trim_logic``. The
+filter on ``nb`` grown to 9 pF lets the outputs settle only after
+96.6 us at ss_cold and 1.62 V, which fails ``startup_margin``, and after
+a code change only after 46.6 us, which fails ``code_settle``. P4 and P5
+with their second unit shorted, in the schematic and the layout, carry
+half of P1's current each and raise the power to 1.25 uW at tt, which
+fails ``power_target`` (design note 10.1). The top
+plates of that filter tied to VSS raise the peak to 35.2 %/V at ss_cold
+and 1.62 V, but ``supply_peak`` already fails without the fault, so the
+fault stands in ``signoff/pending`` with its row. Each fault in a drawn
 block patches its schematic and its layout script, and rebuilds the
 top level, so it runs on the whole extracted IP.
 
@@ -324,61 +377,156 @@ The current over 0 to 70 C is shown below (``make plots``, bench
 The power-up at tt after the 10 us and the 1 ms ramp is shown below
 (``make plots``, bench ``powerup``, tt, 1.8 V, whole extracted IP). After
 the fast ramp the start-up's kick drives the loop well above its final
-current, and the 9 pF filter on ``nb`` rounds that overshoot off the
-outputs. The sinks settle within 5 % 65.3 us and the sources 67.9 us after
-the supply reaches 1.62 V. The slow ramp lets the
-loop follow the supply, and the outputs have settled before the supply
-reaches 1.62 V.
+current, and the 3.6 pF filter on ``nb`` rounds part of that overshoot off
+the outputs. The sinks settle within 5 % 56.1 us and the sources 59.2 us
+after the supply reaches 1.62 V (bench ``powerup`` of ``signoff run
+signoff/spuribias.toml``, tt, 1.8 V). The slow ramp lets the loop follow
+the supply, and the outputs have settled before the supply reaches
+1.62 V.
 
 .. image:: powerup_tt.png
 
 .. image:: powerup_slow_tt.png
 
-No row of the specification bounds the overshoot. The peak of each output
-is given in the next table at each corner and supply (bench ``powerup`` of
-``signoff run signoff/spuribias.toml``, whole extracted IP). The sinks
-all read the same, and so do the sources. No output passes twice its final value after either ramp.
+The own rows ``overshoot_powerup`` and ``overshoot_restart`` bound the
+peak of every output to 1.5 times its final value. The peak over the
+final value is given in the next table for each corner and supply (benches
+``powerup`` and ``restart`` of ``signoff run signoff/spuribias.toml``,
+whole extracted IP). The four sinks read the same, and so do the two
+sources. ``restart`` drops the supply to 0 V for 2 ms and brings it back
+over 1 ms and over 10 us.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 33 33
+   :widths: 14 10 19 19 19 19
 
    * - Corner
      - VDD
-     - Peak, 10 us ramp, sink / source
-     - Peak, 1 ms ramp, sink / source
+     - Power-up, 10 us ramp, sink / source
+     - Power-up, 1 ms ramp, sink / source
+     - Restart, 1 ms ramp, sink / source
+     - Restart, 10 us ramp, sink / source
    * - tt
      - 1.62 V
-     - 103 / 103 nA
-     - 121 / 121 nA
+     - 1.54 / 1.36
+     - 1.03 / 1.03
+     - 1.56 / 1.37
+     - 2.56 / 2.03
    * - tt
      - 1.8 V
-     - 107 / 107 nA
-     - 120 / 120 nA
+     - 2.26 / 1.82
+     - 1.03 / 1.03
+     - not run
+     - not run
    * - tt
      - 1.98 V
-     - 116 / 115 nA
-     - 119 / 119 nA
+     - 3.35 / 2.53
+     - 1.03 / 1.03
+     - 3.36 / 2.57
+     - 5.66 / 3.99
    * - ss_cold
      - 1.62 V
-     - 106 / 106 nA
-     - 123 / 123 nA
+     - 1.26 / 1.17
+     - 1.03 / 1.03
+     - 1.27 / 1.17
+     - 2.38 / 1.85
    * - ss_cold
      - 1.98 V
-     - 110 / 110 nA
-     - 117 / 117 nA
+     - 2.57 / 1.95
+     - 1.03 / 1.03
+     - 2.59 / 1.97
+     - 5.38 / 3.66
    * - ff_hot
      - 1.62 V
-     - 104 / 104 nA
-     - 116 / 116 nA
+     - 2.04 / 1.73
+     - 1.02 / 1.02
+     - 2.07 / 1.76
+     - 2.59 / 2.12
    * - ff_hot
      - 1.98 V
-     - 133 / 130 nA
-     - 116 / 116 nA
+     - 4.45 / 3.33
+     - 1.03 / 1.03
+     - 4.44 / 3.39
+     - 5.59 / 4.10
 
-With the filter of 0.8 pF on ``nb`` the peak reached 1.02 uA at ff_hot and
-1.98 V, and the outputs spent up to 14.7 us above twice their final value
-(design note 9.3).
+The rows are missed. The injector pulls ``pg`` almost to VSS while ``pc``
+holds the core's cascodes off, so XPL runs at full gate drive until the
+loop takes over. The 9 pF filter of the previous revision held the peak to
+1.33, but cost the start-up and code-change margins (design note 10.2).
+
+Each node that must charge at power-up has a budget of 25 us at ss_cold,
+counted from the moment the supply reaches 1.62 V. The capacitance of each
+node, its swing, the current of the leg that holds it once the loop runs,
+and the time its swing takes at that current are given in the next
+table, beside the time that the node takes in the power-up. The
+capacitance is the devices' share at 1 MHz from ``make node-charge``
+(bench ``node_charge``, ss_cold, schematic, ``runs/node_charge.txt``)
+plus the node's extracted wiring to every net (``make
+output-capacitance``, ``runs/output_capacitance.txt``). The swing runs
+from the node's level at the end of the 10 us ramp, 0 V for an NMOS gate
+and VDD for a PMOS gate, to its final level. The last column is the time
+after the ramp's end at which the node comes within 5 % of its swing (same
+``node_charge`` run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 12 14 20 24
+
+   * - Node
+     - Capacitance
+     - Swing
+     - Leg current
+     - Swing over leg current
+     - In the power-up
+   * - ``pg``
+     - 2.13 + 0.17 pF
+     - 1.17 V
+     - 100 nA
+     - 27 us
+     - before the ramp ends
+   * - ``ncg``
+     - 0.34 + 0.03 pF
+     - 0.63 V
+     - 25 nA
+     - 9.4 us
+     - 13.7 us
+   * - ``ncu``
+     - 0.47 + 0.07 pF
+     - 0.77 V
+     - 25 nA
+     - 16.7 us
+     - 14.9 us
+   * - ``nc``
+     - 0.80 + 0.23 pF
+     - 0.93 V
+     - 25 nA
+     - 38.6 us
+     - 3.4 us
+   * - ``pc``
+     - 0.78 + 0.14 pF
+     - 1.30 V
+     - 25 nA
+     - 48 us
+     - 15.2 us
+   * - ``nb``
+     - 5.29 + 0.26 pF
+     - 0.78 V
+     - 100 nA
+     - 43 us
+     - 22.5 us
+   * - ``pb``
+     - 1.66 + 0.08 pF
+     - 0.92 V
+     - 100 nA
+     - 16.2 us
+     - 33.0 us
+
+The budget is judged on the last column. At power-up every leg runs far
+above its final current, because the injector holds ``pg`` low, so
+``nc``, ``pc`` and ``nb`` charge well within the time that their final
+current would take, and every node but ``pb`` within its 25 us. ``pb`` is pulled down by the NL leg, whose gate ``nb`` charges
+through its 3.6 pF first. Its budget stands in ``signoff/pending``
+(design note 10.5).
 
 2.2 Trim
 --------
@@ -460,17 +608,17 @@ whole extracted IP).
      - 7.17 to 7.28 %
      - 0.784
      - 1.290
-     - 0.000004 %
+     - 0.0000001 %
    * - ss_cold
      - 7.18 to 7.29 %
      - 0.784
      - 1.290
-     - 0.000007 %
+     - 0.0000006 %
    * - ff_hot
      - 7.17 to 7.27 %
      - 0.784 to 0.785
      - 1.289 to 1.290
-     - 0.0000003 %
+     - 0.0000002 %
 
 A step of one fourteenth is 7.14 %. Every step is positive, so the trim is
 monotonic. At the reset code ``isnk0`` and ``isrc0`` lie within 0.46 % of
@@ -502,24 +650,24 @@ signoff/spuribias.toml``, whole extracted IP).
      - Every output (10 %)
      - Codes chosen (code: samples)
    * - tt
-     - 3.66 %
-     - 5.51 %
-     - 1: 2, 2: 9, 3: 15, 4: 4
+     - 3.55 %
+     - 6.45 %
+     - 2: 6, 3: 18, 4: 6
    * - ss
      - 3.78 %
-     - 5.67 %
-     - 0: 1, 1: 10, 2: 16, 3: 3
+     - 5.07 %
+     - 1: 6, 2: 21, 3: 3
    * - ff
-     - 3.20 %
-     - 4.88 %
-     - 3: 3, 4: 13, 5: 11, 6: 3
+     - 3.23 %
+     - 5.12 %
+     - 3: 4, 4: 12, 5: 12, 6: 2
 
 Half a step is one 28th of a part's code-3 current, 3.6 % at 100 nA and
 4.3 % at 121 nA, so the trimmed ``isnk0`` stays under 4.5 % while the
 code-3 current stays under 126 nA. The other outputs carry their own
-mismatch against ``isnk0``, up to 5.7 %. One ss sample takes code 0,
-the bottom of the range, and the ff samples reach code 6, one step short of
-the top, so little range is left for a wider spread.
+mismatch against ``isnk0``, up to 6.5 %. The ss samples reach code 1,
+one step above the bottom of the range, and the ff samples code 6, one step
+short of the top, so little range is left for a wider spread.
 
 2.4 Drift of a trimmed part
 ---------------------------
@@ -539,32 +687,32 @@ run at 0 and 70 C (``make trimmed-drift``, recorded with every sample in
      - isnk0 at 70 C
      - Every output at 70 C
    * - tt
-     - 6.20 %
-     - 8.31 %
-     - 9.66 %
-     - 9.87 %
+     - 6.40 %
+     - 6.96 %
+     - 9.78 %
+     - 12.54 %
    * - ss
-     - 6.75 %
-     - 8.78 %
-     - 9.95 %
-     - 10.55 %
+     - 7.33 %
+     - 8.87 %
+     - 9.01 %
+     - 10.20 %
    * - ff
-     - 4.90 %
-     - 6.87 %
-     - 9.09 %
-     - 10.53 %
+     - 5.61 %
+     - 7.78 %
+     - 8.46 %
+     - 8.85 %
 
 The trim removes the process and mismatch error at 27 C only. The current
-still rises by 8 to 9 % from 0 to 70 C (section 8), so at 70 C 16 to 22
+still rises by 8 to 9 % from 0 to 70 C (section 8), so at 70 C 14 to 23
 of the 30 samples of each process lie more than 4.5 % above 100 nA, and
-one output of a trimmed part can reach 10.6 %. A system that needs the
+one output of a trimmed part can reach 12.5 %. A system that needs the
 4.5 % over temperature must trim at its operating temperature. At the
 crossing corners, ff at 0 C and ss at 70 C, a code was also searched at
 that temperature. At ff and 0 C it brings every sample within 4.5 %
-(worst 3.07 %, codes 3 to 7). At ss and 70 C it brings 29 of the 30
-samples within 4.5 % with codes 0 to 2, and sample 30 stays 4.57 % high at
-code 0, the bottom of the range. A part at the high end of the ss spread
-that runs at 70 C is therefore just outside the trim's reach.
+(worst 3.43 %, codes 3 to 7). At ss and 70 C it also brings every sample
+within 4.5 % (worst 3.93 %, codes 0 to 2), and two samples take code 0,
+the bottom of the range, so a part at the high end of the ss spread that
+runs at 70 C is at the edge of the trim's reach.
 
 2.5 Trim register
 -----------------
@@ -600,14 +748,14 @@ the seven lines may hold any pattern, so the output current is unknown
 within 11/14 to 18/14 of its reset value. After every power-up the register
 is back at code 3 until the chip loads its code, so a part trimmed to
 code 7 starts 22 % low and one trimmed to code 0 27 % high. A later load
-settles through the filter on ``nb``, within 1 % in 15.9 to 26.3 us when
-one line changes and 43.2 to 50.4 us from code 7 to 0 (bench
-``trimmed``, first mismatch sample at tt, ss_cold and ff_hot, whole
-extracted IP).
+settles through the filter on ``nb``. After a load from code 3 to code 0 or
+7 every output is within 1 % of its new value in 15.8 to 25.1 us, the
+longest at ff_hot and code 0 (own row ``code_settle``, at most 30 us,
+bench ``code_settle``, tt, ss_cold and ff_hot, whole extracted IP).
 
 The chip must load its code at most 40 us after VDD reaches 1.62 V. Loaded
 then, every output of a part at code 0 or 7 is within 5 % of its final
-value at most 88.6 us after VDD reaches 1.62 V, at ff_hot and 1.98 V at
+value at most 68.0 us after VDD reaches 1.62 V, at ff_hot and 1.62 V at
 code 0 after the 10 us ramp (own row ``startup_trimmed``, at most 100 us,
 ``signoff run signoff/spuribias.toml``, bench ``startup_trimmed``, whole
 extracted IP). The bench powers the
@@ -616,7 +764,7 @@ circuit up with the register running in ngspice through d_cosim,
 line scaled by VDD, so none sits above the ramping supply. Its post step
 refuses a run whose lines do not hold code 3 before the load and the run's
 code after it. After a 10 us ramp the loop's own start-up sets the time,
-and after a 1 ms ramp the load does, 14 to 30 us after it. Loaded 20 or
+and after a 1 ms ramp the load does, 8 to 16 us after it. Loaded 20 or
 60 us after 1.62 V, the worst output settled at 86.3 and 94.4 us, before
 the outputs block was drawn (design note 9.4).
 
@@ -673,7 +821,7 @@ A ``load`` pulse with the code unchanged takes 0.66 pJ at tt, in the clock
 buffers and the flip-flops' clock pins (bench ``flow``, ``report_power``
 with the tt Liberty at 50 MHz, times the period, routed layout). A load that changes the code adds the charge of each line
 that moves. Loaded once after power-up, the register therefore draws its
-leakage alone, 0.01 % of the IP's 1.70 uW. The slow Liberty is at 1.60 V
+leakage alone, 0.015 % of the IP's 1.15 uW. The slow Liberty is at 1.60 V
 and the fast at 1.95 V, the nearest views that the kit ships to the
 supply's 1.62 and 1.98 V. The routed block is shown below (``make
 layout-plots``, from the flow's GDS).
@@ -684,6 +832,39 @@ layout-plots``, from the flow's GDS).
 The register's self-checking testbench (931 checks over every code, every
 pair of codes, and reset at each phase of a load) and its reset test pass
 in Icarus Verilog.
+
+2.6 Current beyond 0 to 70 C
+----------------------------
+
+The specification covers 0 to 70 C only. The current of ``isnk0`` from
+-40 to 125 C at tt and 1.8 V is given in the next table (``make
+temperature-range``, bench ``temperature_range``, whole extracted IP,
+``runs/temperature_range.txt``). ``isrc0`` follows within 0.1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Temperature
+     - -40 C
+     - 0 C
+     - 70 C
+     - 85 C
+     - 125 C
+   * - ``isnk0``
+     - 93.5 nA
+     - 98.3 nA
+     - 107.1 nA
+     - 109.9 nA
+     - 145.9 nA
+
+Up to 70 C the current rises smoothly, as UT squared times the fall of
+beta4 (section 8). Above 85 C it rises steeply, 36 nA from 85 to 125 C,
+because the junction leakage of N1's drain unbalances the pair. N1's
+sixteen units put 5.7 nA of drain leakage to VSS at 125 C against
+1.4 nA on N2's four, which N1's cascode leg must carry beside the loop's
+current. The start-up's injector leaks 0.8 pA there, which matters not
+(same record, bench ``temperature_leakage``, schematic, read by device).
 
 3. Model
 ========
@@ -805,8 +986,12 @@ and 7, and prints the error of each output at each code. The circuit's
 lines are held as the register holds them and follow the supply ramp. At
 the reset code the sinks and the sources are compared in the next table
 (``signoff run signoff/spuribias.toml``, bench ``model``, whole extracted
-IP). The worst error is 2.41 % at ff_hot and 70 C,
-against 5 % for ``model_agreement``.
+IP). The worst error is 3.70 % at ff_hot and 70 C,
+against 5 % for ``model_agreement``. There N1's drain sits 3.2 mV above
+N2's, which moves VS through the pair's DIBL, and the model does not
+follow that shift (design note 10.3, bench
+``core_alone`` of ``signoff run signoff/spuribias_core.toml``, extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -822,71 +1007,71 @@ against 5 % for ``model_agreement``.
    * - tt
      - 0 C
      - 97.99 nA
-     - 97.83 nA
-     - 97.90 nA
-     - 0.16 %
-     - 0.09 %
+     - 98.28 nA
+     - 98.35 nA
+     - 0.30 %
+     - 0.37 %
    * - tt
      - 27 C
      - 101.19 nA
-     - 101.06 nA
-     - 101.13 nA
-     - 0.13 %
-     - 0.06 %
+     - 101.66 nA
+     - 101.73 nA
+     - 0.46 %
+     - 0.53 %
    * - tt
      - 70 C
      - 105.75 nA
-     - 106.40 nA
-     - 106.48 nA
-     - 0.61 %
-     - 0.69 %
+     - 107.12 nA
+     - 107.19 nA
+     - 1.27 %
+     - 1.35 %
    * - ss_cold
      - 0 C
      - 106.80 nA
-     - 105.92 nA
-     - 105.95 nA
-     - 0.83 %
-     - 0.80 %
+     - 106.07 nA
+     - 106.10 nA
+     - 0.68 %
+     - 0.65 %
    * - ss_cold
      - 27 C
      - 110.26 nA
-     - 109.48 nA
-     - 109.52 nA
-     - 0.71 %
-     - 0.68 %
+     - 109.80 nA
+     - 109.83 nA
+     - 0.42 %
+     - 0.39 %
    * - ss_cold
      - 70 C
      - 115.23 nA
-     - 115.03 nA
-     - 115.08 nA
-     - 0.17 %
-     - 0.13 %
+     - 115.51 nA
+     - 115.55 nA
+     - 0.24 %
+     - 0.28 %
    * - ff_hot
      - 0 C
      - 86.46 nA
-     - 88.05 nA
-     - 88.15 nA
-     - 1.81 %
-     - 1.91 %
+     - 89.23 nA
+     - 89.33 nA
+     - 3.10 %
+     - 3.20 %
    * - ff_hot
      - 27 C
      - 89.01 nA
-     - 90.29 nA
-     - 90.38 nA
-     - 1.41 %
-     - 1.51 %
+     - 91.52 nA
+     - 91.62 nA
+     - 2.74 %
+     - 2.84 %
    * - ff_hot
      - 70 C
      - 92.51 nA
-     - 94.70 nA
-     - 94.80 nA
-     - 2.31 %
-     - 2.41 %
+     - 95.97 nA
+     - 96.07 nA
+     - 3.61 %
+     - 3.70 %
 
 At codes 0 and 7 the model is compared with the circuit in the next table
 (same run). The circuit's column gives the sink and then the source, and
 the error is the worst of the six outputs at either code. The worst is
-2.78 % at ff_hot and 70 C, on the sources at code 7, against 5 % for the
+4.07 % at ff_hot and 70 C, on the sources at code 7, against 5 % for the
 own row ``model_trim_agreement``. The model's ratio of code 7 to code 0 lies
 0.5 to 0.8 % below the circuit's at every corner and temperature, so most
 of each error is the loop's own, as at the reset code.
@@ -905,70 +1090,70 @@ of each error is the loop's own, as at the reset code.
    * - tt
      - 0 C
      - 77.08 nA
-     - 76.73 / 76.76 nA
+     - 77.08 / 77.12 nA
      - 125.87 nA
-     - 126.20 / 126.34 nA
-     - 0.46 %
+     - 126.78 / 126.93 nA
+     - 0.83 %
    * - tt
      - 27 C
      - 79.58 nA
-     - 79.27 / 79.30 nA
+     - 79.74 / 79.77 nA
      - 130.01 nA
-     - 130.34 / 130.48 nA
-     - 0.39 %
+     - 131.10 / 131.25 nA
+     - 0.95 %
    * - tt
      - 70 C
      - 83.14 nA
-     - 83.47 / 83.50 nA
+     - 84.03 / 84.07 nA
      - 135.91 nA
-     - 137.18 / 137.34 nA
-     - 1.04 %
+     - 138.10 / 138.27 nA
+     - 1.71 %
    * - ss_cold
      - 0 C
      - 84.01 nA
-     - 83.06 / 83.08 nA
+     - 83.18 / 83.19 nA
      - 137.18 nA
-     - 136.68 / 136.73 nA
-     - 1.14 %
+     - 136.88 / 136.92 nA
+     - 1.00 %
    * - ss_cold
      - 27 C
      - 86.71 nA
-     - 85.85 / 85.87 nA
+     - 86.10 / 86.12 nA
      - 141.66 nA
-     - 141.24 / 141.30 nA
-     - 1.00 %
+     - 141.65 / 141.71 nA
+     - 0.70 %
    * - ss_cold
      - 70 C
      - 90.58 nA
-     - 90.22 / 90.24 nA
+     - 90.59 / 90.61 nA
      - 148.10 nA
-     - 148.35 / 148.43 nA
-     - 0.40 %
+     - 148.96 / 149.04 nA
+     - 0.64 %
    * - ff_hot
      - 0 C
      - 68.02 nA
-     - 69.07 / 69.12 nA
+     - 69.99 / 70.04 nA
      - 111.06 nA
-     - 113.57 / 113.77 nA
-     - 2.38 %
+     - 115.08 / 115.29 nA
+     - 3.67 %
    * - ff_hot
      - 27 C
      - 70.01 nA
-     - 70.83 / 70.87 nA
+     - 71.80 / 71.85 nA
      - 114.36 nA
-     - 116.42 / 116.62 nA
-     - 1.94 %
+     - 118.01 / 118.22 nA
+     - 3.27 %
    * - ff_hot
      - 70 C
      - 72.73 nA
-     - 74.30 / 74.35 nA
+     - 75.30 / 75.35 nA
      - 118.88 nA
-     - 122.07 / 122.28 nA
-     - 2.78 %
+     - 123.70 / 123.92 nA
+     - 4.07 %
 
 A corner's supply stays at its own value (1.8, 1.62 and 1.98 V) at every
 temperature of this table. The model has no supply term, which a line
-regulation of at most 0.40 %/V allows.
+regulation of at most 0.42 %/V allows.
 
 4. Device laws
 ==============
@@ -993,58 +1178,58 @@ in ``runs/laws_corners.txt``).
      - N4 triode law
    * - tt
      - 0 C
-     - 2.67 %
-     - 0.71 %
-     - 2.74 %
+     - 2.90 %
+     - 0.83 %
+     - 2.97 %
    * - tt
      - 27 C
-     - 2.01 %
-     - 1.17 %
-     - 2.93 %
+     - 2.31 %
+     - 1.06 %
+     - 2.71 %
    * - tt
      - 70 C
-     - 1.31 %
+     - 1.67 %
      - 1.52 %
-     - 2.87 %
+     - 2.85 %
    * - ss_cold
      - 0 C
-     - 8.66 %, over 5 %
-     - 0.89 %
-     - 2.67 %
+     - 8.74 %, over 5 %
+     - 1.01 %
+     - 2.89 %
    * - ss_cold
      - 27 C
-     - 8.07 %, over 5 %
-     - 1.17 %
-     - 2.61 %
-   * - ss_cold
-     - 70 C
-     - 7.33 %, over 5 %
-     - 1.57 %
-     - 2.70 %
-   * - ff_hot
-     - 0 C
-     - 4.02 %
-     - 0.44 %
-     - 2.84 %
-   * - ff_hot
-     - 27 C
-     - 5.05 %, over 5 %
-     - 0.98 %
-     - 3.11 %
-   * - ff_hot
-     - 70 C
-     - 6.02 %, over 5 %
+     - 8.23 %, over 5 %
      - 1.29 %
-     - 2.93 %
+     - 2.81 %
+   * - ss_cold
+     - 70 C
+     - 7.58 %, over 5 %
+     - 1.57 %
+     - 2.69 %
+   * - ff_hot
+     - 0 C
+     - 3.41 %
+     - 0.57 %
+     - 3.06 %
+   * - ff_hot
+     - 27 C
+     - 4.42 %
+     - 0.99 %
+     - 3.09 %
+   * - ff_hot
+     - 70 C
+     - 5.38 %, over 5 %
+     - 1.43 %
+     - 3.10 %
 
 The strong-inversion laws hold within 3.2 % everywhere. The weak-inversion
-figure passes 5 % at every ss_cold point and at ff_hot above 0 C. On the
+figure passes 5 % at every ss_cold point and at ff_hot and 70 C. On the
 L = 0.15 um bin the pair's weak-inversion slope and its body-effect slope
 move apart with the process corner, so VS sits 7 to 9 % above UT ln K1 at
-ss and 4 to 6 % below it at ff (design note 1.1 gives the choice of the
+ss and 3 to 5 % below it at ff (design note 1.1 gives the choice of the
 bin at tt). The loop current goes as VS squared, so that shift is the
 largest term of the current's spread over the process corners. At 27 C the
-model gives 110.7 nA at ss and 89.3 nA at ff against 101.5 nA at tt, and
+model gives 110.7 nA at ss and 89.2 nA at ff against 101.5 nA at tt, and
 rho squared alone accounts for +12.7 % and -14.3 % of that (section 3.1).
 The model takes rho from the same pair, so it follows the shift.
 
@@ -1084,44 +1269,45 @@ the Monte Carlo figures of the ``mismatch`` bench.
      - Source
    * - Weak-inversion pair
      - N1 (16 units), N2 (4 units)
-     - 0.0297
-     - 0.0297
+     - 0.0293
+     - 0.0293
    * - N3/N4 beta ratio
      - N3 (8 units in series), N4 (2 units in series)
-     - 0.0044
-     - 0.0044
+     - 0.0043
+     - 0.0043
    * - Core mirror ratio
      - P1, P2, P3
-     - 0.0348
-     - 0.0348
+     - 0.0347
+     - 0.0347
    * - Output mirrors
      - trim leg PL, PC, PT, then NR, NS (sink) or NR, NL, PR, PS (source)
      - 0.0144
-     - 0.0186
+     - 0.0185
    * - Root sum of squares
      - schematic, tt
-     - 0.0482
-     - 0.0496
+     - 0.0479
+     - 0.0493
    * - Monte Carlo, 30 samples
      - schematic, tt
-     - 0.0543
-     - 0.0550
+     - 0.0584
+     - 0.0582
    * - Monte Carlo, 30 samples
      - whole extracted IP, tt
-     - 0.0492
-     - 0.0470
+     - 0.0461
+     - 0.0445
 
 In the trim leg, PL is the device on ``pg``, PC the eleven always-on
 cascode units (one common shift of sigma over the square root of 11) and
 PT the seven steered units. PT takes one common shift of one unit's sigma
 for all seven, which overstates its term, because at the reset code three
 of them add to the output and four take from it. A sigma estimated from 30
-samples has a standard error of about 13 %, and the root sum of squares
-lies within one standard error of the schematic run and of the whole
-extracted IP's. The other devices (cascodes,
+samples has a standard error of about 13 %. The root sum of squares lies
+within one standard error of the whole extracted IP's run, and 15 to 18 %
+below the schematic run's, within two. The other devices (cascodes,
 cascode-gate branches and the cascode bias) added 0.0009 in quadrature in a
-one-off run of the same method with the earlier N3/N4 units of W = 1 um,
-which left those devices unchanged. The largest single terms of the sink are given below.
+one-off run of the same method with the earlier N3/N4 units of W = 1 um and
+the earlier, larger core cascodes, and the budget above leaves them out.
+The largest single terms of the sink are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1133,32 +1319,32 @@ which left those devices unchanged. The largest single terms of the sink are giv
      - Contribution
    * - P1
      - 0.586 mV
-     - -5.26 %/mV
-     - 0.0308
+     - -5.25 %/mV
+     - 0.0307
    * - N2 (4 units)
      - 0.596 mV
-     - +4.46 %/mV
-     - 0.0266
+     - +4.40 %/mV
+     - 0.0262
    * - N1 (16 units)
      - 0.298 mV
-     - -4.46 %/mV
-     - 0.0133
+     - -4.40 %/mV
+     - 0.0131
    * - P2
      - 0.586 mV
-     - +2.15 %/mV
-     - 0.0126
+     - +2.14 %/mV
+     - 0.0125
    * - P3
      - 0.586 mV
-     - +1.74 %/mV
+     - +1.73 %/mV
      - 0.0102
    * - PL
      - 0.664 mV
-     - +1.37 %/mV
+     - +1.36 %/mV
      - 0.0091
 
 P1 is the largest term because it is the diode of the core mirror, which
 P2, P3 and PL all follow, and its sensitivity is the sum of theirs. The
-pair's offset sigma is 0.67 mV, and the current moves by 4.5 % a millivolt
+pair's offset sigma is 0.67 mV, and the current moves by 4.4 % a millivolt
 of it, because the current goes as VS squared and VS is only 36 mV.
 
 
@@ -1181,37 +1367,37 @@ string is given by its unit at the drain end.
      - VDSsat
      - Margin
    * - N1 branch, P1
-     - 0.295 V
-     - 0.105 V
-     - 0.190 V
-   * - N1 branch, PC1
-     - 0.877 V
-     - 0.051 V
-     - 0.826 V
-   * - N1 branch, NU1
-     - 0.171 V
-     - 0.037 V
-     - 0.134 V
-   * - N1 branch, NC1
-     - 0.111 V
-     - 0.037 V
-     - 0.074 V
-   * - N1 branch, N1
-     - 0.131 V
-     - 0.039 V
-     - 0.092 V
-   * - N1 branch, N4 drain-end unit (triode)
-     - 0.018 V
-     - 0.256 V
-     - -0.238 V
-   * - N3 branch, P3
      - 0.292 V
      - 0.105 V
      - 0.187 V
+   * - N1 branch, PC1
+     - 0.880 V
+     - 0.051 V
+     - 0.828 V
+   * - N1 branch, NU1
+     - 0.195 V
+     - 0.038 V
+     - 0.157 V
+   * - N1 branch, NC1
+     - 0.115 V
+     - 0.038 V
+     - 0.078 V
+   * - N1 branch, N1
+     - 0.102 V
+     - 0.039 V
+     - 0.064 V
+   * - N1 branch, N4 drain-end unit (triode)
+     - 0.018 V
+     - 0.257 V
+     - -0.238 V
+   * - N3 branch, P3
+     - 0.289 V
+     - 0.105 V
+     - 0.184 V
    * - N3 branch, PC3
-     - 0.433 V
+     - 0.435 V
      - 0.052 V
-     - 0.381 V
+     - 0.383 V
    * - N3 branch, N3 drain-end unit
      - 0.715 V
      - 0.105 V
@@ -1221,64 +1407,64 @@ string is given by its unit at the drain end.
      - 0.065 V
      - 1.014 V
    * - Sink, NSC0
-     - 0.244 V
+     - 0.245 V
      - 0.041 V
-     - 0.202 V
+     - 0.204 V
    * - Sink, NS0 drain-end unit
+     - 0.243 V
+     - 0.130 V
+     - 0.114 V
+   * - PMOS reference, PR drain-end unit
+     - 0.243 V
+     - 0.200 V
+     - 0.044 V
+   * - PMOS reference, PRC
+     - 0.599 V
+     - 0.044 V
+     - 0.555 V
+   * - PMOS reference, NLC
+     - 0.398 V
+     - 0.041 V
+     - 0.357 V
+   * - PMOS reference, NL drain-end unit
      - 0.245 V
      - 0.130 V
      - 0.115 V
-   * - PMOS reference, PR drain-end unit
-     - 0.246 V
-     - 0.199 V
-     - 0.046 V
-   * - PMOS reference, PRC
-     - 0.596 V
-     - 0.044 V
-     - 0.552 V
-   * - PMOS reference, NLC
-     - 0.397 V
-     - 0.041 V
-     - 0.356 V
-   * - PMOS reference, NL drain-end unit
-     - 0.246 V
-     - 0.130 V
-     - 0.117 V
    * - Source, PS0 drain-end unit
-     - 0.247 V
-     - 0.199 V
-     - 0.047 V
-   * - Source, PSC0
-     - 0.740 V
+     - 0.244 V
+     - 0.200 V
      - 0.044 V
-     - 0.696 V
+   * - Source, PSC0
+     - 0.742 V
+     - 0.044 V
+     - 0.698 V
    * - Trim leg, XPL
-     - 0.281 V
+     - 0.278 V
      - 0.105 V
-     - 0.176 V
+     - 0.173 V
    * - Trim leg, always-on cascode unit XPC0
-     - 0.561 V
+     - 0.563 V
      - 0.045 V
-     - 0.516 V
+     - 0.519 V
    * - Trim leg, steered unit XT0
-     - 0.342 V
+     - 0.344 V
      - 0.045 V
-     - 0.297 V
+     - 0.300 V
    * - Trim leg, switch of XT0 (on)
      - 0.219 V
      - 0.048 V
      - 0.171 V
 
-The N1 branch spends 0.295 + 0.877 + 0.171 + 0.110 + 0.131 V and about 36 mV of
+The N1 branch spends 0.292 + 0.880 + 0.195 + 0.115 + 0.102 V and about 36 mV of
 VS, which is the whole 1.62 V. PC1 carries the slack, so a lower supply
 first takes it from PC1. N4 works in triode by design. N1 and NC1 are in
 weak inversion, where saturation needs about 4 UT (94 mV at 0 C) rather
-than the BSIM VDSsat shown, so by that rule N1 keeps 37 mV and NC1 16 mV.
+than the BSIM VDSsat shown, so by that rule N1 keeps 8 mV and NC1 21 mV.
 The smallest margins in saturation are those of the lvt PMOS reference and
-source units, 46 and 47 mV. In the trim leg the gate of an on switch sits
+source units, 44 mV each. In the trim leg the gate of an on switch sits
 at VSS, so with a few nA it works near threshold, holds the drain of its
 unit about 0.22 V above ``nb`` and leaves the unit 0.30 V of margin. XPL
-keeps 0.176 V, about the margin of P1 in the core.
+keeps 0.173 V, about the margin of P1 in the core.
 
 At code 7 the output mirrors carry 1.29 times their reset-code current,
 and the lvt PMOS reference and source units, whose gate drive the
@@ -1297,21 +1483,21 @@ between the codes.
      - ff_hot, code 3
      - ff_hot, code 7
    * - PMOS reference, PR drain-end unit
-     - 46.4 mV
-     - 2.6 mV
-     - 44.9 mV
-     - -5.2 mV
+     - 43.6 mV
+     - -0.3 mV
+     - 44.4 mV
+     - -5.9 mV
    * - Source, PS0 drain-end unit
-     - 47.3 mV
-     - 3.1 mV
-     - 49.7 mV
-     - -0.9 mV
+     - 44.5 mV
+     - 0.2 mV
+     - 49.2 mV
+     - -1.6 mV
 
 The reference and source units sit under equal cascodes, so they reach
 the edge together and their ratio moves by less than 0.2 % between codes 3
-and 7 at every corner. The line regulation of the sources rises from 0.40
-to 0.47 %/V at ss_cold at code 7 (bench ``line`` on a copy with the lines
-at code 7, whole extracted IP).
+and 7 at every corner. The line regulation rises from 0.42 to 0.50 %/V at
+ss_cold at code 7 (bench ``line`` on a one-off copy with the lines at
+code 7, whole extracted IP).
 
 
 7. Supply sensitivity
@@ -1322,13 +1508,13 @@ at code 7, whole extracted IP).
 
 At 1 MHz the response of an output current to supply ripple is set by the
 capacitance at the output node. A capacitance that carries the ripple draws
-2 pi f C per volt, which is 6.23 %/V per fF of a 100.9 nA output, so 1.61 fF
+2 pi f C per volt, which is 6.19 %/V per fF of a 101.5 nA output, so 1.62 fF
 alone reaches the 10 %/V of ``supply_sensitivity_stretch``. The sink
 output follows VDD through its load diode, so capacitance to VSS, or to
 ``nc``, which its filter holds to VSS, counts. The source output is held
 near VSS by its load diode, so capacitance to VDD, to the n-well and to
 ``pc`` counts. Adding 1.5 fF to the counting side raised the figure by
-9.28 %/V on the sink and 9.29 %/V on the source, and 10 fF on the other
+9.18 %/V on the sink and 9.23 %/V on the source, and 10 fF on the other
 side changed it by at most 0.2 %/V. The contributions were found by
 ``.ac`` runs at tt, 1.62 V and 27 C on the schematic, each removing or
 adding one capacitance (``make supply-capacitance``, bench
@@ -1346,65 +1532,67 @@ which the extraction supplies (section 10).
      - C
      - Sensitivity
    * - Sink, pin of the load (to VSS)
-     - 1.99 fF
-     - 12.4 %/V
+     - 1.95 fF
+     - 12.1 %/V
    * - Sink, NSC0 drain junction, area and perimeter
-     - 0.69 fF
-     - 4.3 %/V
+     - 0.68 fF
+     - 4.2 %/V
    * - Sink, NSC0 overlap to ``nc`` and gate-edge junction, the rest
-     - 0.91 fF
-     - 5.7 %/V
+     - 0.89 fF
+     - 5.5 %/V
    * - Sink, total (bench ``supply_ac``)
-     - 3.58 fF
-     - 22.3 %/V
+     - 3.48 fF
+     - 21.5 %/V
    * - Source, PSC0 drain junction to the n-well, area and perimeter
      - 1.86 fF
-     - 11.6 %/V
+     - 11.5 %/V
    * - Source, pin to VSS
      - 0.003 fF
      - 0.0 %/V
    * - Source, PSC0 gate-edge junction and overlap to ``pc``, the rest
-     - 1.79 fF
-     - 11.2 %/V
+     - 1.85 fF
+     - 11.5 %/V
    * - Source, total (bench ``supply_ac``)
-     - 3.65 fF
-     - 22.7 %/V
+     - 3.71 fF
+     - 23.0 %/V
 
-On the whole extracted IP the same bench reads 25.1 to 25.8 %/V on the
-sinks and 28.3 to 28.7 %/V on the sources at tt and 1.62 V (``signoff run
+On the whole extracted IP the same bench reads 24.2 to 24.8 %/V on the
+sinks and 29.1 to 29.8 %/V on the sources at tt and 1.62 V (``signoff run
 signoff/spuribias.toml``), because the drawn output nets add their wiring
 to the counting side, 0.3 to 0.5 fF on a sink (to VSS and ``nc``) and
 about 1 fF on a source (to VDD and ``pc``). The sink cannot meet 10 %/V
-under the standard loads, because their 2 fF pin gives 12.4 %/V on its
+under the standard loads, because their 2 fF pin gives 12.1 %/V on its
 own. NSC0 (W = 2,
 L = 0.5 um) has 1.02 fF of drain junction and 0.49 fF of drain overlap at
 its operating point, and PSC0 (W = 8, L = 0.5 um) 3.00 fF and 0.59 fF, so
 on the source PSC0 makes almost all of the figure. A smaller PSC0 would
 lower it, but needs a larger gate drive and takes drain voltage from PS0,
-which keeps 47 mV at ss_cold (section 6). No smaller cascode has been run
-against the rows. The stretch row therefore stays missed at 29.0 %/V
-(ff_hot, 1.62 V, whole extracted IP), bound by the load's own pin on the
-sinks. With the filter of 0.8 pF on
-``nb`` the figure was 28.2 %/V there, because the ripple that ``nb`` still
-passed at 1 MHz partly cancelled the output node's own.
+which keeps 44 mV at ss_cold (section 6). No smaller cascode has been run
+against the rows. The stretch row therefore stays missed at 30.1 %/V
+(ss_cold, 1.62 V, whole extracted IP), bound by the load's own pin on the
+sinks. With the 9 pF filter on ``nb`` of the previous revision the worst
+figure was 29.0 %/V, at ff_hot and 1.62 V. The filter moves the 1 MHz
+figure only a little, through the ripple that ``nb`` still passes at
+1 MHz, which partly cancels the output node's own (design note 10.4).
 
 7.2 From 10 Hz to 10 MHz
 ------------------------
 
 Own row ``supply_peak`` holds the largest sensitivity of ``isnk0`` and
-``isrc0`` over 100 Hz to 1 MHz, relative to the DC output, to the 40 %/V
-that the specification sets at 1 MHz, at every corner and both supply
-ends. The worst figure is 32.8 %/V, on the sink at ss_cold and 1.62 V
-near 12.6 kHz (``signoff run signoff/spuribias.toml``, bench
-``supply_ac``, whole extracted IP). At every other corner and supply the
-1 MHz figure is the largest in the band. Outside the locked corners the
-peak reaches 35.6 %/V at ss with low res and cap, whose smaller MIM filter
-passes more of the hump, and 31.2 %/V at ff and 0 C, there at 1 MHz
-(``make crossings``, bench ``supply_ac``, recorded in
-``runs/crossings_cap.txt`` and ``runs/crossings.txt``). The sensitivity
-at the three corners at
-1.62 V, where it is highest, is shown below (``make plots``, bench
-``supply_ac``, same netlists).
+``isrc0`` over 100 Hz to 1 MHz, relative to the DC output, to 25 %/V at
+every corner and both supply ends. The worst figure is 30.1 %/V, on the
+source at ss_cold and 1.62 V at 1 MHz (``signoff run
+signoff/spuribias.toml``, bench ``supply_ac``, whole extracted IP). At
+every corner and supply the 1 MHz figure is the largest in the band, so
+the row is missed for the reason of section 7.1 and stands in
+``signoff/pending``. The hump between 1 and 300 kHz reaches at most
+21.4 %/V, on the sink at ss_cold and 1.62 V near 20 kHz. Outside the
+locked corners the hump reaches 22.7 %/V at ss with low res and cap and
+at ff and 0 C, and the 1 MHz figure 32.1 %/V at ff and 0 C (``make
+crossings``, bench ``supply_ac``, recorded in ``runs/crossings_cap.txt``
+and ``runs/crossings.txt``). The
+sensitivity at the three corners at 1.62 V, where it is highest, is shown
+below (``make plots``, bench ``supply_ac``, same netlists).
 
 .. image:: supply_ac_corners.png
 
@@ -1422,30 +1610,61 @@ the sink and the source at ss_cold and 1.62 V (same run).
    * - 10 to 100 Hz
      - the loop's own regulation through the cascoded N1 and P branches,
        as the line regulation at DC
-     - 0.3 to 0.7 %/V
-     - 0.4 to 0.8 %/V
+     - 0.35 to 0.42 %/V
+     - 0.47 to 0.53 %/V
    * - 100 Hz to 10 kHz
-     - ``pg``: its capacitance to VSS (NU1's drain and the wiring, about
-       230 fF) draws ripple into the loop's slow node, which XPL passes
-       to the trim leg; 20 dB a decade
-     - 0.7 to 32.7 %/V
-     - 0.8 to 32.3 %/V
+     - ``pg``: its capacitance to VSS (NU1's drain and the wiring, 43 fF)
+       draws ripple into the loop's slow node, which XPL passes to the
+       trim leg; 20 dB a decade
+     - 0.42 to 17.4 %/V
+     - 0.53 to 17.6 %/V
    * - 10 to 200 kHz
-     - ``nb``: its 9 pF filter against the reference diode's 1 uS, a pole
-       near 15 kHz; the sources follow through the leg into ``pb``, whose
-       ripple cancels near 100 kHz
-     - 32.8 to 3.4 %/V
-     - 32.3 to 0.5 %/V
+     - ``nb``: its 3.6 pF filter against the reference diode's 1 uS, a
+       pole near 45 kHz; the sources follow through the leg into ``pb``
+     - 21.4 %/V at 20 kHz, 6.3 %/V at 200 kHz
+     - 20.3 %/V at 16 kHz, 6.1 %/V at 200 kHz
    * - 200 kHz to 10 MHz
      - the output node's capacitance to the rail that carries the ripple
        (section 7.1); 20 dB a decade
-     - 3.1 to 245 %/V
-     - 5.6 to 287 %/V
+     - 6.2 to 249 %/V
+     - 8.0 to 295 %/V
 
-The hump between 1 kHz and 300 kHz follows the loop's slow pole at
-``pg``, which also sets the start-up tail, so it is filtered on ``nb``
-and not on ``pg`` (design note 9.3). With 0.8 pF on ``nb`` it peaked at
-49.2 %/V at 40 kHz on the sink at ss_cold and 1.62 V.
+The hump follows ``pg``'s capacitance to VSS. Its cause was shown by
+adding capacitance from ``pg`` to VSS in the ac analysis alone, on the
+whole extracted IP at ss_cold and 1.62 V (``make pg-hump``, bench
+``pg_hump``, ``runs/pg_hump.txt``), with the results in the next table.
+The 43 fF of the drawn IP are 24.7 fF of wiring (``make
+output-capacitance``) and 18.4 fF of drain junctions of NU1 and the
+start-up's injector (``make node-charge``). ``pg`` also has 10.0 fF to
+``n3g`` and 4.7 fF to ``ng``, both held near VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - ``pg`` to VSS
+     - Hump, 1 to 300 kHz
+     - Peak, 100 Hz to 1 MHz
+   * - halved, 21.5 fF taken away
+     - 16.3 to 17.0 %/V
+     - 30.1 %/V
+   * - as drawn, 43 fF
+     - 20.3 to 21.4 %/V
+     - 30.1 %/V
+   * - 30 fF added
+     - 26.1 to 27.4 %/V
+     - 30.0 %/V
+   * - 230 fF added
+     - 63.5 to 66.9 %/V
+     - 66.9 %/V
+
+The hump grows by about 0.2 %/V per fF of ``pg`` to VSS, and with the
+old 230 fF back it would pass the 1 MHz figure by far. The slope is
+steeper than the 0.12 %/V per fF of the 9 pF filter, because the 3.6 pF
+filter on ``nb`` passes more of the ripple that ``pg`` takes in.
+
+With the 230 fF of the previous revision the hump peaked at 32.8 %/V
+behind a 9 pF filter, and with 0.8 pF at 49.2 %/V (design note 9.3).
 
 8. Drift
 ========
@@ -1497,8 +1716,11 @@ longer restarted after the 2 ms outage at ss_cold and 1.62 V, and at
 W = 2 um the start-up lost 18 us of its margin for 0.75 % of drift. With the
 kept units ``drift_stretch`` was met at 8.42 % (bench ``drift``, tt,
 1.62 V, extracted core, start-up and cascode), and on the whole extracted
-IP, with the trim leg at the reset code, it is met at 8.50 % (same
-bench). The curve is shown in
+IP, with the trim leg at the reset code, it is met at 8.71 % (same
+bench). That is 0.2 % above the 8.50 % before the core cascodes were
+shrunk, because at tt N1's drain moves from 1.0 mV below N2's at 0 C to
+0.4 mV above it at 70 C (design note 10.3, bench ``core_alone`` of
+``signoff run signoff/spuribias_core.toml``, extracted core). The curve is shown in
 section 2. The unit area went from 13.5 to 30 um2 and the loop from 93.8 to
 101.3 nA on the schematic.
 
@@ -1552,8 +1774,9 @@ given in the next table, each with its reason.
      - At L = 0.15 um the pair's DIBL turns the supply into VS, so N1's
        drain is held by two cascodes (design notes 1.2 and 1.3). The
        filters and the reference diodes keep 1 MHz supply ripple off the
-       outputs (finding 5), and the 9 pF on ``nb`` the loop's ripple
-       between 1 and 300 kHz (design note 9.3).
+       outputs (finding 5). ``pg``'s capacitance to VSS, held to 43 fF,
+       and the 3.6 pF on ``nb`` keep the loop's ripple between 1 and
+       300 kHz under the 1 MHz figure (design notes 9.3 and 10.4).
    * - Start-up
      - none given; the zero-current crossing of Fig. 2 is left to the
        circuit
@@ -1597,9 +1820,10 @@ ff_hot).
      - Worst
    * - ``spuribias_core``
      - 10 900 um2
-     - 1 248 fF
-     - ``loop_current``, 70 to 140 nA
-     - 94.9 nA (ff_hot)
+     - 1 193 fF
+     - ``loop_current``, 70 to 140 nA, and ``pair_vds_match``, at most
+       2 mV
+     - 96.2 nA (ff_hot), 3.20 mV (ff_hot, 70 C), missed
    * - ``spuribias_startup``
      - 2 478 um2
      - 259 fF
@@ -1608,27 +1832,31 @@ ff_hot).
      - 642 nA, 0.011 nA
    * - ``spuribias_cascode``
      - 5 264 um2
-     - 351 fF
+     - 508 fF
      - ``cascode_headroom``, at least 0.05 V
-     - 0.114 V (ss_cold)
+     - 0.115 V (ss_cold)
    * - ``spuribias_outputs``
      - 10 759 um2
-     - 1 122 fF
+     - 755 fF
      - ``outputs_ratio``, each output over a 100 nA input leg, 0.97 to
        1.02
      - 0.992 (ss_cold)
    * - ``spuribias`` (top level, ``signoff/spuribias_top.toml``)
      - 36 899 um2
-     - 3 068 fF
+     - 2 936 fF
      - ``output_spread``, spread of the six outputs, at most 2 %
      - 0.10 % (ff_hot)
 
 In the core, the 20 pair units form a common centroid of 4 rows of 5, with
 the four N2 units in the two inner positions of the two middle rows, a
-dummy at each row end and p-tap strips between the rows. The cascodes and
-the N3/N4 row sit beside the array. The N3/N4 units are turned together,
-with N4's two units in the middle and a dummy at each end, and P1 and P2
-sit side by side in the middle of the PMOS row.
+dummy at each row end and p-tap strips between the rows. The seven
+cascode units stand in one row beside the array, NU1's three next to the
+metal3 bus, so that ``pg``'s track to their drains stays short. The eight
+NCE units and the N3/N4 units are turned, NCE's at a 3.1 um pitch beside
+the cascodes, N3/N4's with N4's two units in the middle and a dummy at
+each end. P1 and P2 sit side by side in the middle of the PMOS row, and
+P4 and P5 each stand as two W = 1.25 um units one above the other in the
+slot of a W = 5 um unit.
 
 In the outputs block, XPL stands at the left end of the row of eighteen
 splitter units, which share one unbroken n-well with a dummy at each end.
@@ -1644,15 +1872,18 @@ ends; the lower half of the rows is mirrored about the row axis, with the
 current in the same direction. The PMOS reference sits between the two
 sources, with dummy rows at both ends. The output cascodes stand at the
 right edge beside their pins, a sink wire runs over an n-well tied to VDD
-and a source wire over p-tap. The five 30 um and three 20 um MIM units
-fill the lower part of the block at a 31.85 um pitch, partly over the NMOS
-mirror and the dump row, with only metal1 and metal2 wiring under them and
-no output net.
+and a source wire over p-tap. The two 30 um MIM units of ``nb`` sit in the
+lower left of the block, and the 20 um unit of ``pb`` and the 10 um units
+of ``nc`` and ``pc`` above them, with only metal1 and metal2 wiring under
+them and no output net.
 
 The top level places the core at its origin and the outputs block to its
 right, with XPL on the side nearest P1, and runs ``pg``, ``pc``, ``nc``
 and ``n3g`` in a channel of metal2 tracks above both, under the start-up
-and the cascode bias. Pins on the left edges reach metal3 risers, and the
+and the cascode bias. ``pg`` and ``pc`` take the two lower tracks, over an
+n-well that overlaps the outputs block's well under its VDD rail, and the
+cascode bias's n-well runs under its whole ``pg`` bus, so that ``pg``'s
+wiring adds little capacitance to VSS (section 7.2). Pins on the left edges reach metal3 risers, and the
 block rails reach a VDD and a VSS strap of metal2 on the left edge. Its
 outline runs from (-8.5, 0) to (305.8, 117.4) um, 314.3 by 117.4 um, and
 its pins are given in the next table. Every pin is a metal2 label in the
@@ -1700,38 +1931,44 @@ to ``nc`` or ``pc``.
      - To VDD
      - To other nets
    * - isnk0
-     - 0.204 fF
+     - 0.187 fF
      - 0.520 fF
-     - 0.624 fF
+     - 0.623 fF
    * - isnk1
-     - 0.139 fF
+     - 0.122 fF
      - 0.483 fF
-     - 0.717 fF
+     - 0.716 fF
    * - isnk2
-     - 0.146 fF
+     - 0.128 fF
      - 0.513 fF
-     - 0.626 fF
+     - 0.625 fF
    * - isnk3
-     - 0.250 fF
+     - 0.232 fF
      - 0.470 fF
-     - 0.544 fF
+     - 0.543 fF
    * - isrc0
-     - 0.183 fF
-     - 0.752 fF
-     - 1.130 fF
+     - 0.137 fF
+     - 0.763 fF
+     - 1.157 fF
    * - isrc1
      - 0.345 fF
      - 0.621 fF
      - 1.200 fF
    * - ``po``
-     - 0.254 fF
+     - 0.244 fF
      - 5.728 fF
-     - 6.298 fF
+     - 6.289 fF
+   * - ``pg``
+     - 24.7 fF
+     - 98.4 fF
+     - 46.7 fF
 
-The sinks keep at most 0.25 fF to VSS and the sources at most 0.75 fF to
+The sinks keep at most 0.24 fF to VSS and the sources at most 0.77 fF to
 VDD. ``po`` has 12.3 fF in all against the 5 fF of wiring that its
-schematic once carried to VSS, but only 0.25 fF of it goes to VSS, and
+schematic once carried to VSS, but only 0.24 fF of it goes to VSS, and
 most of the rest lies inside the kit's device cells (design note 6.4).
+``pg``'s wiring to VSS, 24.7 fF, is within the 60 fF that the node may
+carry to VSS with its junctions (43 fF in all, section 7.2).
 
 The planted layout fault of the core, a wire across one N4 unit in the
 core's script alone, is caught by the core's LVS. The pictures below are

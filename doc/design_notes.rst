@@ -512,6 +512,8 @@ bench holds each code for 160 us in place of 60 us. A filter of 10.8 pF
 brought the peak to 29.2 %/V but the start-up to 95.3 us at ss_cold. The
 five units take 4500 um2 of MIM, which the outputs block can stack over
 its own devices, since the capacitor lies between met3 and met4.
+Note 10.4 later removed the cause at ``pg``, and the filter went back
+down to 3.6 pF.
 
 9.4 Latest load time of the trim code
 -------------------------------------
@@ -537,3 +539,125 @@ empty. Each run now holds one ramp, which the row sweeps as a parameter
 the B sources, which ngspice expanded without their parentheses, so code 7
 reached the register as code 4. The post step caught it, because it reads
 the lines after the load. The bits are now parameters of their own.
+
+10. Margin at lower power
+=========================
+
+The core's cascodes shrank from W = 40, L = 8 um (two fingers) to
+W = 10, L = 2 um at the same W/L, the gate-voltage legs NCD, NCE, the
+cascode bias's two legs and the diodes they feed now run at a quarter of
+the loop current, and the filter on ``nb`` went from 9 to 3.6 pF. ``pg``'s
+capacitance to VSS fell to 43 fF (24.7 fF of wiring, ``make
+output-capacitance``, and 18.4 fF of drain junctions, ``make
+node-charge``), from about 230 fF. The power is 1.148 uW at tt against
+1.70 uW before, and the start-up settles within 64.7 us against 82.3 us
+(``signoff run signoff/spuribias.toml``, whole extracted IP). The notes
+below keep what failed on the way.
+
+10.1 Quarter-width units on pg
+------------------------------
+
+P4 and P5 feed the two cascode-gate diodes, and a single W = 1.25,
+L = 20 um unit in place of P1's W = 5 um carried 50 nA, half of P1's
+current and not a quarter (``core_alone``, tt, schematic). Narrow units of
+this bin have a lower threshold, as note 9.1 found for the trim units. Two
+such units in series carry 24.5 nA and put half of P1's gate area on
+``pg``, where a string of four P1 units would have put four times as
+much. XPB in the cascode bias is built the same way.
+
+10.2 Start-up overshoot
+-----------------------
+
+With the 9 pF filter the outputs peaked at 1.33 times their final value.
+The start-up's injector pulls ``pg`` almost to VSS while ``pc``, filtered to
+VDD, keeps the core's cascodes off, so XPL and every device on ``pg`` run
+at full gate drive until the loop takes over, and only the filter on ``nb``
+holds the outputs back. Three changes were tried on the schematic
+(``powerup``, ``startup_trimmed`` and ``code_settle``, ``signoff sim
+--schematic``), each against the own rows ``overshoot_powerup`` (1.5 times
+the final value), ``startup_margin`` (70 us) and ``code_settle`` (30 us).
+
+1. The filter on ``nb`` at 1.8, 3.6, 5.4 and 9 pF. The peak ratio was 8.9,
+   3.4 (tt, 1.98 V), 2.6 and 1.26. At 9 pF the start-up took 91 us at
+   ss_cold and a code change settled in about 41 us. On the whole
+   extracted IP, 9 pF (the circuit of the fault ``nb_filter_large``)
+   gives a peak of 1.24 at ff_hot and 1.98 V (``powerup``), but 96.6 us
+   of start-up and 46.6 us of code settling at ss_cold (the fault's runs
+   of ``startup_margin`` and ``code_settle``).
+2. The ``pc`` filter referred to VSS in place of VDD, so that ``pc`` falls
+   with ``pg`` at power-up. The peak ratio stayed at 8.8 with 1.8 pF on
+   ``nb``, and the sensitivity at 1 MHz rose to 36 %/V, because ``pc``
+   then carries the supply ripple to the output cascodes. Reverted.
+3. The filter kept at 3.6 pF, the size that ``code_settle`` and
+   ``startup_margin`` leave room for. On the whole extracted IP the peak
+   is 4.45 times the final value at ff_hot and 1.98 V after the 10 us ramp
+   and 5.66 times at tt and 1.98 V after the 2 ms outage of ``restart``
+   (``signoff run signoff/spuribias.toml``). After the 1 ms ramp the
+   outputs stay within 1.032 of their final value.
+
+The rows stand in ``signoff/pending``. Meeting them needs the injector's
+pull on ``pg`` to be limited, or ``pc`` held low until the loop settles,
+which is a change of the start-up block.
+
+10.3 Drains of N1 and N2
+------------------------
+
+NC1 of three times NC2's width lifts N1's drain by n UT ln 3 over N2's,
+which matches VS at one corner only, because VS moves with the pair's
+process and the lift does not. The worst difference over tt, ss_cold and
+ff_hot at 0, 27 and 70 C is given below for each try (``core_alone``,
+own row ``pair_vds_match``, 2 mV).
+
+1. NC2 of W = 10 um, exactly a third of NC1: -4.7 to +1.1 mV
+   (schematic). The old cascodes of W = 40, L = 8 um gave -4.5 to
+   +0.8 mV, so the shrink did not cause it.
+2. NC1 and NC2 in the pair's own L = 0.15 um bin at 4 to 1, so that the
+   lift follows the pair's slope factor: -7.2 to +3.3 mV (schematic).
+   Reverted, since short cascodes pass more of ``pg`` to N1's drain.
+3. NC2 of W = 9.4 um, which centres the spread: -2.88 mV at ss_cold,
+   0 C to +3.20 mV at ff_hot, 70 C on the extracted core (``signoff run
+   signoff/spuribias_core.toml``), -2.87 to +3.18 mV on the schematic.
+   Kept.
+
+The 2 mV row stands in ``signoff/pending``. At ff_hot and 70 C the
+difference moves VS through the pair's DIBL, which the model does not
+follow, and ``model_agreement`` rose from 2.4 to 3.7 % there, still
+within its 5 %. Meeting the row needs a lift that tracks VS, for instance
+NC1's gate taken from a replica of the pair.
+
+10.4 Supply peak of 25 %/V
+--------------------------
+
+The own row ``supply_peak`` was tightened from 40 to 25 %/V. With ``pg``'s
+capacitance to VSS cut, the hump between 1 and 300 kHz is at most
+21.4 %/V (``supply_ac``, ss_cold, 1.62 V, whole extracted IP), against
+32.8 %/V before, and the largest figure in the band is now the one at
+1 MHz, which each output node's own capacitance sets (datasheet
+section 7.1). Three changes were recorded against it.
+
+1. ``pg``'s capacitance to VSS cut from about 230 to 43 fF by smaller
+   NU1 units, the top level's ``pg`` track over n-well tied to VDD and
+   the cascode bias's ``pg`` bus over its n-well. The hump fell to
+   21.4 %/V, the peak to 30.1 %/V, the 1 MHz figure of ``isrc0`` at
+   ss_cold and 1.62 V.
+2. The ``pc`` filter to VSS (note 10.2): 36 %/V at 1 MHz.
+3. The filter on ``nb`` at 9 pF, the old size (``supply_ac``, ss_cold,
+   1.62 V, whole extracted IP, the circuit of the fault
+   ``nb_filter_large``). The hump fell to 15.5 %/V, but the peak stayed at
+   30.1 %/V on ``isrc0`` at 1 MHz, and the sinks rose from 25.0 to
+   26.4 %/V there, because the ripple that ``nb`` passes at 1 MHz partly
+   cancels the output node's own.
+
+The row stands in ``signoff/pending`` until the output cascodes are sized
+for their drain capacitance.
+
+10.5 Charge time of pb
+----------------------
+
+Every node that charges at power-up has a budget of 25 us after the
+supply reaches its final value at ss_cold (datasheet section 2.1). ``pb``
+takes 33.0 us (``make node-charge``, schematic), because the NL leg pulls
+it down only as ``nb`` charges through its 3.6 pF. With 0.2 pF in place of
+0.8 pF on ``pb`` it still took 28.2 us (same bench), and the sources would
+lose the filter. The budget of ``pb`` stands in ``signoff/pending``. The
+start-up itself meets ``startup_margin``.

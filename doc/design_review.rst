@@ -31,9 +31,10 @@ schematic with the kit's models.
        DIBL in weak inversion then moves VS, and the current, which goes as
        VS squared, moves 26 to 37 %/V.
      - high
-     - NC1/NC2 cascodes gated from the core's own diode ``ncg``, L = 8 um,
-       and a second cascode NU1 above NC1 on ``ncu``. Worst line regulation
-       over the corners is 0.31 %/V.
+     - NC1/NC2 cascodes gated from the core's own diode ``ncg`` (now
+       W = 10, L = 2 um, finding 34), and a second cascode NU1 above NC1
+       on ``ncu``. Worst line regulation over the corners is 0.42 %/V on
+       the whole extracted IP.
      - ``line`` at every corner, ``powerup`` at 1.98 V
    * - 2
      - Every nfet_01v8 and pfet_01v8 bin ends at L = 20.2 um, so a single
@@ -132,7 +133,7 @@ schematic. The findings are listed in the table below.
        and N4 strings alone, the slope factor to the first power, and only
        the ratio of VS to UT ln K1 from the pair.
      - ``model`` at every corner and at 0, 27 and 70 C
-       (``model_agreement``, worst 2.4 % at ff_hot, 70 C),
+       (``model_agreement``, worst 3.7 % at ff_hot, 70 C),
        ``tests/test_model.py``
    * - 11
      - ``laws.sp`` instantiated the core's own string subcircuits and
@@ -268,7 +269,7 @@ which the last column names.
        ``trim_range_code7`` at every corner; every locked row at the reset
        code; ``runs/trim_reset_current.txt``; the model's always-on and
        switched strengths fitted apart, ``model_trim_agreement`` at codes 0
-       and 7 (worst 2.78 % at ff_hot, 70 C)
+       and 7 (worst 4.07 % at ff_hot, 70 C)
    * - 18
      - Half a step of one sixteenth leaves I/32, 4.0 % at 129 nA, not
        3.1 %. At 27 C ss and ff parts span 77 to 121 nA, which sixteenths
@@ -278,11 +279,11 @@ which the last column names.
        code 3, leave at most I/28. The trim is judged at 27 C at tt, ss and
        ff with a bound of 4.5 %.
      - own rows ``trimmed_error`` (worst 3.78 % at ss) and
-       ``trimmed_output_error`` (worst 5.67 % at ss), 30 samples at 27 C
+       ``trimmed_output_error`` (worst 6.45 % at tt), 30 samples at 27 C
        at tt, ss and ff; ``make trimmed-drift`` (``runs/trimmed_drift.txt``,
        with its code searched there every sample is within 4.5 % at ff,
-       0 C, and 29 of 30 at ss, 70 C, where one stays 4.57 % high at
-       code 0); the ratios read 0.784 and 1.290 (``trim``)
+       0 C, and at ss, 70 C); the ratios read 0.785 and 1.289
+       (``trim``)
    * - 19
      - A 50 MHz free-running clock on the logic's flip-flops draws about
        25 uW, fifteen times the IP's power.
@@ -414,20 +415,23 @@ whole extracted IP).
      - the outputs block's layout script and the top level's; each
        output net's extracted capacitance, at most 0.25 fF to VSS on a
        sink and 0.75 fF to VDD on a source (``make output-capacitance``);
-       ``supply_sensitivity`` (29.0 %/V) and ``supply_peak`` (32.8 %/V)
-       on the whole extracted IP
+       ``supply_sensitivity`` (30.1 %/V) on the whole extracted IP
    * - 27
      - The supply sensitivity rises through a hump between DC and 1 MHz,
        49.2 %/V on a sink at 40 kHz at ss_cold and 1.62 V, above the
        40 %/V that the specification sets at 1 MHz.
      - high
      - Own row ``supply_peak`` bounds the largest figure of ``isnk0`` and
-       ``isrc0`` over 100 Hz to 1 MHz by 40 %/V. The filter on ``nb``
-       grows from 0.8 to 9 pF (design note 9.3). The worst peak is now
-       32.8 %/V on the whole extracted IP.
-     - ``supply_peak`` at every corner and both supply ends; the fault
-       that ties the filter's top plates to VSS (59.2 %/V at ss_cold,
-       design note 6.7); datasheet section 7.2
+       ``isrc0`` over 100 Hz to 1 MHz, now by 25 %/V. The hump's cause,
+       ``pg``'s capacitance to VSS, was cut from about 230 to 43 fF, and
+       the filter on ``nb`` is 3.6 pF (design notes 9.3 and 10.4). The
+       hump is at most 21.4 %/V on the whole extracted IP. The largest
+       figure in the band is the 1 MHz one, 30.1 %/V, so the 25 %/V
+       row stands in ``signoff/pending``.
+     - ``supply_peak`` at every corner and both supply ends; ``make
+       pg-hump`` (``runs/pg_hump.txt``); the fault that ties the filter's
+       top plates to VSS (35.2 %/V at ss_cold, pending with the row);
+       datasheet section 7.2
    * - 28
      - Start-up is judged only at the reset code, while a part trimmed to
        code 7 starts 22 % low and one at code 0 27 % high until the chip
@@ -436,11 +440,12 @@ whole extracted IP).
      - The datasheet gives 40 us after VDD reaches 1.62 V as the latest
        load time. Own row ``startup_trimmed`` powers the circuit up
        through the register (d_cosim) at codes 0 and 7, loaded at that
-       time, after both ramps. The worst settling is 88.6 us on the
+       time, after both ramps. The worst settling is 68.0 us on the
        whole extracted IP.
-     - ``startup_trimmed`` at every corner, both supply ends and both
-       ramps; the fault that grows the filter on ``nb`` to 14.4 pF in
-       the schematic and the layout (164 us at ss_cold)
+     - ``startup_trimmed`` and ``startup_margin_trimmed`` at every
+       corner, both supply ends and both ramps; the fault that grows the
+       filter on ``nb`` to 9 pF in the schematic and the layout, caught
+       by ``startup_margin`` (96.6 us at ss_cold)
    * - 29
      - Once the top level is drawn, a fault in a drawn block rebuilds only
        the patched leaf's GDS, so the faults stop reaching the extracted
@@ -459,8 +464,8 @@ whole extracted IP).
      - high
      - The model bench takes ``spuribias`` only from the netlist that
        signoff supplies, and its ``cell`` list names ``spuribias``.
-     - ``model_agreement`` (2.41 %) and ``model_trim_agreement``
-       (2.78 %) on the whole extracted IP, and the N1-count fault caught
+     - ``model_agreement`` (3.70 %) and ``model_trim_agreement``
+       (4.07 %) on the whole extracted IP, and the N1-count fault caught
        there
    * - 31
      - A steering pair beside each switched unit breaks the splitter's
@@ -473,3 +478,63 @@ whole extracted IP).
      - ``layout/spuribias_outputs.tcl`` (one well for the unit row, the
        steering and dump rows under it), with DRC and LVS of
        ``signoff/spuribias_outputs.toml``
+
+8. Margin at lower power
+========================
+
+The plan for a lower power, a shorter start-up and a lower supply hump
+was read against the netlists and the node capacitances of the whole
+extracted IP. Findings 32 to 34 are fixed in the circuit, the benches
+and the drawing of the core, the cascode bias, the outputs block and the
+top level. Two of the items that they ask for are missed and stand in
+``signoff/pending``, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The NMOS leg into ``pb`` at a quarter of the loop current would
+       leave ``pb``'s 3.4 pF to charge at 25 nA, about 125 us at ss_cold,
+       and strings of P1 units for the quarter legs on ``pg`` would add
+       about 2.3 pF of gate each.
+     - high
+     - The leg into ``pb`` and the PMOS reference stay at the loop
+       current. P4, P5 and XPB are each two W = 1.25, L = 20 um units in
+       series, with half of P1's gate area (design note 10.1). Every node
+       that charges at power-up has a budget in the datasheet. ``pb``
+       takes 33.0 us against its 25 us, which stands in
+       ``signoff/pending`` (design note 10.5).
+     - own rows ``startup_margin``, ``startup_margin_restart`` and
+       ``startup_margin_trimmed`` (worst 68.0 us) and ``power_target``
+       (1.148 uW) on the whole extracted IP; the fault that shorts the
+       second unit of P4 and P5 (1.25 uW at tt); ``make node-charge``
+       (``runs/node_charge.txt``); datasheet section 2.1
+   * - 33
+     - A code change settles with the time constant of ``nb``, which the
+       9 pF filter brought to about 12 us.
+     - high
+     - The filter on ``nb`` is 3.6 pF, and own row ``code_settle`` bounds
+       the settling of every output to 1 % after a load from code 3 to
+       code 0 and to code 7, through the logic, by 30 us.
+     - ``code_settle`` at every corner (worst 25.1 us at ff_hot, code 0);
+       the fault that grows the filter to 9 pF in the schematic and the
+       layout (46.6 us at ss_cold)
+   * - 34
+     - NC1's lift of N1's drain matches VS only in weak inversion, and a
+       drain difference moves the loop through the pair's DIBL, which the
+       model does not follow.
+     - medium
+     - NC1, NC2 and NU1 are W = 10 (NC2 9.4), L = 2 um at the W/L of the
+       old units, so NC2 stays near an inversion coefficient of 0.05. Own
+       row ``pair_vds_match`` in the core's configuration. Its 2 mV is
+       missed (3.20 mV at ff_hot, 70 C) and stands in ``signoff/pending``
+       after three recorded attempts (design note 10.3).
+     - ``pair_vds_match`` of ``signoff/spuribias_core.toml`` (labels
+       ``n1``, ``n2`` and ``vs`` in the drawn core); ``model_agreement``
+       (3.70 %)

@@ -89,7 +89,7 @@ place spuribias_outputs xoutputs $out_dx $out_dy
 # channel tracks above the taller of the two
 set top_low [expr {max($core_y2, $out_y2 + $out_dy)}]
 set track_y [expr {$top_low + $spacing}]
-foreach net {nc pc pg n3g} {
+foreach net {pg pc nc n3g} {
     set track($net) $track_y
     set track_y [expr {$track_y + $pitch}]
 }
@@ -107,9 +107,9 @@ set ip_top   [expr {$casc_dy + $casc_y2}]
 # Pins on the left edges reach metal3 risers by metal2 stubs, and the rails
 # reach two metal2 straps by metal1 stubs.
 set riser(n3g) -1.0
-set riser(pg)  -2.0
+set riser(nc)  -2.0
 set riser(pc)  -3.0
-set riser(nc)  -4.0
+set riser(pg)  -4.0
 set strap(VDD) -6.0
 set strap(VSS) -8.0
 set ip_bottom  0.0
@@ -221,8 +221,15 @@ hwire metal1 [expr {$core_x2 - 0.5}] [expr {$x_bend + 0.5}] $core_vdd 0.3
 vwire metal1 $x_bend [expr {$core_vdd - 0.3}] [expr {$out_vdd + 0.3}] 0.5
 hwire metal1 [expr {$x_bend - 0.5}] [expr {$out_dx + 1.0}] $out_vdd 0.3
 
-# ---- ports ---------------------------------------------------------------------
+# ---- channel well ----------------------------------------------------------------
+# pg and pc run over n-well, which overlaps the outputs block's well under
+# its VDD rail. Over bare substrate the 300 um of pg track would add to its
+# capacitance to VSS, which sets the loop's supply hump.
 set ip_right [expr {$out_dx + $out_x2}]
+area [expr {$riser(pg) - 0.5}] [expr {$out_top - 0.4}] $ip_right [expr {$track(pc) + 0.5}]
+paint nwell
+
+# ---- ports ---------------------------------------------------------------------
 terminal VDD metal2 [expr {$strap(VDD) - 0.5}] [expr {$ip_top - 1.0}] [expr {$strap(VDD) + 0.5}] $ip_top
 terminal VSS metal2 [expr {$strap(VSS) - 0.5}] $ip_bottom [expr {$strap(VSS) + 0.5}] [expr {$ip_bottom + 1.0}]
 

@@ -5,13 +5,15 @@
 # ---- device cells -------------------------------------------------------------
 load spuribias_core
 foreach {key type w l nf} {
-    pair   nfet 10 0.15 10
-    mnb    nfet 1.5 20  1
-    casc   nfet 20 8    2
-    diode  nfet 1  6    1
-    upper  nfet 1  20   1
-    mirror pfet 5  20   1
-    pcasc  pfet 2  0.5  1
+    pair    nfet 10   0.15 10
+    mnb     nfet 1.5  20   1
+    casc    nfet 10   2    1
+    narrow  nfet 9.4  2    1
+    diode   nfet 1    12   1
+    upper   nfet 1    20   1
+    mirror  pfet 5    20   1
+    quarter pfet 1.25 20   1
+    pcasc   pfet 2    0.5  1
 } {
     set unit($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
                         w $w l $l nf $nf guard 0]
@@ -49,8 +51,8 @@ proc place {cell name x y {turn {}}} {
 # ---- generated cell geometry --------------------------------------------------
 # A generated device is centred on its origin. Each contact column carries a
 # metal1 strip 0.23 um wide over the full width W, centred 0.145 um beyond the
-# gate edge. The gate contacts lie 0.16 to 0.39 um beyond the diffusion, and
-# the gate bars below cover them out to 0.5 um.
+# gate edge. The gate contacts lie 0.16 to 0.39 um beyond the diffusion (0.205
+# to 0.435 um on a pfet), and the gate bars below cover them out to 0.5 um.
 proc contact {x l side} { return [expr {$x + $side * ($l / 2.0 + 0.145)}] }
 
 # ---- metal3 trunks in the middle ----------------------------------------------
@@ -82,9 +84,9 @@ set right  150.8
 set top    72.3
 set rowA   7.0
 set pitchA 13.0
-set rowC   13.0
-set rowU   36.5
-set rowE   49.6
+set rowC   42.0
+set rowB   39.75
+set rowD   49.6
 set ringP  53.0
 set wellY1 54.565
 set rowP   58.565
@@ -144,96 +146,98 @@ for {set r 0} {$r < 4} {incr r} {
 # NMOS cascodes
 # =============================================================================
 
-# NC1 and NC2 share ncg in the lower row, NU1 sits above them on ncu. Each
-# unit has its drain on the middle column and its sources 8.29 um out on
-# either side. Track heights on the right of the bus stay clear of the
-# array's tracks that run to trunks further right.
+# One row, NU1 next to the bus so that pg stays short, then NC1 and NC2. Each
+# unit has its drain on the left strip. NC2 is 0.6 um narrower and stands
+# 0.3 um higher, which lines its top gate contact up with NC1's. Track heights
+# stay clear of the array's tracks that run to trunks further right.
 set columnC {}
-for {set c 0} {$c < 4} {incr c} { lappend columnC [expr {61.5 + 17.47 * $c}] }
-set xc0 [lindex $columnC 0]
-set xc2 [lindex $columnC 2]
-set xc3 [lindex $columnC 3]
+for {set c 0} {$c <= 6} {incr c} { lappend columnC [expr {56.0 + 3.5 * $c}] }
+proc xc {c} { global columnC; return [lindex $columnC $c] }
 
-foreach name {nc1a nc1b nc2 nc1c} x $columnC {
-    place $unit(casc) $name $x $rowC
+foreach c {0 1 2 3 4 5 6} name {nu1a nu1b nu1c nc1a nc1b nc2 nc1c} {
+    if {$name eq "nc2"} {
+        place $unit(narrow) $name [xc $c] [expr {$rowC + 0.3}]
+    } else {
+        place $unit(casc) $name [xc $c] $rowC
+    }
 }
-foreach name {nu1a nu1b nu1c} x [lrange $columnC 0 2] {
-    place $unit(casc) $name $x $rowU
+
+# drains on pg, n1c and ng, sources on n1c, n1 and n2
+foreach c {0 1 2 3 4 5 6} {drain source} {40 38  40 38  40 38  38 44  38 44  42 46  38 44} {
+    via1 [contact [xc $c] 2 -1] $drain
+    via1 [contact [xc $c] 2 1] $source
 }
+track n1 44.0 [contact [xc 6] 2 1]
+track n2 46.0 [contact [xc 5] 2 1]
+track ng 42.0 [contact [xc 5] 2 -1]
+track pg 40.0 [contact [xc 2] 2 -1]
 
-# NC row, drains on n1c and ng, sources on n1 and n2
-foreach x $columnC {drain source} {19 7  19 7  11 9  19 7} {
-    via1 $x $drain
-    via1 [expr {$x - 8.29}] $source
-    via1 [expr {$x + 8.29}] $source
-}
-wire metal1 [expr {$xc0 - 8.125}] [expr {$rowC + 10.16}] [expr {$xc3 + 8.125}] [expr {$rowC + 10.5}]
-via1 $xc0 [expr {$rowC + 10.33}]
-vwire metal2 $xc0 22.0 [expr {$rowC + 10.33}] 0.13
+# n1c stays in the row
+hwire metal2 [contact [xc 0] 2 1] [contact [xc 6] 2 -1] 38.0 0.15
 
-track n1  7.0  [expr {$xc3 + 8.29}]
-track n2  9.0  [expr {$xc2 + 8.29}]
-track ng  11.0 $xc2
-track ncg 22.0 $xc0
-hwire metal2 $xc0 $xc3 19.0 0.15
-
-# NU row, drains on pg, sources on n1c
-foreach x [lrange $columnC 0 2] {
-    via1 $x 44.0
-    via1 [expr {$x - 8.29}] 39.5
-    via1 [expr {$x + 8.29}] 39.5
-}
-wire metal1 [expr {$xc0 - 8.125}] [expr {$rowU + 10.16}] [expr {$xc2 + 8.125}] [expr {$rowU + 10.5}]
-hwire metal2 [expr {$xc0 - 8.29}] [expr {$xc2 + 8.29}] 39.5 0.15
-track pg 44.0 $xc2
-
-# n1c riser between the rows
-via2 $xc0 19.0
-via2 $xc0 39.5
-vwire metal3 $xc0 19.0 39.5 0.2
+# ncu on the bottom gate bar of NU1, ncg on the top bar of NC1 and NC2
+set yNcu [expr {$rowC - 5.33}]
+wire metal1 [expr {[xc 0] - 0.98}] [expr {$rowC - 5.5}] [expr {[xc 2] + 0.98}] [expr {$rowC - 5.16}]
+wire metal1 [expr {[xc 3] - 0.98}] [expr {$rowC + 5.16}] [expr {[xc 6] + 0.98}] [expr {$rowC + 5.5}]
+via1 [xc 0] $yNcu
+via1 [xc 3] [expr {$rowC + 5.33}]
+track ncg [expr {$rowC + 5.33}] [xc 3]
 
 # =============================================================================
 # Cascode gate diodes
 # =============================================================================
 
-set xDiode  58.0
-set xTie    63.0
-set xUpperA 74.5
-set xUpperB 95.68
+# NCE, eight units turned 90 degrees beside the cascodes. Current runs up and
+# down in turn, so each link is a metal1 jumper at the top or the bottom. The
+# jumpers keep 0.15 um above the gate contacts, which end 9.98 um out.
+set pitchE  3.1
+set columnE {}
+for {set c 0} {$c <= 7} {incr c} { lappend columnE [expr {82.0 + $pitchE * $c}] }
+proc xe {c} { global columnE; return [lindex $columnE $c] }
 
-place $unit(diode) ncd $xDiode $rowE
-place $unit(upper) ncea $xUpperA $rowE
-place $unit(upper) nceb $xUpperB $rowE
+for {set c 0} {$c <= 7} {incr c} {
+    place $unit(upper) nce_$c [xe $c] $rowB 90
+    via1 [expr {[xe $c] - 0.775}] $yNcu
+}
+foreach c {0 1 2 3 4 5 6} side {1 -1 1 -1 1 -1 1} {
+    set x [xe $c]
+    wire metal1 [expr {$x - 0.5}] [expr {$rowB + 10.13 * $side}] \
+                [expr {$x + $pitchE + 0.5}] [expr {$rowB + 10.47 * $side}]
+}
 
-# ncg, NCD diode on its top gate bar
-vwire metal1 [contact $xDiode 6 1] $rowE [expr {$rowE + 1.0}] 0.115
-wire metal1 [expr {$xDiode - 2.98}] [expr {$rowE + 0.66}] [expr {[contact $xDiode 6 1] + 0.115}] [expr {$rowE + 1.0}]
-via1 $xDiode [expr {$rowE + 0.83}]
-track ncg [expr {$rowE + 0.83}] $xDiode
+# ncu, the first unit's bottom tied to its gate, the gate line on to NU1
+wire metal1 [expr {[xe 0] - 0.89}] [expr {$rowB - 10.26}] [expr {[xe 0] - 0.3}] [expr {$rowB - 9.9}]
+track ncu $yNcu [expr {[xe 7] - 0.775}]
 
-# ncu, NCEa diode and NU1 gate bar joined on the bottom bar of NCEa and NCEb
-vwire metal1 [contact $xUpperA 20 -1] [expr {$rowE - 1.0}] $rowE 0.115
-wire metal1 [expr {$xTie - 0.15}] [expr {$rowE - 1.0}] [expr {$xUpperB + 9.98}] [expr {$rowE - 0.66}]
-vwire metal1 $xTie [expr {$rowU + 10.16}] [expr {$rowE - 0.66}] 0.15
-hwire metal1 [expr {[contact $xUpperA 20 1] - 0.115}] [expr {[contact $xUpperB 20 -1] + 0.115}] $rowE 0.3
-via1 $xTie 48.0
-track ncu 48.0 $xTie
+# the last unit's bottom on the VSS track of the N3/N4 row
+via1 [xe 7] [expr {$rowB - 10.145}]
+vwire metal2 [xe 7] 29.0 [expr {$rowB - 10.145}] 0.13
 
-# sources of NCD and NCEb
-via1 [contact $xDiode 6 -1] $rowE
-via1 [contact $xUpperB 20 1] $rowE
-track VSS $rowE [contact $xUpperB 20 1]
+# NCD, two units in series below the ring's top edge
+set xDiodeA 60.5
+set xDiodeB 73.5
+place $unit(diode) ncda $xDiodeA $rowD
+place $unit(diode) ncdb $xDiodeB $rowD
+
+# ncg on the top gate bar, tied to NCDa's outer strip
+vwire metal1 [contact $xDiodeA 12 -1] $rowD [expr {$rowD + 1.0}] 0.115
+wire metal1 [expr {[contact $xDiodeA 12 -1] - 0.115}] [expr {$rowD + 0.66}] \
+            [expr {$xDiodeB + 5.98}] [expr {$rowD + 1.0}]
+via1 $xDiodeA [expr {$rowD + 0.83}]
+track ncg [expr {$rowD + 0.83}] $xDiodeA
+
+# ncd between the units, NCDb's source on VSS
+hwire metal1 [contact $xDiodeA 12 1] [contact $xDiodeB 12 -1] $rowD 0.5
+via1 [contact $xDiodeB 12 1] $rowD
+track VSS $rowD [contact $xDiodeB 12 1]
 
 # =============================================================================
 # N3/N4 row, N4 in the middle between four N3 units each side
 # =============================================================================
 
-# The units are turned 90 degrees together, so the row stands 21 um tall
-# beside NU1 in place of a 240 um strip. Current runs downwards in every unit,
-# and each link climbs from one unit's bottom to the next unit's top. The row
-# stands 3.25 um above NU1's centre, which keeps its bottom contacts clear of
-# the tracks below, and 2 um right of the upper cascodes it now overlaps.
-set rowB    [expr {$rowU + 3.25}]
+# The units are turned 90 degrees together, so the row stands 21 um tall in
+# place of a 240 um strip. Current runs downwards in every unit, and each link
+# climbs from one unit's bottom to the next unit's top.
 set pitchB  3.1
 set columnB {}
 for {set c 0} {$c <= 11} {incr c} { lappend columnB [expr {108.6 + $pitchB * $c}] }
@@ -321,20 +325,39 @@ for {set c 0} {$c <= 6} {incr c} { lappend columnP [expr {12.29 + 21.2 * $c}] }
 set outputs {{} ncg n3g pg ng ncu {}}
 set channel {pc pg ng n3g ncg ncu}
 
+# P4 and P5 are two narrow units each, stacked in their columns with the
+# source unit on top. Their inner node crosses the VDD track on metal3, and the
+# gate contacts between the units are joined, so both reach the pg bar below.
+set yUpper [expr {$rowP + 1.875}]
+set yLower [expr {$rowP - 1.875}]
+
 for {set c 0} {$c <= 6} {incr c} {
-    set x [lindex $columnP $c]
-    place $unit(mirror) mirror_$c $x $rowP
-    via1 [contact $x 20 -1] [expr {$rowP + 1.0}]
+    set x  [lindex $columnP $c]
+    set xs [contact $x 20 1]
+    if {$c == 1 || $c == 5} {
+        place $unit(quarter) mirror_${c}a $x $yUpper
+        place $unit(quarter) mirror_${c}b $x $yLower
+        via1 $xs [expr {$rowP + 1.45}]
+        vwire metal2 $xs [expr {$rowP + 1.0}] [expr {$rowP + 1.45}] 0.13
+        stack [contact $x 20 -1] $yUpper
+        stack [contact $x 20 -1] $yLower
+        vwire metal3 [contact $x 20 -1] $yLower $yUpper 0.2
+        wire metal1 [expr {$x - 9.98}] [expr {$rowP - 1.045}] [expr {$x + 9.98}] [expr {$rowP + 1.045}]
+        set yd $yLower
+    } else {
+        place $unit(mirror) mirror_$c $x $rowP
+        via1 [contact $x 20 -1] [expr {$rowP + 1.0}]
+        set yd [expr {$rowP - 1.0}]
+    }
     if {$c == 0 || $c == 6} {
         wire metal1 [expr {$x - 10.26}] [expr {$rowP - 3.0}] [expr {$x + 10.26}] [expr {$rowP + 3.0}]
         continue
     }
 
-    set xs [contact $x 20 1]
     place $unit(pcasc) pcasc_$c [expr {$xs + 0.395}] $rowPC
-    stack $xs [expr {$rowP - 1.0}]
+    stack $xs $yd
     stack $xs $rowPC
-    vwire metal3 $xs [expr {$rowP - 1.0}] $rowPC 0.2
+    vwire metal3 $xs $yd $rowPC 0.2
 
     set xd [expr {$xs + 0.79}]
     set net [lindex $outputs $c]
@@ -366,7 +389,7 @@ track pc [expr {$rowPC + 2.2}] $xpc
 # Taps, rails and ports
 # =============================================================================
 
-# p-tap ring, strips between the array rows and between the cascode rows
+# p-tap ring, strips between the array rows and one below the right-hand rows
 area $left 0.5 $right $ringP
 sky130::subconn_guard_draw
 foreach {x1 x2 y} [list $left 41.3 13.5  $left 41.3 26.5  $left 41.3 39.5  53.0 $right 24.5] {
@@ -403,6 +426,13 @@ area 0.3 0.0 1.3 1.0
 label VSS c metal1
 area 0.3 [expr {$wellY2 - 0.5}] 1.3 [expr {$wellY2 + 0.5}]
 label VDD c metal1
+
+# plain labels, which name the pair's nodes and the cascode gates in the
+# extracted netlist
+foreach net {n1 n2 vs ncg ncu} {
+    square $trunk($net) [lindex [lsort -real $reach($net)] 0] 0.15
+    label $net c metal3
+}
 
 gds write spuribias_core.gds
 quit -noprompt

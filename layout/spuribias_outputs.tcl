@@ -138,8 +138,10 @@ foreach {key type w l layer} $cells {
 }
 set mim30 [device sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
 set mim20 [device sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
+set mim10 [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
 set offset($mim30) {0 0}
 set offset($mim20) {0 0}
+set offset($mim10) {0 0}
 
 # ---- floorplan ---------------------------------------------------------------
 # um from the lower left corner
@@ -194,10 +196,9 @@ set x_isrc   137.45   ;# p-tap under the source outputs
 set y_vddrun 58.5     ;# VDD from the pc filter plate to the VDD bar
 
 # MIM filters, cell centres
-set x_mim    {17.0 48.85 80.7 112.55}
+set x_mim    {17.0 48.85}
 set y_mim0   16.6
-set y_nb5    48.2
-set y_mim1   44.2     ;# 20 um units kept 1.7 um above the nb bus
+set y_mim1   44.2     ;# 20 um unit kept 1.7 um above the nb bus
 set x_cnc    45.5
 set x_cpc    69.5
 set x_cpb    95.3
@@ -545,12 +546,11 @@ tap p [expr {$x_isrc - 0.085}] [expr {[prow_y 3] - 1.2}] [expr {$x_isrc + 0.085}
 # =============================================================================
 
 # filter units
-foreach x $x_mim k {1 2 3 4} {
+foreach x $x_mim k {1 2} {
     place $mim30 XCnb$k $x $y_mim0
 }
-place $mim30 XCnb5 [lindex $x_mim 0] $y_nb5
-place $mim20 XCnc $x_cnc $y_mim1
-place $mim20 XCpc $x_cpc $y_mim1
+place $mim10 XCnc $x_cnc $y_mim1
+place $mim10 XCpc $x_cpc $y_mim1
 place $mim20 XCpb $x_cpb $y_mim1
 
 # nb plates joined on metal4
@@ -558,7 +558,6 @@ hwire metal4 [expr {[lindex $x_mim 0] - 0.3}] [expr {$x_drop + 0.2}] $y_bus 0.25
 foreach x $x_mim {
     vwire metal4 $x [expr {$y_mim0 + 14.7}] $y_bus 0.3
 }
-vwire metal4 [lindex $x_mim 0] $y_bus [expr {$y_nb5 - 14.7}] 0.3
 vwire metal4 $x_drop $y_bus [expr {$y_drop + 0.2}] 0.2
 via3 $x_drop $y_drop
 via2 $x_drop $y_drop
@@ -567,9 +566,8 @@ vwire metal2 $x_drop $y_nbrun $y_drop 0.13
 
 # VSS plates merged and tied
 set y_gap_lo [expr {$y_mim0 + 15.1}]
-set y_gap_hi [expr {$y_mim1 - 10.1}]
-rect metal3 [expr {[lindex $x_mim 0] - 15.93}] $y_gap_lo [expr {[lindex $x_mim 0] + 15.93}] $y_gap_hi
-rect metal3 [expr {$x_cnc - 10.93}] $y_gap_lo [expr {$x_cnc + 10.93}] $y_gap_hi
+set y_gap_hi [expr {$y_mim1 - 5.1}]
+rect metal3 [expr {$x_cnc - 1.0}] $y_gap_lo [expr {$x_cnc + 1.0}] $y_gap_hi
 rect metal3 0.2 9.6 [expr {[lindex $x_mim 0] - 15.8}] 10.4
 via2 0.55 10.0
 via1 0.55 10.0
@@ -579,15 +577,15 @@ set x_vddtie [expr {$x_cpb + 10.1}]
 via2 $x_vddtie [expr {$y_mim1 + 9.3}]
 vwire metal2 $x_vddtie [expr {$y_mim1 + 9.3}] [prow_y 4] 0.14
 via1 $x_vddtie [prow_y 4]
-set x_vddtie [expr {$x_cpc + 10.1}]
-via2 $x_vddtie [expr {$y_mim1 + 9.4}]
-via1 $x_vddtie [expr {$y_mim1 + 9.4}]
-vwire metal1 $x_vddtie [expr {$y_mim1 + 9.2}] [expr {$y_vddrun + 0.2}] 0.2
+set x_vddtie [expr {$x_cpc + 5.1}]
+via2 $x_vddtie [expr {$y_mim1 + 4.4}]
+via1 $x_vddtie [expr {$y_mim1 + 4.4}]
+vwire metal1 $x_vddtie [expr {$y_mim1 + 4.2}] [expr {$y_vddrun + 0.2}] 0.2
 hwire metal1 [expr {$x_vddtie - 0.2}] $x_vdd_p $y_vddrun 0.2
 
 # top plates to their nets
-foreach x [list $x_cnc $x_cpc $x_cpb] y [list $y_ncap $y_pcap $y_ncap] {
-    vwire metal4 $x [expr {$y_mim1 + 9.7}] [expr {$y + 0.2}] 0.2
+foreach x [list $x_cnc $x_cpc $x_cpb] y [list $y_ncap $y_pcap $y_ncap] half {4.7 4.7 9.7} {
+    vwire metal4 $x [expr {$y_mim1 + $half}] [expr {$y + 0.2}] 0.2
     via3 $x $y
 }
 hwire metal3 [expr {$x_cnc - 0.2}] [expr {$x_nc + 0.2}] $y_ncap 0.2

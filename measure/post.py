@@ -119,16 +119,20 @@ def _ramp_settling(folder, names, crossing):
 
 
 def _ramp_overshoot(folder, names):
-    peaks, times = [], []
+    peaks, times, ratios = [], [], []
     for name in names:
         raw = read_raw(folder / name)
         with _reading(name):
             time = _vector(raw, "time")
             for output in OUTPUTS:
-                peak, seconds = overshoot(time, _vector(raw, output))
+                current = _vector(raw, output)
+                final = final_value(time, current)
+                peak, seconds = overshoot(time, current, final=final)
                 peaks.append(("peak_na", peak * 1e9))
                 times.append(("over2x_us", _failing(seconds * 1e6)))
-    return peaks + times
+                ratios.append(("peak_ratio", _failing(peak / final if math.isfinite(seconds)
+                                                      else math.inf)))
+    return peaks + times + ratios
 
 
 def powerup(folder):
@@ -161,28 +165,51 @@ def _held_code(raw, index, supply):
     return count
 
 
+def _check_load(raw, code):
+    """Final supply of a run loaded through the logic, whose lines must hold
+    the reset code until the load and the run's code after it."""
+    supply = final_value(raw.scale, _vector(raw, "vdd"))
+    pulse = np.flatnonzero(_vector(raw, "load") >= 0.5 * supply)
+    if len(pulse) == 0:
+        raise ValueError("load never rises")
+    before = _held_code(raw, max(pulse[0] - 1, 0), supply)
+    after = _held_code(raw, -1, supply)
+    if before != RESET_CODE:
+        raise ValueError(f"lines hold code {before} before the load, not {RESET_CODE}")
+    if after != code:
+        raise ValueError(f"lines hold code {after} after the load, not {code}")
+    return supply
+
+
 def startup_trimmed(folder):
     name = "startup_trimmed.raw"
-    code = _run_code()
     raw = read_raw(folder / name)
     with _reading(name):
-        supply = final_value(raw.scale, _vector(raw, "vdd"))
-
-        # the reset code until the load, the run's code after it
-        pulse = np.flatnonzero(_vector(raw, "load") >= 0.5 * supply)
-        if len(pulse) == 0:
-            raise ValueError("load never rises")
-        before = _held_code(raw, max(pulse[0] - 1, 0), supply)
-        after = _held_code(raw, -1, supply)
-        if before != RESET_CODE:
-            raise ValueError(f"lines hold code {before} before the load, not {RESET_CODE}")
-        if after != code:
-            raise ValueError(f"lines hold code {after} after the load, not {code}")
+        _check_load(raw, _run_code())
     return _ramp_settling(folder, (name,), _first_crossing)
 
 
+# A code change is loaded through the logic once the outputs have settled at
+# the reset code, and each output must then come within 1 % of its new value.
+CODE_SETTLE_BAND = 0.01
+
+
+def code_settle(folder):
+    name = "code_settle.raw"
+    raw = read_raw(folder / name)
+    with _reading(name):
+        time = raw.scale
+        supply = _check_load(raw, _run_code())
+        start = _first_crossing(time, _vector(raw, "load"), 0.5 * supply)
+        return [("settle_us", _failing(settle_time(time, _vector(raw, output), start,
+                                                   CODE_SETTLE_BAND) * 1e6))
+                for output in OUTPUTS]
+
+
 def restart(folder):
-    return _ramp_settling(folder, ("restart_slow.raw", "restart_fast.raw"), _return_crossing)
+    names = ("restart_slow.raw", "restart_fast.raw")
+    ratios = [figure for figure in _ramp_overshoot(folder, names) if figure[0] == "peak_ratio"]
+    return _ramp_settling(folder, names, _return_crossing) + ratios
 
 
 def step(folder):
@@ -232,10 +259,13 @@ def supply_ac(folder):
             i_dc = _vector(dc, output)[-1]
             figures.append(("sens_1mhz", _failing(ac_sensitivity(freq, _vector(ac, output), i_dc))))
 
-        # one sink and one source, each over its whole band
+        # one sink and one source, each over its whole band and over the
+        # loop's hump between 1 and 300 kHz
         for output in ("isnk0", "isrc0"):
             i_dc = _vector(dc, output)[-1]
             figures.append(("peak", _failing(peak_sensitivity(freq, _vector(ac, output), i_dc))))
+            figures.append(("hump", _failing(peak_sensitivity(freq, _vector(ac, output), i_dc,
+                                                              low=1e3, high=300e3))))
         return figures
 
 
@@ -336,6 +366,7 @@ def trimmed(folder):
 BENCHES = {
     "powerup": powerup,
     "restart": restart,
+    "code_settle": code_settle,
     "startup_trimmed": startup_trimmed,
     "step": step,
     "line": line,

@@ -75,7 +75,8 @@ def test_powerup(tmp_path, capsys):
     _powerup(tmp_path)
     figures = _run("powerup", tmp_path, capsys)
     assert [name for name, _ in figures] == (["iout"] * 12 + ["settle_us"] * 12
-                                             + ["peak_na"] * 12 + ["over2x_us"] * 12)
+                                             + ["peak_na"] * 12 + ["over2x_us"] * 12
+                                             + ["peak_ratio"] * 12)
     np.testing.assert_allclose(_values(figures, "iout"), np.tile(FINALS * 1e9, 2), rtol=1e-4)
     expected = np.concatenate((TAUS, 2 * TAUS)) * math.log(20) * 1e6
     np.testing.assert_allclose(_values(figures, "settle_us"), expected, rtol=5e-3)
@@ -83,6 +84,7 @@ def test_powerup(tmp_path, capsys):
     # a plain rise peaks at its final value and never reaches twice it
     np.testing.assert_allclose(_values(figures, "peak_na"), np.tile(FINALS * 1e9, 2), rtol=1e-4)
     assert _values(figures, "over2x_us") == [0.0] * 12
+    np.testing.assert_allclose(_values(figures, "peak_ratio"), 1.0, rtol=1e-4)
 
 
 def _overshoot_file(path, ramp, length, finals, heights, taus):
@@ -111,6 +113,7 @@ def test_powerup_overshoot(tmp_path, capsys):
     above = np.concatenate((TAUS, 2 * TAUS)) * np.log(np.maximum(np.tile(heights, 2), 1.0)) * 1e6
     np.testing.assert_allclose(_values(figures, "over2x_us"), above, rtol=1e-3)
     assert _values(figures, "over2x_us")[4:6] == [0.0, 0.0]
+    np.testing.assert_allclose(_values(figures, "peak_ratio"), np.tile(1.0 + heights, 2), rtol=1e-4)
 
 
 def test_powerup_output_order(tmp_path, capsys):
@@ -135,6 +138,7 @@ def test_powerup_stuck_output(tmp_path, capsys):
     assert _values(figures, "settle_us")[2] == pytest.approx(3 * math.log(20), rel=5e-3)
     assert _values(figures, "over2x_us")[3] == NOT_FOUND
     assert _values(figures, "over2x_us")[2] == 0.0
+    assert _values(figures, "peak_ratio")[3] == NOT_FOUND
 
 
 def test_powerup_stimulus_too_low(tmp_path, capsys):
@@ -246,19 +250,21 @@ def test_supply_ac(tmp_path, capsys):
     freq = np.logspace(1, 7, 61)
     _supply_ac(tmp_path, freq)
     figures = _run("supply_ac", tmp_path, capsys)
-    assert [name for name, _ in figures] == ["sens_1mhz"] * 6 + ["peak"] * 2
+    assert [name for name, _ in figures] == ["sens_1mhz"] * 6 + ["peak", "hump"] * 2
 
     # 1 MHz: the rise alone, as the hump has died away
     hump = 20e-9 * math.exp(-4.0)
     expected = [100 * ((k + 1) * 6e-9 + hump) / final for k, final in enumerate(FINALS)]
     np.testing.assert_allclose([value for _, value in figures[:6]], expected, rtol=1e-5)
 
-    # the hump sets each peak, above the 1 MHz figure
-    band = (freq >= 100) & (freq <= 1e6)
-    for (_, value), k in zip(figures[6:], (0, 4)):
-        curve = (k + 1) * 1e-9 * np.log10(freq) + 20e-9 * np.exp(-np.log10(freq / 1e4) ** 2)
-        assert value == pytest.approx(100 * curve[band].max() / FINALS[k], rel=1e-5)
-    assert figures[6][1] > figures[0][1] and figures[7][1] > figures[4][1]
+    # the hump sets each peak, above the 1 MHz figure, and the hump band
+    # of 1 to 300 kHz holds the same maximum
+    for (low, high), start in (((100, 1e6), 6), ((1e3, 300e3), 7)):
+        band = (freq >= low) & (freq <= high)
+        for (_, value), k in zip(figures[start::2], (0, 4)):
+            curve = (k + 1) * 1e-9 * np.log10(freq) + 20e-9 * np.exp(-np.log10(freq / 1e4) ** 2)
+            assert value == pytest.approx(100 * curve[band].max() / FINALS[k], rel=1e-5)
+    assert figures[6][1] > figures[0][1] and figures[8][1] > figures[4][1]
 
 
 def test_supply_ac_sweep_short_of_the_band(tmp_path, capsys):
@@ -361,6 +367,85 @@ def test_startup_trimmed_stuck_output(tmp_path, capsys, monkeypatch):
 
 
 # -----------------------------------------------------------------------------
+# code_settle
+# -----------------------------------------------------------------------------
+
+def _code_settle(folder, code, taus=TAUS, finals=FINALS, before=3, after=None, load=True,
+                 ringing=(0.0,) * 6):
+    # settled at code 3, the code loaded at 300 us, then 200 us at the new code
+    after = code if after is None else after
+    vdd = 1.8
+    at = 300e-6
+    time = np.linspace(0.0, 500e-6, 20001)
+    vectors = {"time": time, "vdd": np.full_like(time, vdd),
+               "load": np.where(load & (time >= at) & (time < at + 1e-6), vdd, 0.0)}
+    for k in range(7):
+        low = np.where(time < at + 0.5e-6, k < before, k < after)
+        vectors[f"tn{k}"] = np.where(low, 0.0, vdd)
+    scale = (11 + after) / 14
+    for output, final, tau, ring in zip(OUTPUTS, finals, taus, ringing):
+        step = (scale - 1.0) * (1.0 - np.exp(-np.maximum(time - at, 0.0) / tau))
+        wobble = ring * np.sin(2 * np.pi * (time - at) / 10e-6) * (time > at)
+        vectors[output] = final * (1.0 + step + wobble)
+    write_raw(folder / "code_settle.raw", vectors)
+
+
+@pytest.mark.parametrize("code", [0, 7])
+def test_code_settle(tmp_path, capsys, monkeypatch, code):
+    monkeypatch.setenv("SIGNOFF_CODE", str(code))
+    _code_settle(tmp_path, code)
+    figures = _run("code_settle", tmp_path, capsys)
+
+    # the step of 3/14 or 4/14 of the old value decays into 1 % of the new one
+    scale = (11 + code) / 14
+    expected = TAUS * np.log(abs(scale - 1.0) / (0.01 * scale)) * 1e6
+    np.testing.assert_allclose(_values(figures, "settle_us"), expected, rtol=0, atol=0.03)
+
+
+def test_code_settle_output_order(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CODE", "7")
+    forward, backward = tmp_path / "forward", tmp_path / "backward"
+    forward.mkdir()
+    backward.mkdir()
+    _code_settle(forward, 7)
+    _code_settle(backward, 7, TAUS[::-1], FINALS[::-1])
+    one = _values(_run("code_settle", forward, capsys), "settle_us")
+    other = _values(_run("code_settle", backward, capsys), "settle_us")
+    assert max(one) == pytest.approx(max(other), rel=1e-6)
+    assert one == pytest.approx(other[::-1], rel=1e-6)
+
+
+CODE_SETTLE_FAILURES = {
+    "lines not at the reset code": ({"before": 4}, "before the load, not 3"),
+    "code not loaded": ({"after": 3}, "after the load, not 7"),
+    "no load pulse": ({"load": False}, "load never rises"),
+}
+
+
+@pytest.mark.parametrize("case", CODE_SETTLE_FAILURES)
+def test_code_settle_refuses(tmp_path, capsys, monkeypatch, case):
+    monkeypatch.setenv("SIGNOFF_CODE", "7")
+    change, message = CODE_SETTLE_FAILURES[case]
+    _code_settle(tmp_path, 7, **change)
+    post_fails("code_settle", tmp_path, capsys, message)
+
+
+def test_code_settle_garbled(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CODE", "0")
+    _code_settle(tmp_path, 0)
+    text = (tmp_path / "code_settle.raw").read_text().splitlines()
+    text[-5] = "\tnan"
+    (tmp_path / "code_settle.raw").write_text("\n".join(text) + "\n")
+    post_fails("code_settle", tmp_path, capsys, "NaN")
+
+
+def test_code_settle_never_settles(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CODE", "0")
+    _code_settle(tmp_path, 0, ringing=(0.0, 0.0, 0.0, 0.0, 0.05, 0.0))
+    assert _values(_run("code_settle", tmp_path, capsys), "settle_us")[4] == NOT_FOUND
+
+
+# -----------------------------------------------------------------------------
 # restart
 # -----------------------------------------------------------------------------
 
@@ -388,6 +473,26 @@ def test_restart(tmp_path, capsys):
     # timed from the supply's return through 1.62 V, 0.9 of the way up the ramp
     expected = np.concatenate((TAUS, 2 * TAUS)) * math.log(20) * 1e6
     np.testing.assert_allclose(_values(figures, "settle_us"), expected, rtol=5e-3)
+
+
+def test_restart_overshoot(tmp_path, capsys):
+    # the second power-up overshoots by a third and decays with tau
+    _restart_file(tmp_path / "restart_slow.raw", 1e-3, TAUS)
+    _restart_file(tmp_path / "restart_fast.raw", 10e-6, TAUS)
+    raw = tmp_path / "restart_fast.raw"
+    from measure.raw import read_raw
+    record = read_raw(raw)
+    time = record.scale
+    vectors = {"time": time, "vstim": record["vstim"]}
+    restart_at = 2.151e-3 + 0.9 * 10e-6
+    for output, final, tau in zip(OUTPUTS, FINALS, TAUS):
+        kick = 1.0 + (1.0 / 3.0) * np.exp(-np.maximum(time - restart_at, 0.0) / tau)
+        vectors[output] = np.where(time < restart_at, record[output], final * kick)
+    write_raw(raw, vectors)
+    ratios = _values(_run("restart", tmp_path, capsys), "peak_ratio")
+    np.testing.assert_allclose(ratios[:6], 1.0, rtol=1e-4)
+    np.testing.assert_allclose(ratios[6:], 4.0 / 3.0, rtol=1e-2)
+    assert min(ratios[6:]) > 1.3
 
 
 def test_restart_without_outage(tmp_path, capsys):
