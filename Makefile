@@ -19,6 +19,16 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .DEFAULT_GOAL := all
 
+# A bench run may miss only the rows that stand in signoff/pending: any other
+# missed row fails the recipe. A run that crashed leaves no row and no raw
+# file, which the step that reads its results then fails on.
+define only_pending
+for row in $$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' $(1)); do \
+    grep -Eq "^(spuribias:spec:)?$$row " signoff/pending \
+        || { cat $(1); echo "$(1): $$row missed and not in signoff/pending"; exit 1; }; \
+done
+endef
+
 .PHONY: all venv test pytest signoff model layout layout-plots headroom budget crossings mismatch-corners trim-leakage \
         trimmed-drift trim-reset-current supply-capacitance output-capacitance laws-corners plots clean \
         temperature-range node-charge pg-hump \
@@ -36,11 +46,12 @@ venv: $(VENV)/installed
 all: layout model venv
 	@echo "signoff sim powerup at tt, 1.8 V, and model at tt, 27 C (logs in build/)"
 	@$(SIGNOFF) sim signoff/spuribias.toml powerup --corner tt --at vdd=1.8 \
-	    > build/powerup_tt.log 2>&1 || { cat build/powerup_tt.log; exit 1; }
+	    > build/powerup_tt.log 2>&1; $(call only_pending,build/powerup_tt.log)
 	@$(SIGNOFF) sim signoff/spuribias.toml model --corner tt --at temp=27 \
 	    > build/model_tt.log 2>&1 || { cat build/model_tt.log; exit 1; }
 	@tail -n 1 build/powerup_tt.log
 	@tail -n 1 build/model_tt.log
+	@grep '^row .*missed' build/powerup_tt.log | sed 's/$$/ (in signoff\/pending)/' || true
 	@echo
 	@$(PYTHON) -m measure.summary $(RUNS)/tt_vdd_1.8 \
 	    build/signoff/spuribias.sim.model/spec/model/tt_temp_27.0
@@ -168,15 +179,15 @@ crossings: venv
 	done
 
 # 30 mismatch samples of the power-up at both extreme corners; a sample that
-# does not start or settle is recorded and fails the target. The bench's own
-# rows include the overshoot rows of signoff/pending, so their verdict is
-# recorded and the samples' check decides.
+# does not start or settle is recorded and fails the target, and so does a
+# missed row that is not in signoff/pending
 mismatch-corners: venv
 	mkdir -p runs build/mismatch
 	echo "# make mismatch-corners: powerup, 30 samples a corner; each run names its netlists" > runs/mismatch_corners.txt
 	@status=0; for corner in ss_cold ff_hot; do \
 	    $(SIGNOFF) sim signoff/spuribias.toml powerup --corner $$corner --samples 30 -j 4 \
-	        --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 || true; \
+	        --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1; \
+	    ( $(call only_pending,build/mismatch/$$corner.log) ) || status=1; \
 	    grep '^row .*missed' build/mismatch/$$corner.log | tee -a runs/mismatch_corners.txt || true; \
 	    tail -n 1 build/mismatch/$$corner.log | tee -a runs/mismatch_corners.txt; \
 	    $(PYTHON) -m measure.samples build/mismatch/$$corner/spec/powerup $$corner \
@@ -329,15 +340,17 @@ trimmed-drift: venv
 
 # ---- datasheet plots --------------------------------------------------------
 # tt runs at 1.8 V, the drift at each supply and the laws at each temperature
-# The benches' rows include rows of signoff/pending (the overshoot and
-# supply_peak), so a missed row does not stop the plots, while doc/plots.py
-# fails on any run without its raw files.
 plots: venv
 	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir matplotlib
-	-$(SIGNOFF) sim signoff/spuribias.toml powerup --corner tt --at vdd=1.8 -j 1 --out build/plots/powerup
-	-$(SIGNOFF) sim signoff/spuribias.toml drift --corner tt -j 1 --out build/plots/drift
-	-$(SIGNOFF) sim signoff/spuribias.toml supply_ac --corner tt,ss_cold,ff_hot --at vdd=1.62 -j 3 --out build/plots/supply_ac
-	-$(SIGNOFF) sim signoff/spuribias.toml laws --corner tt --at temp=0,27,70 -j 1 --out build/plots/laws
+	mkdir -p build/plots
+	$(SIGNOFF) sim signoff/spuribias.toml powerup --corner tt --at vdd=1.8 -j 1 \
+	    --out build/plots/powerup > build/plots/powerup.log 2>&1; $(call only_pending,build/plots/powerup.log)
+	$(SIGNOFF) sim signoff/spuribias.toml drift --corner tt -j 1 \
+	    --out build/plots/drift > build/plots/drift.log 2>&1; $(call only_pending,build/plots/drift.log)
+	$(SIGNOFF) sim signoff/spuribias.toml supply_ac --corner tt,ss_cold,ff_hot --at vdd=1.62 -j 3 \
+	    --out build/plots/supply_ac > build/plots/supply_ac.log 2>&1; $(call only_pending,build/plots/supply_ac.log)
+	$(SIGNOFF) sim signoff/spuribias.toml laws --corner tt --at temp=0,27,70 -j 1 \
+	    --out build/plots/laws > build/plots/laws.log 2>&1; $(call only_pending,build/plots/laws.log)
 	$(PYTHON) doc/plots.py build/plots doc
 
 clean:

@@ -14,7 +14,8 @@
 
 * ---- timing ------------------------------------------------------------------
 * rst_n is held low until VDD reaches 1.62 V, and the code is loaded tcode
-* later, the latest load time that the datasheet gives.
+* later: 40 us, the latest load time that the datasheet gives, or, for a code
+* change, 260 us, once the outputs have settled at the reset code.
 .param tramp=10u
 .param t162={tramp*1.62/vdd}
 .param tcode=40u

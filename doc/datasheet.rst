@@ -452,7 +452,8 @@ over 1 ms and over 10 us.
 The rows are missed. The injector pulls ``pg`` almost to VSS while ``pc``
 holds the core's cascodes off, so XPL runs at full gate drive until the
 loop takes over. The 9 pF filter of the previous revision held the peak to
-1.33, but cost the start-up and code-change margins (design note 10.2).
+about 1.33 (bench ``powerup``, ff_hot, 1.98 V, whole extracted IP), but
+cost the start-up and code-change margins (design note 10.2).
 
 Each node that must charge at power-up has a budget of 25 us at ss_cold,
 counted from the moment the supply reaches 1.62 V. The capacitance of each
@@ -1571,7 +1572,8 @@ which keeps 44 mV at ss_cold (section 6). No smaller cascode has been run
 against the rows. The stretch row therefore stays missed at 30.1 %/V
 (ss_cold, 1.62 V, whole extracted IP), bound by the load's own pin on the
 sinks. With the 9 pF filter on ``nb`` of the previous revision the worst
-figure was 29.0 %/V, at ff_hot and 1.62 V. The filter moves the 1 MHz
+figure was 29.0 %/V, at ff_hot and 1.62 V (bench ``supply_ac``, whole
+extracted IP). The filter moves the 1 MHz
 figure only a little, through the ripple that ``nb`` still passes at
 1 MHz, which partly cancels the output node's own (design note 10.4).
 
@@ -1664,7 +1666,8 @@ steeper than the 0.12 %/V per fF of the 9 pF filter, because the 3.6 pF
 filter on ``nb`` passes more of the ripple that ``pg`` takes in.
 
 With the 230 fF of the previous revision the hump peaked at 32.8 %/V
-behind a 9 pF filter, and with 0.8 pF at 49.2 %/V (design note 9.3).
+behind a 9 pF filter, and with 0.8 pF at 49.2 %/V (bench ``supply_ac``,
+ss_cold, 1.62 V, design note 9.3).
 
 8. Drift
 ========

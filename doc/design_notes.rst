@@ -568,32 +568,70 @@ much. XPB in the cascode bias is built the same way.
 10.2 Start-up overshoot
 -----------------------
 
-With the 9 pF filter the outputs peaked at 1.33 times their final value.
+With the 9 pF filter the outputs peaked at 1.33 times their final value
+(``powerup``, ff_hot, 1.98 V, whole extracted IP, before this change).
 The start-up's injector pulls ``pg`` almost to VSS while ``pc``, filtered to
 VDD, keeps the core's cascodes off, so XPL and every device on ``pg`` run
 at full gate drive until the loop takes over, and only the filter on ``nb``
-holds the outputs back. Three changes were tried on the schematic
-(``powerup``, ``startup_trimmed`` and ``code_settle``, ``signoff sim
---schematic``), each against the own rows ``overshoot_powerup`` (1.5 times
-the final value), ``startup_margin`` (70 us) and ``code_settle`` (30 us).
+holds the outputs back. Three changes were tried on one-off copies of the
+outputs schematic (``signoff sim --schematic``), each against the own rows
+``overshoot_powerup`` (1.5 times the final value), ``startup_margin``
+(70 us) and ``code_settle`` (30 us). The next table gives the peak over the
+final value after the 10 us ramp (``powerup``, 1.98 V), the start-up
+(``powerup``, ss_cold, 1.62 V) and the worst settling after a load from
+code 3 to code 0 (``code_settle``, ss_cold and ff_hot).
 
-1. The filter on ``nb`` at 1.8, 3.6, 5.4 and 9 pF. The peak ratio was 8.9,
-   3.4 (tt, 1.98 V), 2.6 and 1.26. At 9 pF the start-up took 91 us at
-   ss_cold and a code change settled in about 41 us. On the whole
-   extracted IP, 9 pF (the circuit of the fault ``nb_filter_large``)
-   gives a peak of 1.24 at ff_hot and 1.98 V (``powerup``), but 96.6 us
-   of start-up and 46.6 us of code settling at ss_cold (the fault's runs
-   of ``startup_margin`` and ``code_settle``).
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 18 20
+
+   * - Filters
+     - Peak, tt
+     - Peak, ff_hot
+     - Start-up, ss_cold
+     - Code settling
+   * - 1. ``nb`` 1.8 pF
+     - 7.51
+     - 9.07
+     - 54.2 us
+     - 18.1 us
+   * - 1. ``nb`` 3.6 pF, kept
+     - 3.34
+     - 4.47
+     - 56.8 us
+     - 23.7 us
+   * - 1. ``nb`` 5.4 pF
+     - 1.85
+     - 2.57
+     - 50.5 us
+     - 30.2 us
+   * - 1. ``nb`` 9 pF
+     - 1.03
+     - 1.24
+     - 91.7 us
+     - 44.5 us
+   * - 2. ``nb`` 1.8 pF, ``pc`` filter to VSS
+     - 7.45
+     - 8.99
+     - 51.8 us
+     - 18.1 us
+
+1. The filter on ``nb`` alone. Only 9 pF meets 1.5, and it misses both
+   ``startup_margin`` and ``code_settle``. 5.4 pF already misses
+   ``code_settle``.
 2. The ``pc`` filter referred to VSS in place of VDD, so that ``pc`` falls
-   with ``pg`` at power-up. The peak ratio stayed at 8.8 with 1.8 pF on
-   ``nb``, and the sensitivity at 1 MHz rose to 36 %/V, because ``pc``
-   then carries the supply ripple to the output cascodes. Reverted.
-3. The filter kept at 3.6 pF, the size that ``code_settle`` and
-   ``startup_margin`` leave room for. On the whole extracted IP the peak
-   is 4.45 times the final value at ff_hot and 1.98 V after the 10 us ramp
-   and 5.66 times at tt and 1.98 V after the 2 ms outage of ``restart``
+   with ``pg`` at power-up. The peak hardly moved, and the sensitivity at
+   1 MHz rose from 23.4 to 36.0 %/V at ss_cold and 1.62 V (``supply_ac``,
+   same copies), because ``pc`` then carries the supply ripple to the
+   output cascodes. Reverted.
+3. The filter kept at 3.6 pF. On the whole extracted IP the peak is 4.45
+   times the final value at ff_hot and 1.98 V after the 10 us ramp and
+   5.66 times at tt and 1.98 V after the 2 ms outage of ``restart``
    (``signoff run signoff/spuribias.toml``). After the 1 ms ramp the
-   outputs stay within 1.032 of their final value.
+   outputs stay within 1.032 of their final value. On the whole extracted
+   IP, 9 pF (the circuit of the fault ``nb_filter_large``) gives 1.24 at
+   ff_hot and 1.98 V, but 96.6 us of start-up and 46.6 us of code settling
+   at ss_cold (the fault's runs).
 
 The rows stand in ``signoff/pending``. Meeting them needs the injector's
 pull on ``pg`` to be limited, or ``pc`` held low until the loop settles,
@@ -661,3 +699,18 @@ it down only as ``nb`` charges through its 3.6 pF. With 0.2 pF in place of
 0.8 pF on ``pb`` it still took 28.2 us (same bench), and the sources would
 lose the filter. The budget of ``pb`` stands in ``signoff/pending``. The
 start-up itself meets ``startup_margin``.
+
+10.6 Recipes stopped by pending rows
+------------------------------------
+
+Once the overshoot rows and ``supply_peak`` were missed, every ``signoff
+sim`` run of ``powerup`` or ``supply_ac`` exited with status 1, and ``make``,
+``make mismatch-corners`` and ``make plots`` stopped although every run had
+finished. Each of these recipes now passes a run whose missed rows all stand
+in ``signoff/pending`` and fails on any other missed row, and a run that
+crashed still fails in the step that reads its results. A key of
+``signoff/pending`` of the form NAME:CHECK must name a check of signoff,
+which refused ``spuribias:node_budget:pb``, so the budget of ``pb`` stands
+under a key of its own. ``signoff sim`` also refuses an ``--out`` folder that
+holds a file it did not write, so ``make pg-hump`` keeps its log beside that
+folder.

@@ -195,7 +195,7 @@ CODE_SETTLE_BAND = 0.01
 
 
 def code_settle(folder):
-    name = "code_settle.raw"
+    name = "startup_trimmed.raw"
     raw = read_raw(folder / name)
     with _reading(name):
         time = raw.scale

@@ -387,7 +387,7 @@ def _code_settle(folder, code, taus=TAUS, finals=FINALS, before=3, after=None, l
         step = (scale - 1.0) * (1.0 - np.exp(-np.maximum(time - at, 0.0) / tau))
         wobble = ring * np.sin(2 * np.pi * (time - at) / 10e-6) * (time > at)
         vectors[output] = final * (1.0 + step + wobble)
-    write_raw(folder / "code_settle.raw", vectors)
+    write_raw(folder / "startup_trimmed.raw", vectors)
 
 
 @pytest.mark.parametrize("code", [0, 7])
@@ -433,9 +433,9 @@ def test_code_settle_refuses(tmp_path, capsys, monkeypatch, case):
 def test_code_settle_garbled(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CODE", "0")
     _code_settle(tmp_path, 0)
-    text = (tmp_path / "code_settle.raw").read_text().splitlines()
+    text = (tmp_path / "startup_trimmed.raw").read_text().splitlines()
     text[-5] = "\tnan"
-    (tmp_path / "code_settle.raw").write_text("\n".join(text) + "\n")
+    (tmp_path / "startup_trimmed.raw").write_text("\n".join(text) + "\n")
     post_fails("code_settle", tmp_path, capsys, "NaN")
 
 

@@ -178,9 +178,11 @@ bounds it is given in datasheet section 7. The own row `restart_time` drops the 
 to 0 V for 2 ms and brings it back over 1 ms and over 10 us, timed like
 `startup_time`. The own row `supply_peak` bounds the largest sensitivity
 of `isnk0` and `isrc0` between 100 Hz and 1 MHz. The loop passes a hump of
-supply ripple there, which `pg`'s capacitance to VSS sets, and with that
-capacitance cut to 43 fF and 3.6 pF on `nb` the hump stays at 21.4 %/V,
-under the 1 MHz figure at every corner (datasheet section 7.2,
+supply ripple there, which `pg`'s capacitance to VSS sets. With that
+capacitance cut to 43 fF (`make output-capacitance` and `make
+node-charge`) and 3.6 pF on `nb`, the hump stays at 21.4 %/V (bench
+`supply_ac`, ss_cold, 1.62 V, whole extracted IP), under the 1 MHz figure
+at every corner (datasheet section 7.2,
 `doc/design_notes.rst` notes 9.3 and 10.4). The rows of the margin at
 lower power bound the power, the start-up, the overshoot and the settling
 after a code change (datasheet section 2.1). `supply_peak` at 25 %/V, the
