@@ -356,7 +356,7 @@ with its injector tied off leaves the outputs at 0.0016 nA and fails
 register reset to code 4 fails ``trim_reset`` and ``trim_logic``. The
 filter on ``nb`` grown to 9 pF lets the outputs settle only after
 96.6 us at ss_cold and 1.62 V, which fails ``startup_margin``, and after
-a code change only after 46.6 us, which fails ``code_settle``. P4 and P5
+a code change only after 46.5 us, which fails ``code_settle``. P4 and P5
 with their second unit shorted, in the schematic and the layout, carry
 half of P1's current each and raise the power to 1.25 uW at tt, which
 fails ``power_target`` (design note 10.1). The top

@@ -630,7 +630,7 @@ code 3 to code 0 (``code_settle``, ss_cold and ff_hot).
    (``signoff run signoff/spuribias.toml``). After the 1 ms ramp the
    outputs stay within 1.032 of their final value. On the whole extracted
    IP, 9 pF (the circuit of the fault ``nb_filter_large``) gives 1.24 at
-   ff_hot and 1.98 V, but 96.6 us of start-up and 46.6 us of code settling
+   ff_hot and 1.98 V, but 96.6 us of start-up and 46.5 us of code settling
    at ss_cold (the fault's runs).
 
 The rows stand in ``signoff/pending``. Meeting them needs the injector's

@@ -524,7 +524,7 @@ top level. Two of the items that they ask for are missed and stand in
        code 0 and to code 7, through the logic, by 30 us.
      - ``code_settle`` at every corner (worst 25.1 us at ff_hot, code 0);
        the fault that grows the filter to 9 pF in the schematic and the
-       layout (46.6 us at ss_cold)
+       layout (46.5 us at ss_cold)
    * - 34
      - NC1's lift of N1's drain matches VS only in weak inversion, and a
        drain difference moves the loop through the pair's DIBL, which the

@@ -208,7 +208,7 @@ and fails `iout_typical`, N1 with 14 units in place of 16, in both views,
 moves the circuit 16.8 to 23.3 % from the model and fails
 `model_agreement`, the trim register reset to code 4 fails
 `trim_reset` and `trim_logic` (section 2), the filter on `nb` grown to
-9 pF fails `startup_margin` at 96.6 us and `code_settle` at 46.6 us, both
+9 pF fails `startup_margin` at 96.6 us and `code_settle` at 46.5 us, both
 at ss_cold, and P4 and P5 with their second unit shorted raise the power
 to 1.25 uW at tt and fail `power_target` (`signoff run
 signoff/spuribias.toml`, faults, whole extracted IP). The top plates of
@@ -341,7 +341,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
 `SIGNOFF OPEN`, with the rows of `signoff/pending`, and every other
 configuration in `signoff/` ends in `SIGNOFF PASS`. On an eight-core machine
 whose Debian packages were already installed, `.ci/run` in a clean clone,
-with its virtual environment built afresh, took 1364 s.
+with its virtual environment built afresh, took 1364 s with the machine to
+itself, and 2004 s on the last commit while other simulations shared its
+cores.
 
 ## 6. Tools
 
