@@ -31,7 +31,7 @@ endef
 
 .PHONY: all venv test pytest signoff model layout layout-plots headroom budget crossings mismatch-corners trim-leakage \
         trimmed-drift trim-reset-current supply-capacitance output-capacitance laws-corners plots clean \
-        temperature-range node-charge pg-hump \
+        temperature-range node-charge pg-hump brownout \
         logic flow
 
 $(VENV)/installed:
@@ -290,17 +290,55 @@ temperature-range: venv
 	cat runs/temperature_range.txt
 
 # the loop's supply hump at ss_cold and 1.62 V on the whole extracted IP, with
-# pg's capacitance to VSS as drawn, halved (43 fF extracted: 24.7 fF of wiring
-# and 18.4 fF of junctions), and with 30 and 230 fF added
+# pg's capacitance to VSS as drawn, halved (41.4 fF extracted: 23.0 fF of
+# wiring and 18.4 fF of junctions), and with 30 and 230 fF added
 pg-hump: venv layout
 	mkdir -p runs build/pg_hump
 	$(SIGNOFF) sim runs/records.toml pg_hump --corner ss_cold --at vdd=1.62 \
-	    --at cadd=-21.5e-15,0,30e-15,230e-15 -j 4 --out build/pg_hump/runs > build/pg_hump/run.log
+	    --at cadd=-20.7e-15,0,30e-15,230e-15 -j 4 --out build/pg_hump/runs > build/pg_hump/run.log
 	{ echo "# make pg-hump: bench pg_hump at ss_cold, 1.62 V, whole extracted IP; cadd is added from pg to VSS"; \
 	  echo "# hump: isnk0 and isrc0 over 1 to 300 kHz; peak: over 100 Hz to 1 MHz; %/V of the DC output"; \
 	  cat build/pg_hump/run.log; } > runs/pg_hump.txt
 	@test "$$(grep -c 'hump=' runs/pg_hump.txt)" -eq 4 || { echo "runs/pg_hump.txt: expected 4 runs"; exit 1; }
 	cat runs/pg_hump.txt
+
+# short outages and dips with a 1 ms and a 10 us ramp back at every corner and
+# both supply ends, a finer set of dips, and the dips nearest the latch's
+# threshold again with the 10 us ramp's step at 0.1 us, on the whole
+# extracted IP. A case over 100 us is recorded, and a run without its
+# figures fails the target once all is recorded.
+BROWNOUT_SETS := matrix:vlow=0,0.3,0.5,0.7,0.9,1.0:toff=20u,200u,2m \
+                 fine:vlow=0.8,0.9,0.95,1.0,1.05,1.1:toff=50u,200u,2m
+
+brownout: venv layout
+	mkdir -p runs build/brownout
+	echo "# make brownout: bench brownout, whole extracted IP; worst settle_us and peak_ratio of the six outputs, 1 ms and 10 us ramp back" > runs/brownout.txt
+	@status=0; for set in $(BROWNOUT_SETS); do \
+	    name=$${set%%:*}; rest=$${set#*:}; vlow=$${rest%%:*}; toff=$${rest#*:}; \
+	    for corner in tt ss_cold ff_hot; do \
+	        $(SIGNOFF) sim signoff/spuribias.toml brownout --corner $$corner --at vdd=1.62,1.98 \
+	            --at $$vlow --at $$toff -j 8 --out build/brownout/$${name}_$$corner \
+	            > build/brownout/$${name}_$$corner.log 2>&1; \
+	    done; \
+	done; \
+	for corner in ss_cold tt; do \
+	    $(SIGNOFF) sim signoff/spuribias.toml brownout --corner $$corner --at vdd=1.62 \
+	        --at vlow=0.9,0.95,1.0 --at toff=2m --at tfast=0.5u,0.1u -j 6 \
+	        --out build/brownout/step_$$corner > build/brownout/step_$$corner.log 2>&1; \
+	done; \
+	printf "%-44s%10s%10s%10s\n" "run" "slow_us" "fast_us" "peak" >> runs/brownout.txt; \
+	for run in build/brownout/*/spec/brownout/*; do \
+	    label="$$(basename $$(dirname $$(dirname $$(dirname $$run))))/$$(basename $$run)"; \
+	    test -s $$run/post.log || { printf "%-44s  no figures\n" "$$label" >> runs/brownout.txt; status=1; continue; }; \
+	    awk -v run="$$label" \
+	        '$$1 == "settle_us" { n++; if (n <= 6) { if ($$3 > slow) slow = $$3 } else if ($$3 > fast) fast = $$3 } \
+	         $$1 == "peak_ratio" && $$3 > peak { peak = $$3 } \
+	         END { if (n != 12) { printf "%-44s  no figures\n", run; exit 1 } \
+	               printf "%-44s%10.1f%10.1f%10.2f%s\n", run, slow, fast, peak, \
+	                   (slow > 100 || fast > 100) ? "  over 100 us" : "" }' \
+	        $$run/post.log >> runs/brownout.txt || status=1; \
+	done; \
+	cat runs/brownout.txt; exit $$status
 
 # capacitance, level and charge time of each bias node at ss_cold and tt, on
 # the schematic, whose nodes the ac probes reach by name

@@ -1,4 +1,4 @@
-* spuribias start-up alone, kick into pg and release on n3g
+* spuribias start-up alone, kick into pg and release on n3g and pc
 * =============================================================================
 * startup_alone.sp    injector current and idle current of the start-up
 * =============================================================================
@@ -26,8 +26,20 @@ XN3f n3_5 n3g n3_6 0 sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 p
 XN3g n3_6 n3g n3_7 0 sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XN3h n3_7 n3g 0    0 sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* ---- pc from a copy of the cascode bias's PMOS stack ------------------------
+* no current until 100 us, then 25 nA, as the NMOS leg of the cascode bias
+* pulls once the loop runs
+Ipc  pc 0 pwl(0 0 100u 0 110u 25n)
+Rpc  pc 0 1g
+XPSa pc_1 pc VDD  VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XPSb pc_2 pc pc_1 VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XPSc pc_3 pc pc_2 VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XPSd pc_4 pc pc_3 VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XPSe pc_5 pc pc_4 VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XPSf pc   pc pc_5 VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+
 * ---- device ------------------------------------------------------------------
-Xdut    su_vdd 0 pg n3g spuribias_startup
+Xdut    su_vdd 0 pg n3g pc spuribias_startup
 Vsu_vdd VDD su_vdd 0
 
 .control

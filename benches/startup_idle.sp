@@ -16,13 +16,14 @@ Rfeed vstim VDD 1
 Xdut  VDD 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 0 0 0 VDD VDD VDD VDD spuribias
 Xload VDD 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 spuribias_loads
 
-* ---- copy of the start-up on the IP's own n3g and pg -------------------------
+* ---- copy of the start-up on the IP's own n3g, pc and pg ---------------------
 * The start-up shares VDD and pg with the loop inside the IP, so its currents
-* are read on a second start-up that sees the same supply, n3g and pg through
-* 0 V sources.
+* are read on a second start-up that sees the same supply, n3g, pc and pg
+* through 0 V sources.
 Epg     copy_pg  0 xdut.pg  0 1
 En3g    copy_n3g 0 xdut.n3g 0 1
-Xcopy   su_vdd 0 su_pg copy_n3g spuribias_startup
+Epc     copy_pc  0 xdut.pc  0 1
+Xcopy   su_vdd 0 su_pg copy_n3g copy_pc spuribias_startup
 Vsu_vdd VDD     su_vdd 0
 Vsu_pg  copy_pg su_pg  0
 

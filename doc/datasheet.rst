@@ -51,9 +51,11 @@ the four drawn blocks (section 10). The blocks are listed in the table below.
        and P5 each two W = 1.25, L = 20 um units in series, all with
        cascodes on ``pc``.
    * - ``spuribias_startup``
-     - VDD VSS pg n3g
+     - VDD VSS pg n3g pc
      - A latch that drives an injector on ``pg`` until two N3 units on
-       ``n3g`` release it, and then turns its own pull-up off.
+       ``n3g`` release it, and then turns its own pull-up off. It stays
+       released only while the cascode bias on ``pc`` runs, so a short
+       outage or a dip of the supply re-arms it.
    * - ``spuribias_cascode``
      - VDD VSS pg pc nc
      - The gate voltages of the NMOS and PMOS output cascodes, from two
@@ -118,7 +120,7 @@ missed (section 7).
      - Bench
    * - iout_typical
      - 70 to 140 nA
-     - 101.7 nA
+     - 101.65 nA
      - tt
      - ``powerup``
    * - iout
@@ -128,12 +130,12 @@ missed (section 7).
      - ``powerup``
    * - startup_time
      - at most 100 us
-     - 64.7 us
+     - 64.6 us
      - ff_hot, 1.62 V
      - ``powerup``
    * - stability
      - at most 50 us
-     - 19.1 us
+     - 19.0 us
      - ss_cold
      - ``step``
    * - line_regulation
@@ -143,12 +145,12 @@ missed (section 7).
      - ``line``
    * - supply_sensitivity
      - at most 40 %/V
-     - 30.1 %/V
+     - 30.3 %/V
      - ss_cold, 1.62 V
      - ``supply_ac``
    * - supply_sensitivity_stretch
      - at most 10 %/V
-     - 30.1 %/V, missed
+     - 30.3 %/V, missed
      - ss_cold, 1.62 V
      - ``supply_ac``
    * - drift
@@ -163,12 +165,12 @@ missed (section 7).
      - ``drift``
    * - mismatch_sink
      - sigma/mean at most 0.08
-     - 0.046
+     - 0.059
      - tt, 30 samples
      - ``mismatch``
    * - mismatch_source
      - sigma/mean at most 0.08
-     - 0.044
+     - 0.058
      - tt, 30 samples
      - ``mismatch``
    * - power
@@ -198,22 +200,42 @@ missed (section 7).
      - ``inversion``
    * - startup_idle (own row)
      - at most 1 nA
-     - 0.011 nA
-     - ss_cold, 1.98 V
+     - 0.28 nA
+     - ff_hot, 1.98 V
      - ``startup_idle``
    * - restart_time (own row)
      - at most 100 us
-     - 63.9 us
+     - 63.7 us
      - ff_hot, 1.62 V
      - ``restart``
+   * - restart_outage (own row)
+     - at most 100 us after a 20 us outage
+     - 61.4 us
+     - ff_hot, 1.62 V
+     - ``brownout``
+   * - restart_dip (own row)
+     - at most 100 us after a 2 ms dip to 0.5 V
+     - 60.5 us
+     - ff_hot, 1.62 V
+     - ``brownout``
+   * - restart_dip_shallow (own row)
+     - at most 100 us after a 20 us dip to 0.9 V
+     - 78.6 us
+     - ss_cold, 1.62 V
+     - ``brownout``
+   * - restart_dip_edge (own row)
+     - at most 100 us after a 2 ms dip to 1.0 V
+     - 82.2 us
+     - ss_cold, 1.62 V
+     - ``brownout``
    * - supply_peak (own row)
      - at most 25 %/V
-     - 30.1 %/V, missed
+     - 30.3 %/V, missed
      - ss_cold, 1.62 V
      - ``supply_ac``
    * - startup_trimmed (own row)
      - at most 100 us
-     - 68.0 us
+     - 67.9 us
      - ff_hot, 1.62 V, code 0
      - ``startup_trimmed``
    * - power_target (own row)
@@ -223,27 +245,27 @@ missed (section 7).
      - ``power``
    * - startup_margin (own row)
      - at most 70 us
-     - 64.7 us
+     - 64.6 us
      - ff_hot, 1.62 V
      - ``powerup``
    * - startup_margin_restart (own row)
      - at most 70 us
-     - 63.9 us
+     - 63.7 us
      - ff_hot, 1.62 V
      - ``restart``
    * - startup_margin_trimmed (own row)
      - at most 70 us
-     - 68.0 us
+     - 67.9 us
      - ff_hot, 1.62 V, code 0
      - ``startup_trimmed``
    * - overshoot_powerup (own row)
      - peak at most 1.5 times final
-     - 4.45, missed
+     - 4.22, missed
      - ff_hot, 1.98 V
      - ``powerup``
    * - overshoot_restart (own row)
      - peak at most 1.5 times final
-     - 5.66, missed
+     - 5.44, missed
      - tt, 1.98 V
      - ``restart``
    * - code_settle (own row)
@@ -268,8 +290,8 @@ missed (section 7).
      - ``trim``
    * - trim_reset (own row)
      - at most 1 %
-     - 0.0000006 %
-     - ss_cold
+     - 0.0000027 %
+     - tt
      - ``trim``
    * - trim_logic (own row)
      - 0 failures
@@ -288,13 +310,13 @@ missed (section 7).
      - ``model``
    * - trimmed_error (own row)
      - at most 4.5 %
-     - 3.78 %
+     - 3.99 %
      - ss, 27 C, 30 samples
      - ``trimmed``
    * - trimmed_output_error (own row)
      - at most 10 %
-     - 6.45 %
-     - tt, 27 C, 30 samples
+     - 6.07 %
+     - ff_hot, 27 C, 30 samples
      - ``trimmed``
    * - flow_setup_slack_slow (own row)
      - at least 0 ns
@@ -334,12 +356,12 @@ missed (section 7).
 
 Every row is judged on the whole extracted IP. ``startup_idle`` reads the
 start-up's currents on a second, drawn start-up beside the IP, which sees
-the IP's own supply, ``n3g`` and ``pg``, because inside the IP the start-up
-shares them with the loop. Every row of the specification is judged at the reset code
+the IP's own supply, ``n3g``, ``pc`` and ``pg``, because inside the IP the
+start-up shares them with the loop. Every row of the specification is judged at the reset code
 3 of the trim. The own rows hold what the specification leaves to the
 design: the overdrive of the PMOS output mirror, the current that the
 start-up draws once the loop runs, the restart after a 2 ms outage of
-the supply, the largest supply sensitivity over 100 Hz to 1 MHz
+the supply and after short outages and dips (section 2.1), the largest supply sensitivity over 100 Hz to 1 MHz
 (section 7.2), the start-up of a part trimmed to code 0 or 7
 (section 2.5), and the trim (sections 2.2 to 2.5). The rows of the
 margin at lower power bound the power at tt to 1.2 uW, every start-up
@@ -351,16 +373,19 @@ figures, after three recorded attempts each (design notes 10.2 to 10.4).
 
 Every planted fault of the configuration is caught but one. The start-up
 with its injector tied off leaves the outputs at 0.0016 nA and fails
-``iout_typical``, 14 N1 units in place of 16 move the circuit 16.8 to
+``iout_typical``. The start-up's hold with its gate tied to VSS, in the
+schematic and the layout, leaves the latch released after a 2 ms dip to
+0.5 V, the outputs stay near zero at tt and ss_cold, and ``restart_dip``
+fails. 14 N1 units in place of 16 move the circuit 16.8 to
 23.3 % away from the model and fail ``model_agreement``, and the trim
 register reset to code 4 fails ``trim_reset`` and ``trim_logic``. The
 filter on ``nb`` grown to 9 pF lets the outputs settle only after
-96.6 us at ss_cold and 1.62 V, which fails ``startup_margin``, and after
+98.4 us at ss_cold and 1.62 V, which fails ``startup_margin``, and after
 a code change only after 46.5 us, which fails ``code_settle``. P4 and P5
 with their second unit shorted, in the schematic and the layout, carry
 half of P1's current each and raise the power to 1.25 uW at tt, which
 fails ``power_target`` (design note 10.1). The top
-plates of that filter tied to VSS raise the peak to 35.2 %/V at ss_cold
+plates of that filter tied to VSS raise the peak to 34.2 %/V at ss_cold
 and 1.62 V, but ``supply_peak`` already fails without the fault, so the
 fault stands in ``signoff/pending`` with its row. Each fault in a drawn
 block patches its schematic and its layout script, and rebuilds the
@@ -378,7 +403,7 @@ The power-up at tt after the 10 us and the 1 ms ramp is shown below
 (``make plots``, bench ``powerup``, tt, 1.8 V, whole extracted IP). After
 the fast ramp the start-up's kick drives the loop well above its final
 current, and the 3.6 pF filter on ``nb`` rounds part of that overshoot off
-the outputs. The sinks settle within 5 % 56.1 us and the sources 59.2 us
+the outputs. The sinks settle within 5 % 56.1 us and the sources 59.1 us
 after the supply reaches 1.62 V (bench ``powerup`` of ``signoff run
 signoff/spuribias.toml``, tt, 1.8 V). The slow ramp lets the loop follow
 the supply, and the outputs have settled before the supply reaches
@@ -408,46 +433,46 @@ over 1 ms and over 10 us.
      - Restart, 10 us ramp, sink / source
    * - tt
      - 1.62 V
-     - 1.54 / 1.36
+     - 1.47 / 1.32
      - 1.03 / 1.03
-     - 1.56 / 1.37
-     - 2.56 / 2.03
+     - 1.49 / 1.33
+     - 2.43 / 1.94
    * - tt
      - 1.8 V
-     - 2.26 / 1.82
+     - 2.14 / 1.75
      - 1.03 / 1.03
      - not run
      - not run
    * - tt
      - 1.98 V
-     - 3.35 / 2.53
+     - 3.18 / 2.42
      - 1.03 / 1.03
-     - 3.36 / 2.57
-     - 5.66 / 3.99
+     - 3.18 / 2.45
+     - 5.44 / 3.85
    * - ss_cold
      - 1.62 V
-     - 1.26 / 1.17
+     - 1.22 / 1.14
      - 1.03 / 1.03
-     - 1.27 / 1.17
-     - 2.38 / 1.85
+     - 1.22 / 1.14
+     - 2.27 / 1.78
    * - ss_cold
      - 1.98 V
-     - 2.57 / 1.95
+     - 2.44 / 1.87
      - 1.03 / 1.03
-     - 2.59 / 1.97
-     - 5.38 / 3.66
+     - 2.45 / 1.89
+     - 5.12 / 3.50
    * - ff_hot
      - 1.62 V
-     - 2.04 / 1.73
+     - 1.95 / 1.67
      - 1.02 / 1.02
-     - 2.07 / 1.76
-     - 2.59 / 2.12
+     - 1.97 / 1.69
+     - 2.46 / 2.03
    * - ff_hot
      - 1.98 V
-     - 4.45 / 3.33
+     - 4.22 / 3.19
      - 1.03 / 1.03
-     - 4.44 / 3.39
-     - 5.59 / 4.10
+     - 4.22 / 3.25
+     - 5.35 / 3.94
 
 The rows are missed. The injector pulls ``pg`` almost to VSS while ``pc``
 holds the core's cascodes off, so XPL runs at full gate drive until the
@@ -504,23 +529,23 @@ after the ramp's end at which the node comes within 5 % of its swing (same
      - 38.6 us
      - 3.4 us
    * - ``pc``
-     - 0.78 + 0.14 pF
+     - 0.80 + 0.15 pF
      - 1.30 V
      - 25 nA
-     - 48 us
+     - 49 us
      - 15.2 us
    * - ``nb``
      - 5.29 + 0.26 pF
      - 0.78 V
      - 100 nA
      - 43 us
-     - 22.5 us
+     - 23.4 us
    * - ``pb``
      - 1.66 + 0.08 pF
      - 0.92 V
      - 100 nA
      - 16.2 us
-     - 33.0 us
+     - 34.2 us
 
 The budget is judged on the last column. At power-up every leg runs far
 above its final current, because the injector holds ``pg`` low, so
@@ -528,6 +553,63 @@ above its final current, because the injector holds ``pg`` low, so
 current would take, and every node but ``pb`` within its 25 us. ``pb`` is pulled down by the NL leg, whose gate ``nb`` charges
 through its 3.6 pF first. Its budget stands in ``signoff/pending``
 (design note 10.5).
+
+After a short outage or a dip of the supply the loop's nodes are part
+charged and the start-up's latch may have stayed powered. The latch's
+released state is held through a copy of the cascode bias on ``pc``, so it
+lasts only while the loop runs, and the latch re-arms whenever the loop
+has stopped (design note 3.7). Outages at 0 V and dips to 0.3, 0.5, 0.7,
+0.9 and 1.0 V, each for 20 us, 200 us and 2 ms, were run with a ramp back
+over 1 ms and over 10 us (bench ``brownout``, 108 runs, whole extracted
+IP, ``make brownout``, ``runs/brownout.txt``). After every 1 ms ramp the outputs have settled
+before the supply reaches 1.62 V. The worst settling after the 10 us ramp
+is given in the next table, with the case that sets it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 38 38
+
+   * - Corner
+     - VDD
+     - After an outage at 0 V
+     - After a dip
+   * - tt
+     - 1.62 V
+     - 61.0 us (2 ms)
+     - 67.7 us (0.9 V, 20 us)
+   * - tt
+     - 1.98 V
+     - 57.2 us (2 ms)
+     - 56.2 us (0.3 V, 2 ms)
+   * - ss_cold
+     - 1.62 V
+     - 60.3 us (2 ms)
+     - 82.2 us (1.0 V, 2 ms)
+   * - ss_cold
+     - 1.98 V
+     - 55.3 us (2 ms)
+     - 56.5 us (1.0 V, 20 us)
+   * - ff_hot
+     - 1.62 V
+     - 63.7 us (2 ms)
+     - 70.8 us (0.9 V, 2 ms)
+   * - ff_hot
+     - 1.98 V
+     - 61.0 us (2 ms)
+     - 60.0 us (0.3 V, 2 ms)
+
+Through a dip to about 0.95 to 1.0 V at ss_cold and 1.62 V the loop keeps
+a few nanoamperes, the latch is not re-armed, and the loop comes back on
+its own, which is the slowest case. A second sweep of dips to 0.8, 0.9,
+0.95, 1.0, 1.05 and 1.1 V for 50 us, 200 us and 2 ms settles within
+82.5 us (ss_cold, 1.62 V, 50 us at 0.95 V, same record), and within
+13.2 us of 1.62 V after the 1 ms ramp. The own rows
+``restart_outage``, ``restart_dip``, ``restart_dip_shallow`` and
+``restart_dip_edge`` hold a 20 us outage, a 2 ms dip to 0.5 V, a 20 us dip
+to 0.9 V and a 2 ms dip to 1.0 V to 100 us at every corner. A dip makes the
+loop overshoot as a restart does, up to 8.24 times the final value after
+a 20 us dip to 0.3 V at ff_hot and 1.98 V (same record), which stands with
+``overshoot_restart`` in ``signoff/pending``.
 
 2.2 Trim
 --------
@@ -609,17 +691,17 @@ whole extracted IP).
      - 7.17 to 7.28 %
      - 0.784
      - 1.290
-     - 0.0000001 %
+     - 0.0000027 %
    * - ss_cold
      - 7.18 to 7.29 %
      - 0.784
      - 1.290
-     - 0.0000006 %
+     - 0.0000002 %
    * - ff_hot
      - 7.17 to 7.27 %
      - 0.784 to 0.785
      - 1.289 to 1.290
-     - 0.0000002 %
+     - 0.0000003 %
 
 A step of one fourteenth is 7.14 %. Every step is positive, so the trim is
 monotonic. At the reset code ``isnk0`` and ``isrc0`` lie within 0.46 % of
@@ -651,24 +733,24 @@ signoff/spuribias.toml``, whole extracted IP).
      - Every output (10 %)
      - Codes chosen (code: samples)
    * - tt
-     - 3.55 %
-     - 6.45 %
-     - 2: 6, 3: 18, 4: 6
+     - 3.22 %
+     - 4.42 %
+     - 1: 2, 2: 5, 3: 16, 4: 7
    * - ss
-     - 3.78 %
-     - 5.07 %
-     - 1: 6, 2: 21, 3: 3
+     - 3.99 %
+     - 5.47 %
+     - 0: 2, 1: 5, 2: 17, 3: 6
    * - ff
-     - 3.23 %
-     - 5.12 %
-     - 3: 4, 4: 12, 5: 12, 6: 2
+     - 3.45 %
+     - 6.07 %
+     - 2: 2, 3: 3, 4: 13, 5: 8, 6: 4
 
 Half a step is one 28th of a part's code-3 current, 3.6 % at 100 nA and
 4.3 % at 121 nA, so the trimmed ``isnk0`` stays under 4.5 % while the
 code-3 current stays under 126 nA. The other outputs carry their own
-mismatch against ``isnk0``, up to 6.5 %. The ss samples reach code 1,
-one step above the bottom of the range, and the ff samples code 6, one step
-short of the top, so little range is left for a wider spread.
+mismatch against ``isnk0``, up to 6.1 %. Two ss samples take code 0, the
+bottom of the range, and the ff samples reach code 6, one step short of the
+top, so little range is left for a wider spread.
 
 2.4 Drift of a trimmed part
 ---------------------------
@@ -688,30 +770,30 @@ run at 0 and 70 C (``make trimmed-drift``, recorded with every sample in
      - isnk0 at 70 C
      - Every output at 70 C
    * - tt
-     - 6.40 %
-     - 6.96 %
-     - 9.78 %
-     - 12.54 %
+     - 7.30 %
+     - 8.47 %
+     - 9.59 %
+     - 10.21 %
    * - ss
-     - 7.33 %
-     - 8.87 %
-     - 9.01 %
-     - 10.20 %
+     - 7.26 %
+     - 8.62 %
+     - 9.19 %
+     - 10.22 %
    * - ff
-     - 5.61 %
-     - 7.78 %
-     - 8.46 %
-     - 8.85 %
+     - 5.96 %
+     - 9.31 %
+     - 8.50 %
+     - 9.69 %
 
 The trim removes the process and mismatch error at 27 C only. The current
-still rises by 8 to 9 % from 0 to 70 C (section 8), so at 70 C 14 to 23
+still rises by 8 to 9 % from 0 to 70 C (section 8), so at 70 C 11 to 24
 of the 30 samples of each process lie more than 4.5 % above 100 nA, and
-one output of a trimmed part can reach 12.5 %. A system that needs the
+one output of a trimmed part can reach 10.2 %. A system that needs the
 4.5 % over temperature must trim at its operating temperature. At the
 crossing corners, ff at 0 C and ss at 70 C, a code was also searched at
 that temperature. At ff and 0 C it brings every sample within 4.5 %
-(worst 3.43 %, codes 3 to 7). At ss and 70 C it also brings every sample
-within 4.5 % (worst 3.93 %, codes 0 to 2), and two samples take code 0,
+(worst 3.65 %, codes 2 to 7). At ss and 70 C it also brings every sample
+within 4.5 % (worst 4.11 %, codes 0 to 2), and two samples take code 0,
 the bottom of the range, so a part at the high end of the ss spread that
 runs at 70 C is at the edge of the trim's reach.
 
@@ -756,7 +838,7 @@ bench ``code_settle``, tt, ss_cold and ff_hot, whole extracted IP).
 
 The chip must load its code at most 40 us after VDD reaches 1.62 V. Loaded
 then, every output of a part at code 0 or 7 is within 5 % of its final
-value at most 68.0 us after VDD reaches 1.62 V, at ff_hot and 1.62 V at
+value at most 67.9 us after VDD reaches 1.62 V, at ff_hot and 1.62 V at
 code 0 after the 10 us ramp (own row ``startup_trimmed``, at most 100 us,
 ``signoff run signoff/spuribias.toml``, bench ``startup_trimmed``, whole
 extracted IP). The bench powers the
@@ -1290,12 +1372,12 @@ the Monte Carlo figures of the ``mismatch`` bench.
      - 0.0493
    * - Monte Carlo, 30 samples
      - schematic, tt
-     - 0.0584
-     - 0.0582
+     - 0.0575
+     - 0.0627
    * - Monte Carlo, 30 samples
      - whole extracted IP, tt
-     - 0.0461
-     - 0.0445
+     - 0.0592
+     - 0.0577
 
 In the trim leg, PL is the device on ``pg``, PC the eleven always-on
 cascode units (one common shift of sigma over the square root of 11) and
@@ -1303,8 +1385,11 @@ PT the seven steered units. PT takes one common shift of one unit's sigma
 for all seven, which overstates its term, because at the reset code three
 of them add to the output and four take from it. A sigma estimated from 30
 samples has a standard error of about 13 %. The root sum of squares lies
-within one standard error of the whole extracted IP's run, and 15 to 18 %
-below the schematic run's, within two. The other devices (cascodes,
+15 to 19 % below the whole extracted IP's run and 17 to 21 % below the
+schematic run's, within two standard errors of each. On the previous
+revision, whose start-up had fewer devices, the extracted run read 0.0461
+and 0.0445 while the budget's terms were the same, a difference of about
+two standard errors between two sets of 30 draws. The other devices (cascodes,
 cascode-gate branches and the cascode bias) added 0.0009 in quadrature in a
 one-off run of the same method with the earlier N3/N4 units of W = 1 um and
 the earlier, larger core cascodes, and the budget above leaves them out.
@@ -1551,14 +1636,14 @@ which the extraction supplies (section 10).
      - 0.003 fF
      - 0.0 %/V
    * - Source, PSC0 gate-edge junction and overlap to ``pc``, the rest
-     - 1.85 fF
-     - 11.5 %/V
+     - 1.90 fF
+     - 11.7 %/V
    * - Source, total (bench ``supply_ac``)
-     - 3.71 fF
-     - 23.0 %/V
+     - 3.76 fF
+     - 23.2 %/V
 
-On the whole extracted IP the same bench reads 24.2 to 24.8 %/V on the
-sinks and 29.1 to 29.8 %/V on the sources at tt and 1.62 V (``signoff run
+On the whole extracted IP the same bench reads 24.1 to 24.8 %/V on the
+sinks and 29.4 to 30.1 %/V on the sources at tt and 1.62 V (``signoff run
 signoff/spuribias.toml``), because the drawn output nets add their wiring
 to the counting side, 0.3 to 0.5 fF on a sink (to VSS and ``nc``) and
 about 1 fF on a source (to VDD and ``pc``). The sink cannot meet 10 %/V
@@ -1569,7 +1654,7 @@ its operating point, and PSC0 (W = 8, L = 0.5 um) 3.00 fF and 0.59 fF, so
 on the source PSC0 makes almost all of the figure. A smaller PSC0 would
 lower it, but needs a larger gate drive and takes drain voltage from PS0,
 which keeps 44 mV at ss_cold (section 6). No smaller cascode has been run
-against the rows. The stretch row therefore stays missed at 30.1 %/V
+against the rows. The stretch row therefore stays missed at 30.3 %/V
 (ss_cold, 1.62 V, whole extracted IP), bound by the load's own pin on the
 sinks. With the 9 pF filter on ``nb`` of the previous revision the worst
 figure was 29.0 %/V, at ff_hot and 1.62 V (bench ``supply_ac``, whole
@@ -1582,15 +1667,15 @@ figure only a little, through the ripple that ``nb`` still passes at
 
 Own row ``supply_peak`` holds the largest sensitivity of ``isnk0`` and
 ``isrc0`` over 100 Hz to 1 MHz, relative to the DC output, to 25 %/V at
-every corner and both supply ends. The worst figure is 30.1 %/V, on the
+every corner and both supply ends. The worst figure is 30.3 %/V, on the
 source at ss_cold and 1.62 V at 1 MHz (``signoff run
 signoff/spuribias.toml``, bench ``supply_ac``, whole extracted IP). At
 every corner and supply the 1 MHz figure is the largest in the band, so
 the row is missed for the reason of section 7.1 and stands in
 ``signoff/pending``. The hump between 1 and 300 kHz reaches at most
-21.4 %/V, on the sink at ss_cold and 1.62 V near 20 kHz. Outside the
-locked corners the hump reaches 22.7 %/V at ss with low res and cap and
-at ff and 0 C, and the 1 MHz figure 32.1 %/V at ff and 0 C (``make
+21.0 %/V, on the sink at ss_cold and 1.62 V near 20 kHz. Outside the
+locked corners the hump reaches 22.3 %/V at ss with low res and cap and
+at ff and 0 C, and the 1 MHz figure 32.4 %/V at ff and 0 C (``make
 crossings``, bench ``supply_ac``, recorded in ``runs/crossings_cap.txt``
 and ``runs/crossings.txt``). The
 sensitivity at the three corners at 1.62 V, where it is highest, is shown
@@ -1612,30 +1697,30 @@ the sink and the source at ss_cold and 1.62 V (same run).
    * - 10 to 100 Hz
      - the loop's own regulation through the cascoded N1 and P branches,
        as the line regulation at DC
-     - 0.35 to 0.42 %/V
-     - 0.47 to 0.53 %/V
+     - 0.35 to 0.41 %/V
+     - 0.47 to 0.52 %/V
    * - 100 Hz to 10 kHz
-     - ``pg``: its capacitance to VSS (NU1's drain and the wiring, 43 fF)
+     - ``pg``: its capacitance to VSS (NU1's drain and the wiring, 41 fF)
        draws ripple into the loop's slow node, which XPL passes to the
        trim leg; 20 dB a decade
-     - 0.42 to 17.4 %/V
-     - 0.53 to 17.6 %/V
+     - 0.41 to 17.1 %/V
+     - 0.52 to 17.4 %/V
    * - 10 to 200 kHz
      - ``nb``: its 3.6 pF filter against the reference diode's 1 uS, a
        pole near 45 kHz; the sources follow through the leg into ``pb``
-     - 21.4 %/V at 20 kHz, 6.3 %/V at 200 kHz
-     - 20.3 %/V at 16 kHz, 6.1 %/V at 200 kHz
+     - 21.0 %/V at 20 kHz, 6.5 %/V at 200 kHz
+     - 20.0 %/V at 16 kHz, 6.1 %/V at 200 kHz
    * - 200 kHz to 10 MHz
      - the output node's capacitance to the rail that carries the ripple
        (section 7.1); 20 dB a decade
-     - 6.2 to 249 %/V
-     - 8.0 to 295 %/V
+     - 6.3 to 249 %/V
+     - 8.0 to 297 %/V
 
 The hump follows ``pg``'s capacitance to VSS. Its cause was shown by
 adding capacitance from ``pg`` to VSS in the ac analysis alone, on the
 whole extracted IP at ss_cold and 1.62 V (``make pg-hump``, bench
 ``pg_hump``, ``runs/pg_hump.txt``), with the results in the next table.
-The 43 fF of the drawn IP are 24.7 fF of wiring (``make
+The 41.4 fF of the drawn IP are 23.0 fF of wiring (``make
 output-capacitance``) and 18.4 fF of drain junctions of NU1 and the
 start-up's injector (``make node-charge``). ``pg`` also has 10.0 fF to
 ``n3g`` and 4.7 fF to ``ng``, both held near VSS.
@@ -1647,18 +1732,18 @@ start-up's injector (``make node-charge``). ``pg`` also has 10.0 fF to
    * - ``pg`` to VSS
      - Hump, 1 to 300 kHz
      - Peak, 100 Hz to 1 MHz
-   * - halved, 21.5 fF taken away
-     - 16.3 to 17.0 %/V
-     - 30.1 %/V
-   * - as drawn, 43 fF
-     - 20.3 to 21.4 %/V
-     - 30.1 %/V
+   * - halved, 20.7 fF taken away
+     - 16.1 to 16.8 %/V
+     - 30.3 %/V
+   * - as drawn, 41.4 fF
+     - 20.0 to 21.0 %/V
+     - 30.3 %/V
    * - 30 fF added
-     - 26.1 to 27.4 %/V
-     - 30.0 %/V
+     - 25.8 to 27.1 %/V
+     - 30.3 %/V
    * - 230 fF added
-     - 63.5 to 66.9 %/V
-     - 66.9 %/V
+     - 63.2 to 66.6 %/V
+     - 66.6 %/V
 
 The hump grows by about 0.2 %/V per fF of ``pg`` to VSS, and with the
 old 230 fF back it would pass the 1 MHz figure by far. The slope is
@@ -1777,16 +1862,19 @@ given in the next table, each with its reason.
      - At L = 0.15 um the pair's DIBL turns the supply into VS, so N1's
        drain is held by two cascodes (design notes 1.2 and 1.3). The
        filters and the reference diodes keep 1 MHz supply ripple off the
-       outputs (finding 5). ``pg``'s capacitance to VSS, held to 43 fF,
+       outputs (finding 5). ``pg``'s capacitance to VSS, held to 41 fF,
        and the 3.6 pF on ``nb`` keep the loop's ripple between 1 and
        300 kHz under the 1 MHz figure (design notes 9.3 and 10.4).
    * - Start-up
      - none given; the zero-current crossing of Fig. 2 is left to the
        circuit
      - a latch that injects into ``pg`` until N3 carries 25 to 60 nA, then
-       removes its own pull-up
-     - Without a start-up the loop can rest at zero current. The latch
-       draws at most 0.011 nA once released (design notes 3.1 to 3.6).
+       removes its own pull-up, and stays released only while the cascode
+       bias on ``pc`` runs
+     - Without a start-up the loop can rest at zero current, and after a
+       short outage or a dip it can sit near zero with the latch released.
+       The latch draws at most 0.28 nA once released (design notes 3.1 to
+       3.7).
    * - Slope factor
      - n squared in the current, equation (5)
      - a of N3/N4 to the first power, and rho of the pair
@@ -1828,11 +1916,11 @@ ff_hot).
        2 mV
      - 96.2 nA (ff_hot), 3.20 mV (ff_hot, 70 C), missed
    * - ``spuribias_startup``
-     - 2 478 um2
-     - 259 fF
+     - 2 708 um2
+     - 311 fF
      - ``startup_kick``, at least 300 nA, and ``startup_release``, at most
        1 nA
-     - 642 nA, 0.011 nA
+     - 642 nA, 0.28 nA
    * - ``spuribias_cascode``
      - 5 264 um2
      - 508 fF
@@ -1846,7 +1934,7 @@ ff_hot).
      - 0.992 (ss_cold)
    * - ``spuribias`` (top level, ``signoff/spuribias_top.toml``)
      - 36 899 um2
-     - 2 936 fF
+     - 2 988 fF
      - ``output_spread``, spread of the six outputs, at most 2 %
      - 0.10 % (ff_hot)
 
@@ -1860,6 +1948,14 @@ the cascodes, N3/N4's with N4's two units in the middle and a dummy at
 each end. P1 and P2 sit side by side in the middle of the PMOS row, and
 P4 and P5 each stand as two W = 1.25 um units one above the other in the
 slot of a W = 5 um unit.
+
+In the start-up, the NMOS row holds the injector pair and the N3 copy,
+each between dummies, then the inverters and the two w capacitors, and the
+PMOS row the hold, the four string units and a dummy, then the switch, the
+inverters and the y capacitor. The hold stands first in its row, beside
+the ``pc`` pin, so that ``pc``'s track stays short and clear of the
+latch's nodes, whose capacitance from ``pc`` would raise the 1 MHz figure
+(design note 3.7).
 
 In the outputs block, XPL stands at the left end of the row of eighteen
 splitter units, which share one unbroken n-well with a dummy at each end.
@@ -1962,16 +2058,16 @@ to ``nc`` or ``pc``.
      - 5.728 fF
      - 6.289 fF
    * - ``pg``
-     - 24.7 fF
+     - 23.0 fF
      - 98.4 fF
-     - 46.7 fF
+     - 50.9 fF
 
 The sinks keep at most 0.24 fF to VSS and the sources at most 0.77 fF to
 VDD. ``po`` has 12.3 fF in all against the 5 fF of wiring that its
 schematic once carried to VSS, but only 0.24 fF of it goes to VSS, and
 most of the rest lies inside the kit's device cells (design note 6.4).
-``pg``'s wiring to VSS, 24.7 fF, is within the 60 fF that the node may
-carry to VSS with its junctions (43 fF in all, section 7.2).
+``pg``'s wiring to VSS, 23.0 fF, is within the 60 fF that the node may
+carry to VSS with its junctions (41.4 fF in all, section 7.2).
 
 The planted layout fault of the core, a wire across one N4 unit in the
 core's script alone, is caught by the core's LVS. The pictures below are

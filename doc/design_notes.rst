@@ -135,6 +135,81 @@ with a 10 ms ramp back (one-off decks at ss_cold). The own row
 ``restart_time`` (``restart``, every corner and both supply ends) now holds
 the 2 ms outage with a 1 ms and a 10 us ramp back to 100 us.
 
+3.7 No restart after a dip or a short outage
+--------------------------------------------
+
+The latch of note 3.6 was armed only by its gate capacitors while the
+supply ramps from 0 V. After an outage shorter than about 0.5 ms, or a dip
+of the supply to 0.3 to 0.9 V, followed by a ramp back over 1 ms, the latch
+came up released while the loop sat near zero, and the outputs stayed at
+0.002 to 0.26 nA at every corner (one-off decks, whole extracted IP). A dip
+keeps the latch powered and released, and after a short outage ``n3g``
+still holds charge, so the N3 copy outleaks the y capacitor on a slow ramp.
+The start-up now has its own port on ``pc``. The first inverter's PMOS
+pulls w up through a hold on ``pc``, a pfet_01v8_hvt copy of the cascode
+bias, so the latch stays released only while the loop runs. Five changes
+were tried with bench ``brownout`` (outages at 0 V and dips to 0.3, 0.5,
+0.7, 0.9 and 1.0 V for 20 us, 200 us and 2 ms, each with a 1 ms and a
+10 us ramp back, at tt, ss_cold and ff_hot and both supply ends, 108 runs
+a change, schematic unless the item says otherwise).
+
+1. A re-arm from ``pc`` against ``n3g``: an NMOS with its gate on ``pc`` and
+   its source on ``n3g`` pulled y up through a PMOS mirror. Every outage
+   restarted, but 13 of 72 dip cases took more than 100 us and three never
+   settled. ``pc`` is pulled to VSS during a dip and comes back 0.7 to
+   0.8 V under the supply, only 0.31 V above ``n3g`` at ss_cold, against
+   the NMOS's threshold of 0.6 to 0.75 V with its body effect.
+2. The hold as a pfet_01v8 of W = 0.5, L = 20 um. 15 of 108 cases took
+   more than 100 us and four never settled: at ``pc``'s 0.76 to 0.88 V
+   under the supply after a dip the hold let w follow a 1 ms ramp, and the
+   switch then needed 0.9 V of gate drive at ss_cold.
+3. The switch as a pfet_01v8_lvt of L = 4 um, the w capacitor of
+   W = 2, L = 8 um, and the hold as a pfet_01v8_hvt. Every case settled
+   within 82 us, but the kick followed w, which the hold lets rise only
+   once ``pc`` has come down, and the power-up peak rose from 4.45 to 7.2
+   times the final value (``powerup``, ff_hot, 1.98 V, whole extracted IP).
+4. The kick from y through two inverters of its own. The peak came back
+   to 4.49 (schematic), but on the whole extracted IP the loop rode out
+   dips to 0.9 to 0.98 V at ss_cold and 1.62 V on its own, in up to
+   101 us. There the loop keeps a few percent of its current, w comes back
+   only about 0.6 V under the supply, the N3 copy sinks some 30 nA from y,
+   and the switch passed less, first under the string and then, at
+   W = 1 um, at its top. A switch of L = 2 um passed more but leaked
+   0.51 nA at ff_hot and 1.98 V.
+5. The switch at the top of the string with W = 2, L = 4 um, two w
+   capacitors of W = 2, L = 16 um, which keep w's rise through the
+   switch's gate small, and the y capacitor back to W = 2, L = 2 um, so
+   that the string lifts y within a few microseconds of the ramp, before
+   the loop's own recovery raises the N3 copy. Kept.
+
+With the kept circuit every case of the first set settles within 82.2 us
+of the supply reaching 1.62 V, at ss_cold and 1.62 V after a 2 ms dip to
+1.0 V with the 10 us ramp, and after every 1 ms ramp the outputs have
+settled before the supply reaches 1.62 V. Dips to 0.8, 0.9, 0.95, 1.0,
+1.05 and 1.1 V for 50 us, 200 us and 2 ms settle within 82.5 us, at
+ss_cold and 1.62 V after 50 us at 0.95 V, and within 13.2 us of 1.62 V
+after the 1 ms ramp. Around 0.95 to 1.0 V at ss_cold
+the loop keeps a few nA through the dip, the latch is not re-armed, and the
+loop comes back on its own. The 2 ms dips to 0.9, 0.95 and 1.0 V read
+within 0.1 us (ss_cold) and 0.7 us (tt) of each other with the 10 us
+ramp's step at 0.5 and at 0.1 us (``make brownout``, whole extracted IP,
+``runs/brownout.txt``).
+
+The hold and its track also load ``pc``. With the hold of L = 20 um at the
+far end of the block and a 190 um ``pc`` track past y, w and su0, the
+1 MHz figure rose from 30.1 to 31.9 %/V at ss_cold and 1.62 V, because the
+w capacitors hold the hold's drain still while ``pc`` follows the supply.
+With the hold moved beside the ``pc`` pin it was 31.3 %/V, and with
+L = 4 um it is 30.3 %/V (``supply_ac``, whole extracted IP). The start-up
+draws 0.28 nA at ff_hot and 1.98 V once the loop runs, against 0.011 nA
+before, nearly all of it the switch's leakage. A dip now kicks the loop
+as a restart does, and its peak reaches 8.24 times the final value after
+20 us at 0.3 V at ff_hot and 1.98 V, which stands with
+``overshoot_restart`` in ``signoff/pending``. The power-up, the 2 ms
+restart, the trimmed power-up and the supply step settle within 64.6,
+63.7, 67.9 and 19.0 us at their worst corners, as before (``signoff run
+signoff/spuribias.toml``).
+
 4. Output mirrors
 =================
 
@@ -547,7 +622,7 @@ The core's cascodes shrank from W = 40, L = 8 um (two fingers) to
 W = 10, L = 2 um at the same W/L, the gate-voltage legs NCD, NCE, the
 cascode bias's two legs and the diodes they feed now run at a quarter of
 the loop current, and the filter on ``nb`` went from 9 to 3.6 pF. ``pg``'s
-capacitance to VSS fell to 43 fF (24.7 fF of wiring, ``make
+capacitance to VSS fell to 41.4 fF (23.0 fF of wiring, ``make
 output-capacitance``, and 18.4 fF of drain junctions, ``make
 node-charge``), from about 230 fF. The power is 1.148 uW at tt against
 1.70 uW before, and the start-up settles within 64.7 us against 82.3 us
@@ -694,7 +769,7 @@ for their drain capacitance.
 
 Every node that charges at power-up has a budget of 25 us after the
 supply reaches its final value at ss_cold (datasheet section 2.1). ``pb``
-takes 33.0 us (``make node-charge``, schematic), because the NL leg pulls
+takes 34.2 us (``make node-charge``, schematic), because the NL leg pulls
 it down only as ``nb`` charges through its 3.6 pF. With 0.2 pF in place of
 0.8 pF on ``pb`` it still took 28.2 us (same bench), and the sources would
 lose the filter. The budget of ``pb`` stands in ``signoff/pending``. The

@@ -278,8 +278,8 @@ which the last column names.
      - Steps of one fourteenth, (11 + c)/14 from 0.786 to 1.286 with reset
        code 3, leave at most I/28. The trim is judged at 27 C at tt, ss and
        ff with a bound of 4.5 %.
-     - own rows ``trimmed_error`` (worst 3.78 % at ss) and
-       ``trimmed_output_error`` (worst 6.45 % at tt), 30 samples at 27 C
+     - own rows ``trimmed_error`` (worst 3.99 % at ss) and
+       ``trimmed_output_error`` (worst 6.07 % at ff), 30 samples at 27 C
        at tt, ss and ff; ``make trimmed-drift`` (``runs/trimmed_drift.txt``,
        with its code searched there every sample is within 4.5 % at ff,
        0 C, and at ss, 70 C); the ratios read 0.785 and 1.289
@@ -414,8 +414,8 @@ whole extracted IP).
        n-well tied to VDD and a source wire over p-tap.
      - the outputs block's layout script and the top level's; each
        output net's extracted capacitance, at most 0.25 fF to VSS on a
-       sink and 0.75 fF to VDD on a source (``make output-capacitance``);
-       ``supply_sensitivity`` (30.1 %/V) on the whole extracted IP
+       sink and 0.77 fF to VDD on a source (``make output-capacitance``);
+       ``supply_sensitivity`` (30.3 %/V) on the whole extracted IP
    * - 27
      - The supply sensitivity rises through a hump between DC and 1 MHz,
        49.2 %/V on a sink at 40 kHz at ss_cold and 1.62 V, above the
@@ -423,14 +423,14 @@ whole extracted IP).
      - high
      - Own row ``supply_peak`` bounds the largest figure of ``isnk0`` and
        ``isrc0`` over 100 Hz to 1 MHz, now by 25 %/V. The hump's cause,
-       ``pg``'s capacitance to VSS, was cut from about 230 to 43 fF, and
+       ``pg``'s capacitance to VSS, was cut from about 230 to 41 fF, and
        the filter on ``nb`` is 3.6 pF (design notes 9.3 and 10.4). The
-       hump is at most 21.4 %/V on the whole extracted IP. The largest
-       figure in the band is the 1 MHz one, 30.1 %/V, so the 25 %/V
+       hump is at most 21.0 %/V on the whole extracted IP. The largest
+       figure in the band is the 1 MHz one, 30.3 %/V, so the 25 %/V
        row stands in ``signoff/pending``.
      - ``supply_peak`` at every corner and both supply ends; ``make
        pg-hump`` (``runs/pg_hump.txt``); the fault that ties the filter's
-       top plates to VSS (35.2 %/V at ss_cold, pending with the row);
+       top plates to VSS (34.2 %/V at ss_cold, pending with the row);
        datasheet section 7.2
    * - 28
      - Start-up is judged only at the reset code, while a part trimmed to
@@ -440,12 +440,12 @@ whole extracted IP).
      - The datasheet gives 40 us after VDD reaches 1.62 V as the latest
        load time. Own row ``startup_trimmed`` powers the circuit up
        through the register (d_cosim) at codes 0 and 7, loaded at that
-       time, after both ramps. The worst settling is 68.0 us on the
+       time, after both ramps. The worst settling is 67.9 us on the
        whole extracted IP.
      - ``startup_trimmed`` and ``startup_margin_trimmed`` at every
        corner, both supply ends and both ramps; the fault that grows the
        filter on ``nb`` to 9 pF in the schematic and the layout, caught
-       by ``startup_margin`` (96.6 us at ss_cold)
+       by ``startup_margin`` (98.4 us at ss_cold)
    * - 29
      - Once the top level is drawn, a fault in a drawn block rebuilds only
        the patched leaf's GDS, so the faults stop reaching the extracted
@@ -508,10 +508,10 @@ top level. Two of the items that they ask for are missed and stand in
        current. P4, P5 and XPB are each two W = 1.25, L = 20 um units in
        series, with half of P1's gate area (design note 10.1). Every node
        that charges at power-up has a budget in the datasheet. ``pb``
-       takes 33.0 us against its 25 us, which stands in
+       takes 34.2 us against its 25 us, which stands in
        ``signoff/pending`` (design note 10.5).
      - own rows ``startup_margin``, ``startup_margin_restart`` and
-       ``startup_margin_trimmed`` (worst 68.0 us) and ``power_target``
+       ``startup_margin_trimmed`` (worst 67.9 us) and ``power_target``
        (1.148 uW) on the whole extracted IP; the fault that shorts the
        second unit of P4 and P5 (1.25 uW at tt); ``make node-charge``
        (``runs/node_charge.txt``); datasheet section 2.1
@@ -538,3 +538,82 @@ top level. Two of the items that they ask for are missed and stand in
      - ``pair_vds_match`` of ``signoff/spuribias_core.toml`` (labels
        ``n1``, ``n2`` and ``vs`` in the drawn core); ``model_agreement``
        (3.70 %)
+
+9. Restart after dips and short outages
+=======================================
+
+The start-up latch was found to stay released after a short outage or a
+dip of the supply that is followed by a slow ramp back (finding 37). The
+start-up was changed for it (design note 3.7), with a new port on ``pc``,
+and the change was then read by one reviewer against the specification,
+the changed netlist and the bench, and tried by simulation on the
+schematic and the whole extracted IP. The reviewer worked on the circuit
+of attempt 3 of the note. These cases held there: dips to 0.66 to 0.98 V
+for 20 us to 2 ms at every corner and at the crossings, 5 ms dips with a
+1 ms ramp back, 20 and 12 mismatch samples of the 2 ms dip at tt and
+ss_cold, power-up over 10 and 30 ms ramps, supply steps between 1.62 and
+1.98 V with 1 us edges, which did not re-arm the latch, and the start-up's
+idle current, 0.21 nA at ff_hot, with the switch about 8.6 sigma of its
+threshold mismatch away from 1 nA. Findings 38 to 40 were then checked
+on the kept circuit, and the table gives what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - An outage to 0 V of 10 to 500 us, or a dip to 0.3 to 0.9 V, and a
+       ramp back over 1 ms. The latch comes up released while the loop
+       sits near zero, and the outputs stay at 0.002 to 0.26 nA at every
+       corner.
+     - high
+     - The first inverter's PMOS pulls w up through a pfet_01v8_hvt hold
+       on ``pc``, so the latch stays released only while the cascode
+       bias runs. The switch is a pfet_01v8_lvt at the top of the string,
+       the w capacitor grew from 4 to 64 um2 and the y capacitor went back
+       from 36 to 4 um2.
+       The kick follows y through two inverters of its own (design note
+       3.7).
+     - own rows ``restart_outage``, ``restart_dip``,
+       ``restart_dip_shallow`` and ``restart_dip_edge`` (bench
+       ``brownout``) at every corner and both supply ends; the fault
+       that ties the hold's gate to VSS in the schematic and the layout
+   * - 38
+     - The ``brownout`` bench decides a race in the latch with its
+       0.5 us step on the 10 us ramp back. On attempt 3, dips to 0.95 to
+       0.97 V for 2 ms at ss_cold, 1.62 V read 102 to 120 us at that
+       step and 56 us at a 0.05 us step.
+     - medium
+     - The step of the fast run is a parameter of the bench. On the kept
+       circuit 2 ms dips to 0.9, 0.95 and 1.0 V at ss_cold and tt, 1.62 V,
+       read within 0.1 us (ss_cold) and 0.7 us (tt) of each other with a
+       0.5 us and a 0.1 us step.
+     - the step check of ``make brownout`` (``runs/brownout.txt``)
+   * - 39
+     - Through a 2 ms dip to 0.99 to 1.0 V at ss_cold, 1.62 V, the loop
+       keeps a few nA, the latch is not re-armed, and the loop recovers
+       on its own in 82 to 88 us on attempt 3, inside 100 us but outside
+       the 70 us of the start-up margin rows. The dip rows then sampled
+       only 0.5 and 0.9 V.
+     - low
+     - None in the circuit: the loop rides such a dip out. Own row
+       ``restart_dip_edge`` holds the 2 ms dip to 1.0 V to 100 us.
+     - ``restart_dip_edge`` (82.2 us at ss_cold, 1.62 V); dips to 0.95
+       and 1.05 V in ``make brownout`` (``runs/brownout.txt``)
+   * - 40
+     - The outputs overshoot after a dip by more than after the 2 ms
+       outage of ``restart``: 6.97 times their final value at ss_cold,
+       1.98 V after a 2 ms dip to 0.96 V on attempt 3, against the
+       worst of ``overshoot_restart`` then recorded.
+     - low
+     - None: the cause is the one of ``overshoot_restart`` (design note
+       10.2). The ``brownout`` bench prints the peak, and its worst, 8.24
+       at ff_hot, 1.98 V after 20 us at 0.3 V, stands with
+       ``overshoot_restart`` in ``signoff/pending``.
+     - ``make brownout`` (``runs/brownout.txt``); ``signoff/pending``
+

@@ -140,7 +140,7 @@ foreach {cell dx dy} [list spuribias_core 0 0 \
 }
 
 # start-up pins on metal3, dropped to metal2 inside the block's left edge
-foreach net {pg n3g} {
+foreach net {pg n3g pc} {
     lassign [pin spuribias_startup $net] x y
     set x [expr {$left + 0.4}]
     set y [expr {$y + $start_dy}]

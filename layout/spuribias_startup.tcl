@@ -78,20 +78,21 @@ proc riser {x y0 y1} {
 # ---- unit cells --------------------------------------------------------------
 # gate contacts face the gap between the rows, dummies face their rail
 set cells {
-    inj      nfet 0.5 20   {topc 1 botc 0}
-    inj_d    nfet 0.5 20   {topc 0 botc 1}
-    sense    nfet 1   13.5 {topc 1 botc 0}
-    sense_d  nfet 1   13.5 {topc 0 botc 1}
-    ninv     nfet 0.5 1    {topc 1 botc 0}
-    ncap     nfet 2   2    {topc 1 botc 0}
-    string   pfet 0.5 20   {topc 0 botc 1}
-    string_d pfet 0.5 20   {topc 1 botc 0}
-    pinv     pfet 0.5 1    {topc 0 botc 1}
-    pcap     pfet 2   18   {topc 0 botc 1}
+    inj      nfet_01v8     nmos    0.5 20   {topc 1 botc 0}
+    inj_d    nfet_01v8     nmos    0.5 20   {topc 0 botc 1}
+    sense    nfet_01v8     nmos    1   13.5 {topc 1 botc 0}
+    sense_d  nfet_01v8     nmos    1   13.5 {topc 0 botc 1}
+    ninv     nfet_01v8     nmos    0.5 1    {topc 1 botc 0}
+    ncap     nfet_01v8     nmos    2   16   {topc 1 botc 0}
+    string   pfet_01v8     pmos    0.5 20   {topc 0 botc 1}
+    string_d pfet_01v8     pmos    0.5 20   {topc 1 botc 0}
+    switch   pfet_01v8_lvt pmoslvt 2   4    {topc 0 botc 1}
+    pinv     pfet_01v8     pmos    0.5 1    {topc 0 botc 1}
+    pcap     pfet_01v8     pmos    2   2    {topc 0 botc 1}
+    hold     pfet_01v8_hvt pmoshvt 0.5 4    {topc 0 botc 1}
 }
-foreach {key type w l contacts} $cells {
-    set unit($key) [device sky130_fd_pr__${type}_01v8 w $w l $l nf 1 guard 0 {*}$contacts]
-    set layer [expr {$type eq "nfet" ? "nmos" : "pmos"}]
+foreach {key type layer w l contacts} $cells {
+    set unit($key) [device sky130_fd_pr__$type w $w l $l nf 1 guard 0 {*}$contacts]
     set offset($unit($key)) [centre $unit($key) $layer]
     set gate($key) [expr {[centre $unit($key) polycont] - $offset($unit($key))}]
     set column($key) [expr {$l / 2.0 + 0.145}]
@@ -104,28 +105,33 @@ set pitch_l  21.5     ;# L = 20 um units, 20.58 um of diffusion and a gap
 set pitch_s  15.0     ;# L = 13.5 um units
 set stub     0.2      ;# half width of m1 stubs
 set y_vss    -3.0     ;# p-tap ring bottom, VSS rail
+set y_wp     0.9
 set y_pg     1.7
 set y_n3g    2.5
+set y_yb     2.5      ;# short, clear of the n3g track
 set y_ptop   2.6      ;# p-tap ring top
 set y_kick   3.3
 set y_w      4.1
 set y_well   4.1      ;# n-tap ring bottom
 set y_y      4.9
+set y_pc     5.7      ;# over the n-well, so that pc's track couples to VDD
 set y_pmos   6.8
 set y_vdd    9.8      ;# n-tap ring top, VDD rail
 set rail     0.4      ;# half width of the rails
 set x_ring0  -11.8
-set x_ring1  169.0
+set x_ring1  185.9
 set xmin     -12.4
-set xmax     169.6
+set xmax     186.5
 
 # ---- NMOS row ----------------------------------------------------------------
 # injector pair and N3 copies, each between dummies, then the small devices
 set x_inj    {0 21.5 43 64.5}
 set x_sense  {83 98 113 128}
 set x_inv1   139
-set x_inv2   143
-set x_ncap   148
+set x_inva   143
+set x_inv2   147
+set x_ncap   158
+set x_ncap2  176
 set x_pcap   158.0
 set x_switch 123
 
@@ -136,19 +142,26 @@ foreach name {DS0 MSb MSa DS1} x $x_sense {
     place $unit([expr {[string match D* $name] ? "sense_d" : "sense"}]) $name $x 0
 }
 place $unit(ninv) IN1 $x_inv1 0
+place $unit(ninv) INA $x_inva 0
 place $unit(ninv) IN2 $x_inv2 0
 place $unit(ncap) CW  $x_ncap 0
+place $unit(ncap) CW2 $x_ncap2 0
 
 # ---- PMOS row ----------------------------------------------------------------
-# four string units between dummies, then the switch, inverters and capacitor
+# the hold and four string units, a dummy, then the switch, inverters and
+# capacitor. The hold stands at the row's start, next to the pc pin, so that
+# pc's track stays short.
 set x_string {0 21.5 43 64.5 86 107.5}
-foreach name {DU0 MU1 MU2 MU3 MU4 DU1} x $x_string {
+set x_hold   [lindex $x_string 0]
+place $unit(hold) IPC $x_hold $y_pmos
+foreach name {MU1 MU2 MU3 MU4 DU1} x [lrange $x_string 1 end] {
     place $unit([expr {[string match D* $name] ? "string_d" : "string"}]) $name $x $y_pmos
 }
-place $unit(pinv) MW  $x_switch $y_pmos
-place $unit(pinv) IP1 $x_inv1 $y_pmos
-place $unit(pinv) IP2 $x_inv2 $y_pmos
-place $unit(pcap) CY  $x_pcap $y_pmos
+place $unit(switch) MW  $x_switch $y_pmos
+place $unit(pinv)   IP1 $x_inv1 $y_pmos
+place $unit(pinv)   IPA $x_inva $y_pmos
+place $unit(pinv)   IP2 $x_inv2 $y_pmos
+place $unit(pcap)   CY  $x_pcap $y_pmos
 
 # ---- tap rings ---------------------------------------------------------------
 box values [um $x_ring0] [um $y_vss] [um $x_ring1] [um $y_ptop]
@@ -179,8 +192,9 @@ foreach x [list [lindex $x_sense 0] [lindex $x_sense 3]] {
 
 # sources on VSS
 foreach {x side key} [list [lindex $x_inj 1] -1 inj [lindex $x_sense 1] -1 sense \
-                          $x_inv1 -1 ninv $x_inv2 -1 ninv \
-                          $x_ncap -1 ncap $x_ncap 1 ncap] {
+                          $x_inv1 -1 ninv $x_inva -1 ninv $x_inv2 -1 ninv \
+                          $x_ncap -1 ncap $x_ncap 1 ncap \
+                          $x_ncap2 -1 ncap $x_ncap2 1 ncap] {
     set xs [expr {$x + $side * $column($key)}]
     rect metal1 [expr {$xs - $stub}] [expr {$y_vss - $rail}] \
         [expr {$xs + $stub}] [expr {$stub - $half($key)}]
@@ -216,20 +230,22 @@ via1  $x_yn 0
 riser $x_yn 0 $y_y
 
 # capacitor gate on w
-via1  $x_ncap $gate(ncap)
-riser $x_ncap $gate(ncap) $y_w
+foreach x [list $x_ncap $x_ncap2] {
+    via1  $x $gate(ncap)
+    riser $x $gate(ncap) $y_w
+}
 
 # ---- PMOS wiring -------------------------------------------------------------
-# dummies, gate, source and drain on VDD
-foreach x [list [lindex $x_string 0] [lindex $x_string 5]] {
+# dummy, gate, source and drain on VDD
+foreach x [list [lindex $x_string 5]] {
     set reach [expr {$column(string) + 0.115}]
     rect metal1 [expr {$x - $reach}] [expr {$y_pmos - $half(string) + $stub}] \
         [expr {$x + $reach}] [expr {$y_vdd + $rail}]
 }
 
 # sources on VDD
-foreach {x side key} [list [lindex $x_string 1] -1 string \
-                          $x_inv1 -1 pinv $x_inv2 -1 pinv \
+foreach {x side key} [list $x_switch -1 switch \
+                          $x_inva -1 pinv $x_inv2 -1 pinv $x_hold -1 hold \
                           $x_pcap -1 pcap $x_pcap 1 pcap] {
     set xs [expr {$x + $side * $column($key)}]
     rect metal1 [expr {$xs - $stub}] [expr {$y_pmos + $half($key) - $stub}] \
@@ -255,18 +271,20 @@ foreach slot {1 4} {
     mcon $x $y_ptop
 }
 
-# su4 from the last string unit to the switch, on m2 along the row
-set x_su4a [expr {[lindex $x_string 4] + $column(string)}]
-set x_su4b [expr {$x_switch - $column(pinv)}]
-via1 $x_su4a $y_pmos
-via1 $x_su4b $y_pmos
-rect metal2 $x_su4a [expr {$y_pmos - 0.13}] $x_su4b [expr {$y_pmos + 0.13}]
+# switch drain to the first string unit on su0, on m3 along the row
+set x_su0a [expr {[lindex $x_string 1] - $column(string)}]
+set x_su0b [expr {$x_switch + $column(switch)}]
+foreach x [list $x_su0a $x_su0b] {
+    via1 $x $y_pmos
+    via2 $x $y_pmos
+}
+rect metal3 [expr {$x_su0a - 0.19}] [expr {$y_pmos - 0.2}] [expr {$x_su0b + 0.19}] [expr {$y_pmos + 0.2}]
 
-# switch gate on w, drain on y
-set y_gp [expr {$y_pmos + $gate(pinv)}]
+# switch gate on w, last string unit's drain on y
+set y_gp [expr {$y_pmos + $gate(switch)}]
 via1  $x_switch $y_gp
 riser $x_switch $y_gp $y_w
-set x_yp [expr {$x_switch + $column(pinv)}]
+set x_yp [expr {[lindex $x_string 4] + $column(string)}]
 via1  $x_yp $y_pmos
 riser $x_yp $y_pmos $y_y
 
@@ -275,9 +293,21 @@ set y_gc [expr {$y_pmos + $gate(pcap)}]
 via1  $x_pcap $y_gc
 riser $x_pcap $y_gc $y_y
 
+# hold gate on pc, drain to the first inverter's source on wp
+set y_gh [expr {$y_pmos + $gate(hold)}]
+via1  $x_hold $y_gh
+riser $x_hold $y_gh $y_pc
+set x_wpa [expr {$x_inv1 - $column(pinv)}]
+set x_wpb [expr {$x_hold + $column(hold)}]
+foreach x [list $x_wpa $x_wpb] {
+    via1  $x $y_pmos
+    riser $x $y_pmos $y_wp
+}
+
 # ---- inverters ---------------------------------------------------------------
 # each NMOS and PMOS pair shares one gate riser and one drain riser
-foreach {x gate_track drain_track} [list $x_inv1 $y_y $y_w $x_inv2 $y_w $y_kick] {
+foreach {x gate_track drain_track} [list $x_inv1 $y_y $y_w $x_inva $y_y $y_yb \
+                                          $x_inv2 $y_yb $y_kick] {
     set y_gn $gate(ninv)
     set y_gp [expr {$y_pmos + $gate(pinv)}]
     via1 $x $y_gn
@@ -294,9 +324,12 @@ foreach {x gate_track drain_track} [list $x_inv1 $y_y $y_w $x_inv2 $y_w $y_kick]
 # ---- m3 tracks ---------------------------------------------------------------
 foreach {y x0 x1} [list $y_pg $xmin $x_pg \
                        $y_n3g $xmin $x_n3g \
+                       $y_w $x_switch $x_ncap2 \
                        $y_kick $x_kick [expr {$x_inv2 + $column(ninv)}] \
-                       $y_w $x_switch $x_ncap \
-                       $y_y $x_yn $x_pcap] {
+                       $y_yb [expr {$x_inva + $column(ninv)}] $x_inv2 \
+                       $y_y $x_yp $x_pcap \
+                       $y_pc $xmin $x_hold \
+                       $y_wp $x_wpb $x_wpa] {
     rect metal3 [expr {$x0 - 0.19}] [expr {$y - 0.2}] [expr {$x1 + 0.19}] [expr {$y + 0.2}]
 }
 
@@ -305,6 +338,7 @@ pin VDD metal1 $xmin [expr {$y_vdd - $rail}] [expr {$xmin + 1}] [expr {$y_vdd + 
 pin VSS metal1 $xmin [expr {$y_vss - $rail}] [expr {$xmin + 1}] [expr {$y_vss + $rail}]
 pin pg  metal3 $xmin [expr {$y_pg - 0.2}] [expr {$xmin + 1}] [expr {$y_pg + 0.2}]
 pin n3g metal3 $xmin [expr {$y_n3g - 0.2}] [expr {$xmin + 1}] [expr {$y_n3g + 0.2}]
+pin pc  metal3 $xmin [expr {$y_pc - 0.2}] [expr {$xmin + 1}] [expr {$y_pc + 0.2}]
 
 # ---- output ------------------------------------------------------------------
 gds write spuribias_startup.gds

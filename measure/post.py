@@ -212,6 +212,12 @@ def restart(folder):
     return _ramp_settling(folder, names, _return_crossing) + ratios
 
 
+def brownout(folder):
+    names = ("brownout_slow.raw", "brownout_fast.raw")
+    ratios = [figure for figure in _ramp_overshoot(folder, names) if figure[0] == "peak_ratio"]
+    return _ramp_settling(folder, names, _return_crossing) + ratios
+
+
 def step(folder):
     raw = read_raw(folder / "step.raw")
     figures = []
@@ -366,6 +372,7 @@ def trimmed(folder):
 BENCHES = {
     "powerup": powerup,
     "restart": restart,
+    "brownout": brownout,
     "code_settle": code_settle,
     "startup_trimmed": startup_trimmed,
     "step": step,

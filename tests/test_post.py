@@ -512,6 +512,66 @@ def test_restart_stuck_output(tmp_path, capsys):
 
 
 # -----------------------------------------------------------------------------
+# brownout
+# -----------------------------------------------------------------------------
+
+def _brownout_file(path, ramp, taus, low=0.5, finals=FINALS):
+    # up in 10 us, down to low over 10 us from 300 us, 50 us there, back over ramp
+    back_from = 360e-6
+    time = np.linspace(0.0, back_from + ramp + 500e-6, 40001)
+    up = 1.8 * np.clip(time / 10e-6, 0.0, 1.0)
+    down = 1.8 - (1.8 - low) * np.clip((time - 300e-6) / 10e-6, 0.0, 1.0)
+    back = low + (1.8 - low) * np.clip((time - back_from) / ramp, 0.0, 1.0)
+    vstim = np.where(time < 300e-6, up, np.where(time < back_from, down, back))
+    restart_at = back_from + ramp * (1.62 - low) / (1.8 - low)
+    vectors = {"time": time, "vstim": vstim}
+    for output, final, tau in zip(OUTPUTS, finals, taus):
+        first = final * (1.0 - np.exp(-np.maximum(time - 20e-6, 0.0) / 5e-6))
+        sag = first * np.exp(-np.maximum(time - 300e-6, 0.0) / 10e-6)
+        second = final * (1.0 - np.exp(-np.maximum(time - restart_at, 0.0) / tau))
+        vectors[output] = np.where(time < restart_at, sag, second)
+    write_raw(path, vectors)
+
+
+@pytest.mark.parametrize("low", [0.0, 0.5, 0.9])
+def test_brownout(tmp_path, capsys, low):
+    _brownout_file(tmp_path / "brownout_slow.raw", 1e-3, TAUS, low)
+    _brownout_file(tmp_path / "brownout_fast.raw", 10e-6, 3 * TAUS, low)
+    figures = _run("brownout", tmp_path, capsys)
+    np.testing.assert_allclose(_values(figures, "iout"), np.tile(FINALS * 1e9, 2), rtol=1e-4)
+
+    # timed from the supply's return through 1.62 V, whatever level it fell to
+    expected = np.concatenate((TAUS, 3 * TAUS)) * math.log(20) * 1e6
+    np.testing.assert_allclose(_values(figures, "settle_us"), expected, rtol=5e-3)
+
+    # no output rises above its final value
+    np.testing.assert_allclose(_values(figures, "peak_ratio"), 1.0, rtol=1e-4)
+
+
+def test_brownout_stuck_output(tmp_path, capsys):
+    # one source left at a few pA after the dip, on the slow ramp only
+    finals = FINALS.copy()
+    finals[4] = 2e-12
+    _brownout_file(tmp_path / "brownout_slow.raw", 1e-3, TAUS, 0.5, finals)
+    _brownout_file(tmp_path / "brownout_fast.raw", 10e-6, TAUS, 0.5)
+    settles = _values(_run("brownout", tmp_path, capsys), "settle_us")
+    assert settles[4] == NOT_FOUND
+    assert max(settles[:4] + settles[5:]) < 100
+
+
+def test_brownout_dip_above_the_minimum(tmp_path, capsys):
+    # a dip that stays above 1.62 V has no return to time from
+    _brownout_file(tmp_path / "brownout_slow.raw", 1e-3, TAUS, 1.7)
+    _brownout_file(tmp_path / "brownout_fast.raw", 10e-6, TAUS, 1.7)
+    post_fails("brownout", tmp_path, capsys, "never falls back")
+
+
+def test_brownout_missing_ramp(tmp_path, capsys):
+    _brownout_file(tmp_path / "brownout_slow.raw", 1e-3, TAUS)
+    post_fails("brownout", tmp_path, capsys, "brownout_fast.raw")
+
+
+# -----------------------------------------------------------------------------
 # mismatch, power, laws
 # -----------------------------------------------------------------------------
 
