@@ -1,6 +1,6 @@
-* spuribias restart after a short outage or a supply dip
+* spuribias restart after a supply outage or dip
 * =============================================================================
-* brownout.sp    outputs after a short outage or dip and a ramp back
+* brownout.sp    outputs after an outage or dip and a 1 ms or 10 us ramp back
 * =============================================================================
 
 .include cells/spuribias.spice
@@ -15,8 +15,8 @@
 
 * ---- supply and device -------------------------------------------------------
 * Up, down to vlow over tfall at 300 us, held toff, then back up over tback.
-* A short outage leaves the loop's nodes part charged, and a dip keeps the
-* start-up's latch powered.
+* The loop's nodes keep part of their charge through a 2 ms outage, a short
+* outage leaves more, and a dip keeps the start-up's latch powered.
 Vstim vstim 0 dc {vdd} pwl(0 0 10u {vdd} 300u {vdd} {300u+tfall} {vlow}
 +                          {300u+tfall+toff} {vlow} {300u+tfall+toff+tback} {vdd})
 Rfeed vstim VDD 1

@@ -204,10 +204,10 @@ missed (section 7).
      - ff_hot, 1.98 V
      - ``startup_idle``
    * - restart_time (own row)
-     - at most 100 us
+     - at most 100 us after a 2 ms outage
      - 63.7 us
      - ff_hot, 1.62 V
-     - ``restart``
+     - ``brownout``
    * - restart_outage (own row)
      - at most 100 us after a 20 us outage
      - 61.4 us
@@ -252,7 +252,7 @@ missed (section 7).
      - at most 70 us
      - 63.7 us
      - ff_hot, 1.62 V
-     - ``restart``
+     - ``brownout``
    * - startup_margin_trimmed (own row)
      - at most 70 us
      - 67.9 us
@@ -267,7 +267,7 @@ missed (section 7).
      - peak at most 1.5 times final
      - 5.44, missed
      - tt, 1.98 V
-     - ``restart``
+     - ``brownout``
    * - code_settle (own row)
      - at most 30 us
      - 25.1 us
@@ -416,10 +416,10 @@ the supply, and the outputs have settled before the supply reaches
 The own rows ``overshoot_powerup`` and ``overshoot_restart`` bound the
 peak of every output to 1.5 times its final value. The peak over the
 final value is given in the next table for each corner and supply (benches
-``powerup`` and ``restart`` of ``signoff run signoff/spuribias.toml``,
+``powerup`` and ``brownout`` of ``signoff run signoff/spuribias.toml``,
 whole extracted IP). The four sinks read the same, and so do the two
-sources. ``restart`` drops the supply to 0 V for 2 ms and brings it back
-over 1 ms and over 10 us.
+sources. For the restart rows ``brownout`` drops the supply to 0 V for
+2 ms and brings it back over 1 ms and over 10 us.
 
 .. list-table::
    :header-rows: 1

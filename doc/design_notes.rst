@@ -132,8 +132,8 @@ released and the loop restarted on its own 400 to 600 us later (one-off
 decks). The y capacitor was raised to W = 2, L = 18 um. Capacitors of 7 to
 9 um2 just arm the latch in that case, and the 36 um2 one also re-arms it
 with a 10 ms ramp back (one-off decks at ss_cold). The own row
-``restart_time`` (``restart``, every corner and both supply ends) now holds
-the 2 ms outage with a 1 ms and a 10 us ramp back to 100 us.
+``restart_time`` (then bench ``restart``, every corner and both supply
+ends) holds the 2 ms outage with a 1 ms and a 10 us ramp back to 100 us.
 
 3.7 No restart after a dip or a short outage
 --------------------------------------------
@@ -209,6 +209,14 @@ as a restart does, and its peak reaches 8.24 times the final value after
 restart, the trimmed power-up and the supply step settle within 64.6,
 63.7, 67.9 and 19.0 us at their worst corners, as before (``signoff run
 signoff/spuribias.toml``).
+
+Bench ``restart``, which ran only the 2 ms outage at 0 V, was then folded
+into ``brownout``: the rows ``restart_time``, ``startup_margin_restart`` and
+``overshoot_restart`` now run ``brownout`` at 0 V for 2 ms. The outage
+begins at 300 us and falls over 10 us, where ``restart`` began it at
+150 us and fell over 1 us, and the worst figures read the same, 63.7 us
+and 5.44 (``make brownout``, ``runs/brownout.txt``). Notes that name
+``restart`` name the bench of their revision.
 
 4. Output mirrors
 =================

@@ -206,12 +206,6 @@ def code_settle(folder):
                 for output in OUTPUTS]
 
 
-def restart(folder):
-    names = ("restart_slow.raw", "restart_fast.raw")
-    ratios = [figure for figure in _ramp_overshoot(folder, names) if figure[0] == "peak_ratio"]
-    return _ramp_settling(folder, names, _return_crossing) + ratios
-
-
 def brownout(folder):
     names = ("brownout_slow.raw", "brownout_fast.raw")
     ratios = [figure for figure in _ramp_overshoot(folder, names) if figure[0] == "peak_ratio"]
@@ -371,7 +365,6 @@ def trimmed(folder):
 
 BENCHES = {
     "powerup": powerup,
-    "restart": restart,
     "brownout": brownout,
     "code_settle": code_settle,
     "startup_trimmed": startup_trimmed,

@@ -446,78 +446,13 @@ def test_code_settle_never_settles(tmp_path, capsys, monkeypatch):
 
 
 # -----------------------------------------------------------------------------
-# restart
-# -----------------------------------------------------------------------------
-
-def _restart_file(path, ramp, taus, finals=FINALS, fall=True):
-    # up at 10 us, down at 150 us, back up over ramp from 2.151 ms
-    time = np.linspace(0.0, 2.151e-3 + ramp + 400e-6, 40001)
-    up = 1.8 * np.clip(time / 10e-6, 0.0, 1.0)
-    back = 1.8 * np.clip((time - 2.151e-3) / ramp, 0.0, 1.0)
-    vstim = np.where(time < 150e-6, up, back) if fall else up
-    restart_at = 2.151e-3 + 0.9 * ramp
-    vectors = {"time": time, "vstim": vstim}
-    for output, final, tau in zip(OUTPUTS, finals, taus):
-        first = final * (1.0 - np.exp(-np.maximum(time - 20e-6, 0.0) / 5e-6)) * (time < 150e-6)
-        second = final * (1.0 - np.exp(-np.maximum(time - restart_at, 0.0) / tau))
-        vectors[output] = np.where(time < 150e-6, first, second)
-    write_raw(path, vectors)
-
-
-def test_restart(tmp_path, capsys):
-    _restart_file(tmp_path / "restart_slow.raw", 1e-3, TAUS)
-    _restart_file(tmp_path / "restart_fast.raw", 10e-6, 2 * TAUS)
-    figures = _run("restart", tmp_path, capsys)
-    np.testing.assert_allclose(_values(figures, "iout"), np.tile(FINALS * 1e9, 2), rtol=1e-4)
-
-    # timed from the supply's return through 1.62 V, 0.9 of the way up the ramp
-    expected = np.concatenate((TAUS, 2 * TAUS)) * math.log(20) * 1e6
-    np.testing.assert_allclose(_values(figures, "settle_us"), expected, rtol=5e-3)
-
-
-def test_restart_overshoot(tmp_path, capsys):
-    # the second power-up overshoots by a third and decays with tau
-    _restart_file(tmp_path / "restart_slow.raw", 1e-3, TAUS)
-    _restart_file(tmp_path / "restart_fast.raw", 10e-6, TAUS)
-    raw = tmp_path / "restart_fast.raw"
-    from measure.raw import read_raw
-    record = read_raw(raw)
-    time = record.scale
-    vectors = {"time": time, "vstim": record["vstim"]}
-    restart_at = 2.151e-3 + 0.9 * 10e-6
-    for output, final, tau in zip(OUTPUTS, FINALS, TAUS):
-        kick = 1.0 + (1.0 / 3.0) * np.exp(-np.maximum(time - restart_at, 0.0) / tau)
-        vectors[output] = np.where(time < restart_at, record[output], final * kick)
-    write_raw(raw, vectors)
-    ratios = _values(_run("restart", tmp_path, capsys), "peak_ratio")
-    np.testing.assert_allclose(ratios[:6], 1.0, rtol=1e-4)
-    np.testing.assert_allclose(ratios[6:], 4.0 / 3.0, rtol=1e-2)
-    assert min(ratios[6:]) > 1.3
-
-
-def test_restart_without_outage(tmp_path, capsys):
-    _restart_file(tmp_path / "restart_slow.raw", 1e-3, TAUS, fall=False)
-    _restart_file(tmp_path / "restart_fast.raw", 10e-6, TAUS, fall=False)
-    assert main(["restart", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == "" and "never falls back" in captured.err
-
-
-def test_restart_stuck_output(tmp_path, capsys):
-    finals = FINALS.copy()
-    finals[5] = 1e-12
-    _restart_file(tmp_path / "restart_slow.raw", 1e-3, TAUS, finals)
-    _restart_file(tmp_path / "restart_fast.raw", 10e-6, TAUS)
-    assert NOT_FOUND in _values(_run("restart", tmp_path, capsys), "settle_us")
-
-
-# -----------------------------------------------------------------------------
 # brownout
 # -----------------------------------------------------------------------------
 
-def _brownout_file(path, ramp, taus, low=0.5, finals=FINALS):
-    # up in 10 us, down to low over 10 us from 300 us, 50 us there, back over ramp
-    back_from = 360e-6
+def _brownout_file(path, ramp, taus, low=0.5, finals=FINALS, toff=50e-6, kick=0.0):
+    # up in 10 us, down to low over 10 us from 300 us, toff there, back over ramp;
+    # the return overshoots by kick and decays with tau
+    back_from = 310e-6 + toff
     time = np.linspace(0.0, back_from + ramp + 500e-6, 40001)
     up = 1.8 * np.clip(time / 10e-6, 0.0, 1.0)
     down = 1.8 - (1.8 - low) * np.clip((time - 300e-6) / 10e-6, 0.0, 1.0)
@@ -528,7 +463,8 @@ def _brownout_file(path, ramp, taus, low=0.5, finals=FINALS):
     for output, final, tau in zip(OUTPUTS, finals, taus):
         first = final * (1.0 - np.exp(-np.maximum(time - 20e-6, 0.0) / 5e-6))
         sag = first * np.exp(-np.maximum(time - 300e-6, 0.0) / 10e-6)
-        second = final * (1.0 - np.exp(-np.maximum(time - restart_at, 0.0) / tau))
+        decay = np.exp(-np.maximum(time - restart_at, 0.0) / tau)
+        second = final * (1.0 - decay) if kick == 0.0 else final * (1.0 + kick * decay)
         vectors[output] = np.where(time < restart_at, sag, second)
     write_raw(path, vectors)
 
@@ -546,6 +482,17 @@ def test_brownout(tmp_path, capsys, low):
 
     # no output rises above its final value
     np.testing.assert_allclose(_values(figures, "peak_ratio"), 1.0, rtol=1e-4)
+
+
+def test_brownout_overshoot(tmp_path, capsys):
+    # after a 2 ms outage at 0 V the fast return overshoots by a third and
+    # decays with tau
+    _brownout_file(tmp_path / "brownout_slow.raw", 1e-3, TAUS, 0.0, toff=2e-3)
+    _brownout_file(tmp_path / "brownout_fast.raw", 10e-6, TAUS, 0.0, toff=2e-3, kick=1.0 / 3.0)
+    ratios = _values(_run("brownout", tmp_path, capsys), "peak_ratio")
+    np.testing.assert_allclose(ratios[:6], 1.0, rtol=1e-4)
+    np.testing.assert_allclose(ratios[6:], 4.0 / 3.0, rtol=1e-2)
+    assert min(ratios[6:]) > 1.3
 
 
 def test_brownout_stuck_output(tmp_path, capsys):

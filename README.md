@@ -160,7 +160,7 @@ the supply sensitivity behind it.
 | model_agreement | at most 5 % | 3.7 % | ff_hot, 70 C | extracted | `model` |
 | pmos_mirror_overdrive (own row) | at least 0.2 V | 0.238 V | ss_cold | extracted | `inversion` |
 | startup_idle (own row) | at most 1 nA | 0.28 nA | ff_hot, 1.98 V | extracted | `startup_idle` |
-| restart_time (own row) | at most 100 us | 63.7 us | ff_hot, 1.62 V | extracted | `restart` |
+| restart_time (own row) | at most 100 us after a 2 ms outage at 0 V | 63.7 us | ff_hot, 1.62 V | extracted | `brownout` |
 | restart_outage (own row) | at most 100 us after a 20 us outage at 0 V | 61.4 us | ff_hot, 1.62 V | extracted | `brownout` |
 | restart_dip (own row) | at most 100 us after a 2 ms dip to 0.5 V | 60.5 us | ff_hot, 1.62 V | extracted | `brownout` |
 | restart_dip_shallow (own row) | at most 100 us after a 20 us dip to 0.9 V | 78.6 us | ss_cold, 1.62 V | extracted | `brownout` |
@@ -168,9 +168,9 @@ the supply sensitivity behind it.
 | supply_peak (own row) | at most 25 %/V over 100 Hz to 1 MHz | 30.3 %/V, missed | ss_cold, 1.62 V | extracted | `supply_ac` |
 | startup_trimmed (own row) | at most 100 us, codes 0 and 7 loaded 40 us after 1.62 V | 67.9 us | ff_hot, 1.62 V, code 0 | extracted | `startup_trimmed` |
 | power_target (own row) | at most 1.2 uW | 1.15 uW | tt | extracted | `power` |
-| startup_margin, _restart, _trimmed (own rows) | at most 70 us | 64.6, 63.7, 67.9 us | ff_hot, 1.62 V | extracted | `powerup`, `restart`, `startup_trimmed` |
+| startup_margin, _restart, _trimmed (own rows) | at most 70 us | 64.6, 63.7, 67.9 us | ff_hot, 1.62 V | extracted | `powerup`, `brownout`, `startup_trimmed` |
 | overshoot_powerup (own row) | peak at most 1.5 times the final value | 4.22, missed | ff_hot, 1.98 V | extracted | `powerup` |
-| overshoot_restart (own row) | peak at most 1.5 times the final value | 5.44, missed | tt, 1.98 V | extracted | `restart` |
+| overshoot_restart (own row) | peak at most 1.5 times the final value | 5.44, missed | tt, 1.98 V | extracted | `brownout` |
 | code_settle (own row) | at most 30 us to 1 % after a load from code 3 to 0 or 7 | 25.1 us | ff_hot, code 0 | extracted | `code_settle` |
 | pair_vds_match (own row, `signoff/spuribias_core.toml`) | N1's VDS within 2 mV of N2's | 3.20 mV, missed | ff_hot, 70 C | extracted core | `core_alone` |
 
@@ -178,10 +178,10 @@ The two stretch rows gate nothing. `drift_stretch` is met since the N3/N4
 units were widened to W = 1.5 um, the first of three recorded attempts
 (datasheet section 8, `doc/design_notes.rst` note 8).
 `supply_sensitivity_stretch` is missed, and the output-node capacitance that
-bounds it is given in datasheet section 7. The own row `restart_time` drops the supply
-to 0 V for 2 ms and brings it back over 1 ms and over 10 us, timed like
-`startup_time`. The own rows `restart_outage`, `restart_dip`,
-`restart_dip_shallow` and `restart_dip_edge` (bench `brownout`) do the same
+bounds it is given in datasheet section 7. The own row `restart_time` (bench
+`brownout`) drops the supply to 0 V for 2 ms and brings it back over 1 ms and
+over 10 us, timed like `startup_time`. The own rows `restart_outage`,
+`restart_dip`, `restart_dip_shallow` and `restart_dip_edge` (same bench) do the same
 after a 20 us outage and after dips to 0.5, 0.9 and 1.0 V, which leave the
 loop's nodes part charged and the start-up's latch powered. The latch is
 re-armed through its hold on `pc` whenever the loop has stopped, and
