@@ -303,10 +303,12 @@ pg-hump: venv layout
 	cat runs/pg_hump.txt
 
 # short outages and dips with a 1 ms and a 10 us ramp back at every corner and
-# both supply ends, a finer set of dips, and the dips nearest the latch's
-# threshold again with the 10 us ramp's step at 0.1 us, on the whole
-# extracted IP. A case over 100 us is recorded, and a run without its
-# figures fails the target once all is recorded.
+# both supply ends, a finer set of dips, the dips nearest the latch's
+# threshold again with the 10 us ramp's step at 0.1 us, and the dip level
+# at which the kick stops firing, found to 1 mV for 200 us and 2 ms dips at
+# every corner and supply end, on the whole extracted IP. A case over 100 us
+# is recorded, and a run without its figures fails the target once all is
+# recorded.
 BROWNOUT_SETS := matrix:vlow=0,0.3,0.5,0.7,0.9,1.0:toff=20u,200u,2m \
                  fine:vlow=0.8,0.9,0.95,1.0,1.05,1.1:toff=50u,200u,2m
 
@@ -323,7 +325,7 @@ brownout: venv layout
 	done; \
 	for corner in ss_cold tt; do \
 	    $(SIGNOFF) sim signoff/spuribias.toml brownout --corner $$corner --at vdd=1.62 \
-	        --at vlow=0.9,0.95,1.0 --at toff=2m --at tfast=0.5u,0.1u -j 6 \
+	        --at vlow=0.95,1.0,1.05 --at toff=2m --at tfast=0.5u,0.1u -j 6 \
 	        --out build/brownout/step_$$corner > build/brownout/step_$$corner.log 2>&1; \
 	done; \
 	printf "%-44s%10s%10s%10s\n" "run" "slow_us" "fast_us" "peak" >> runs/brownout.txt; \
@@ -338,6 +340,11 @@ brownout: venv layout
 	                   (slow > 100 || fast > 100) ? "  over 100 us" : "" }' \
 	        $$run/post.log >> runs/brownout.txt || status=1; \
 	done; \
+	rm -rf build/brownout/edge; \
+	{ echo "# dip level at which the kick stops firing, by python3 -m measure.edge: edge_v is the highest"; \
+	  echo "# level that fires it on the 10 us ramp back, fires_us and above_us the worst settling there and"; \
+	  echo "# 1 mV above, worst_us the slowest of the levels tried, slow_us the 1 ms ramp 1 mV above"; } >> runs/brownout.txt; \
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) -m measure.edge build/brownout/edge -j 8 >> runs/brownout.txt || status=1; \
 	cat runs/brownout.txt; exit $$status
 
 # capacitance, level and charge time of each bias node at ss_cold and tt, on

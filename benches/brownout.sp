@@ -44,7 +44,8 @@ let isnk2 = i(v.xload.vsnk2)
 let isnk3 = i(v.xload.vsnk3)
 let isrc0 = i(v.xload.vsrc0)
 let isrc1 = i(v.xload.vsrc1)
-write brownout_slow.raw vstim isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
+let pg = v(xdut.pg)
+write brownout_slow.raw vstim isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 pg
 
 * ---- 10 us ramp back ---------------------------------------------------------
 alterparam tback=10u
@@ -57,6 +58,7 @@ let isnk2 = i(v.xload.vsnk2)
 let isnk3 = i(v.xload.vsnk3)
 let isrc0 = i(v.xload.vsrc0)
 let isrc1 = i(v.xload.vsrc1)
-write brownout_fast.raw vstim isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
+let pg = v(xdut.pg)
+write brownout_fast.raw vstim isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 pg
 .endc
 .end

@@ -14,10 +14,13 @@
 
 * ---- pull-up on y ------------------------------------------------------------
 * The switch sits at the top of the string, so that its gate drive is the
-* whole of w's distance under the supply, about 0.65 V after a dip to 0.9 V.
-* Low threshold for the same reason. L = 4 um keeps its leakage, which the N3
-* copy sinks once the loop runs, near 0.3 nA at ff, 70 C.
-XMW  su0  w   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* whole of w's distance under the supply: after a dip to 1.0 V about 0.6 V,
+* where the switch and the string must still outrun the N3 copy while the
+* loop recovers. Low threshold for the same reason, and two units of W = 2,
+* L = 4 um, whose leakage, which the N3 copy sinks once the loop runs, stays
+* near 0.4 nA at ff, 70 C.
+XMWa su0  w   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWb su0  w   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * four long units, so that the latch releases once N3 carries 25 to 60 nA
 XMU1 su1  VSS su0  VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -31,12 +34,12 @@ XMSa y    n3g ys   VSS sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 p
 XMSb ys   n3g VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=13.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- inverter y to w ---------------------------------------------------------
-* The hold XIPC has a high threshold. It carries 76 to 320 nA with pc 1.18 V
-* under the supply, where the running loop holds it, and 0.6 to 15 nA with
-* the 0.9 V or less that pc keeps after a dip, which lifts the w capacitors
-* by at most 0.3 V over a 10 us ramp back. Its gate loads pc towards w,
-* which the w capacitors hold still at 1 MHz, so it is kept to L = 4 um.
-XIPC wp   pc  VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The hold XIPC has a high threshold. It carries 15 to 80 nA with pc 1.18 V
+* under the supply, where the running loop holds it, and 0.7 to 15 nA with
+* the 1.0 V that pc keeps after a dip to about 1.0 V, so that w stays where
+* the dip left it for the first 10 us after the ramp back. L = 16 um; its
+* gate loads pc towards w, which the w capacitors hold still at 1 MHz.
+XIPC wp   pc  VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIP1 w    y   wp   VDD sky130_fd_pr__pfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIN1 w    y   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -53,12 +56,18 @@ XIN2 kick yb  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 
 * lagged the supply, and the latch came up released at ss, 0 C on the 10 us
 * ramp and at ff, 70 C on the 1 ms ramp. The y capacitor is small, so that
 * the string lifts y within a few microseconds of a ramp back after a dip,
-* before the loop's own recovery gives the N3 copy the upper hand. The two
-* w capacitors keep w low against the ramp's coupling through the switch's
-* gate and against the hold's leakage.
+* before the loop's own recovery gives the N3 copy the upper hand. The seven
+* w capacitors, 1.9 pF, hold w within about 20 mV of the level a dip left it
+* at through a 10 us ramp back, against the coupling of the switches' gates,
+* so that the switches keep the whole drive that the dip gave them.
 XCY  VDD  y   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCWa VSS  w   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCWb VSS  w   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCWc VSS  w   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCWd VSS  w   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCWe VSS  w   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCWf VSS  w   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCWg VSS  w   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- injector ----------------------------------------------------------------
 * two long units in series limit the kick to 0.6 to 1.5 uA

@@ -135,7 +135,7 @@ missed (section 7).
      - ``powerup``
    * - stability
      - at most 50 us
-     - 19.0 us
+     - 18.9 us
      - ss_cold
      - ``step``
    * - line_regulation
@@ -145,12 +145,12 @@ missed (section 7).
      - ``line``
    * - supply_sensitivity
      - at most 40 %/V
-     - 30.3 %/V
+     - 31.1 %/V
      - ss_cold, 1.62 V
      - ``supply_ac``
    * - supply_sensitivity_stretch
      - at most 10 %/V
-     - 30.3 %/V, missed
+     - 31.1 %/V, missed
      - ss_cold, 1.62 V
      - ``supply_ac``
    * - drift
@@ -165,12 +165,12 @@ missed (section 7).
      - ``drift``
    * - mismatch_sink
      - sigma/mean at most 0.08
-     - 0.059
+     - 0.048
      - tt, 30 samples
      - ``mismatch``
    * - mismatch_source
      - sigma/mean at most 0.08
-     - 0.058
+     - 0.049
      - tt, 30 samples
      - ``mismatch``
    * - power
@@ -200,7 +200,7 @@ missed (section 7).
      - ``inversion``
    * - startup_idle (own row)
      - at most 1 nA
-     - 0.28 nA
+     - 0.53 nA
      - ff_hot, 1.98 V
      - ``startup_idle``
    * - restart_time (own row)
@@ -210,27 +210,32 @@ missed (section 7).
      - ``brownout``
    * - restart_outage (own row)
      - at most 100 us after a 20 us outage
-     - 61.4 us
+     - 61.2 us
      - ff_hot, 1.62 V
      - ``brownout``
    * - restart_dip (own row)
      - at most 100 us after a 2 ms dip to 0.5 V
-     - 60.5 us
+     - 60.4 us
      - ff_hot, 1.62 V
      - ``brownout``
    * - restart_dip_shallow (own row)
      - at most 100 us after a 20 us dip to 0.9 V
-     - 78.6 us
-     - ss_cold, 1.62 V
+     - 67.7 us
+     - tt, 1.62 V
      - ``brownout``
    * - restart_dip_edge (own row)
      - at most 100 us after a 2 ms dip to 1.0 V
-     - 82.2 us
+     - 59.4 us
+     - tt, 1.62 V
+     - ``brownout``
+   * - restart_dip_rearm (own row)
+     - at most 100 us after a 2 ms dip to 0.97 V
+     - 54.1 us
      - ss_cold, 1.62 V
      - ``brownout``
    * - supply_peak (own row)
      - at most 25 %/V
-     - 30.3 %/V, missed
+     - 31.1 %/V, missed
      - ss_cold, 1.62 V
      - ``supply_ac``
    * - startup_trimmed (own row)
@@ -260,12 +265,12 @@ missed (section 7).
      - ``startup_trimmed``
    * - overshoot_powerup (own row)
      - peak at most 1.5 times final
-     - 4.22, missed
+     - 4.25, missed
      - ff_hot, 1.98 V
      - ``powerup``
    * - overshoot_restart (own row)
      - peak at most 1.5 times final
-     - 5.44, missed
+     - 5.46, missed
      - tt, 1.98 V
      - ``brownout``
    * - code_settle (own row)
@@ -290,8 +295,8 @@ missed (section 7).
      - ``trim``
    * - trim_reset (own row)
      - at most 1 %
-     - 0.0000027 %
-     - tt
+     - 0.0000017 %
+     - ff_hot
      - ``trim``
    * - trim_logic (own row)
      - 0 failures
@@ -310,13 +315,13 @@ missed (section 7).
      - ``model``
    * - trimmed_error (own row)
      - at most 4.5 %
-     - 3.99 %
+     - 3.98 %
      - ss, 27 C, 30 samples
      - ``trimmed``
    * - trimmed_output_error (own row)
      - at most 10 %
-     - 6.07 %
-     - ff_hot, 27 C, 30 samples
+     - 7.08 %
+     - tt, 27 C, 30 samples
      - ``trimmed``
    * - flow_setup_slack_slow (own row)
      - at least 0 ns
@@ -380,12 +385,12 @@ fails. 14 N1 units in place of 16 move the circuit 16.8 to
 23.3 % away from the model and fail ``model_agreement``, and the trim
 register reset to code 4 fails ``trim_reset`` and ``trim_logic``. The
 filter on ``nb`` grown to 9 pF lets the outputs settle only after
-98.4 us at ss_cold and 1.62 V, which fails ``startup_margin``, and after
+98.6 us at ss_cold and 1.62 V, which fails ``startup_margin``, and after
 a code change only after 46.5 us, which fails ``code_settle``. P4 and P5
 with their second unit shorted, in the schematic and the layout, carry
 half of P1's current each and raise the power to 1.25 uW at tt, which
 fails ``power_target`` (design note 10.1). The top
-plates of that filter tied to VSS raise the peak to 34.2 %/V at ss_cold
+plates of that filter tied to VSS raise the peak to 35.5 %/V at ss_cold
 and 1.62 V, but ``supply_peak`` already fails without the fault, so the
 fault stands in ``signoff/pending`` with its row. Each fault in a drawn
 block patches its schematic and its layout script, and rebuilds the
@@ -403,7 +408,7 @@ The power-up at tt after the 10 us and the 1 ms ramp is shown below
 (``make plots``, bench ``powerup``, tt, 1.8 V, whole extracted IP). After
 the fast ramp the start-up's kick drives the loop well above its final
 current, and the 3.6 pF filter on ``nb`` rounds part of that overshoot off
-the outputs. The sinks settle within 5 % 56.1 us and the sources 59.1 us
+the outputs. The sinks settle within 5 % 56.0 us and the sources 59.1 us
 after the supply reaches 1.62 V (bench ``powerup`` of ``signoff run
 signoff/spuribias.toml``, tt, 1.8 V). The slow ramp lets the loop follow
 the supply, and the outputs have settled before the supply reaches
@@ -433,46 +438,46 @@ sources. For the restart rows ``brownout`` drops the supply to 0 V for
      - Restart, 10 us ramp, sink / source
    * - tt
      - 1.62 V
-     - 1.47 / 1.32
+     - 1.48 / 1.32
      - 1.03 / 1.03
      - 1.49 / 1.33
-     - 2.43 / 1.94
+     - 2.44 / 1.95
    * - tt
      - 1.8 V
-     - 2.14 / 1.75
+     - 2.15 / 1.75
      - 1.03 / 1.03
      - not run
      - not run
    * - tt
      - 1.98 V
-     - 3.18 / 2.42
+     - 3.20 / 2.43
      - 1.03 / 1.03
-     - 3.18 / 2.45
-     - 5.44 / 3.85
+     - 3.20 / 2.46
+     - 5.46 / 3.86
    * - ss_cold
      - 1.62 V
      - 1.22 / 1.14
      - 1.03 / 1.03
-     - 1.22 / 1.14
-     - 2.27 / 1.78
+     - 1.23 / 1.14
+     - 2.27 / 1.79
    * - ss_cold
      - 1.98 V
-     - 2.44 / 1.87
+     - 2.43 / 1.87
      - 1.03 / 1.03
-     - 2.45 / 1.89
-     - 5.12 / 3.50
+     - 2.47 / 1.89
+     - 5.14 / 3.51
    * - ff_hot
      - 1.62 V
      - 1.95 / 1.67
      - 1.02 / 1.02
-     - 1.97 / 1.69
-     - 2.46 / 2.03
+     - 1.96 / 1.68
+     - 2.49 / 2.05
    * - ff_hot
      - 1.98 V
-     - 4.22 / 3.19
+     - 4.25 / 3.20
      - 1.03 / 1.03
-     - 4.22 / 3.25
-     - 5.35 / 3.94
+     - 4.25 / 3.26
+     - 5.38 / 3.97
 
 The rows are missed. The injector pulls ``pg`` almost to VSS while ``pc``
 holds the core's cascodes off, so XPL runs at full gate drive until the
@@ -515,13 +520,13 @@ after the ramp's end at which the node comes within 5 % of its swing (same
      - 0.63 V
      - 25 nA
      - 9.4 us
-     - 13.7 us
+     - 13.8 us
    * - ``ncu``
      - 0.47 + 0.07 pF
      - 0.77 V
      - 25 nA
      - 16.7 us
-     - 14.9 us
+     - 15.0 us
    * - ``nc``
      - 0.80 + 0.23 pF
      - 0.93 V
@@ -529,17 +534,17 @@ after the ramp's end at which the node comes within 5 % of its swing (same
      - 38.6 us
      - 3.4 us
    * - ``pc``
-     - 0.80 + 0.15 pF
+     - 0.84 + 0.15 pF
      - 1.30 V
      - 25 nA
-     - 49 us
-     - 15.2 us
+     - 51 us
+     - 15.4 us
    * - ``nb``
      - 5.29 + 0.26 pF
      - 0.78 V
      - 100 nA
      - 43 us
-     - 23.4 us
+     - 23.5 us
    * - ``pb``
      - 1.66 + 0.08 pF
      - 0.92 V
@@ -558,7 +563,7 @@ After a short outage or a dip of the supply the loop's nodes are part
 charged and the start-up's latch may have stayed powered. The latch's
 released state is held through a copy of the cascode bias on ``pc``, so it
 lasts only while the loop runs, and the latch re-arms whenever the loop
-has stopped (design note 3.7). Outages at 0 V and dips to 0.3, 0.5, 0.7,
+has stopped (design notes 3.7 and 3.8). Outages at 0 V and dips to 0.3, 0.5, 0.7,
 0.9 and 1.0 V, each for 20 us, 200 us and 2 ms, were run with a ramp back
 over 1 ms and over 10 us (bench ``brownout``, 108 runs, whole extracted
 IP, ``make brownout``, ``runs/brownout.txt``). After every 1 ms ramp the outputs have settled
@@ -579,37 +584,85 @@ is given in the next table, with the case that sets it.
      - 67.7 us (0.9 V, 20 us)
    * - tt
      - 1.98 V
-     - 57.2 us (2 ms)
-     - 56.2 us (0.3 V, 2 ms)
+     - 57.1 us (2 ms)
+     - 56.1 us (0.3 V, 2 ms)
    * - ss_cold
      - 1.62 V
      - 60.3 us (2 ms)
-     - 82.2 us (1.0 V, 2 ms)
+     - 58.6 us (0.3 V, 2 ms)
    * - ss_cold
      - 1.98 V
      - 55.3 us (2 ms)
-     - 56.5 us (1.0 V, 20 us)
+     - 54.4 us (0.3 V, 2 ms)
    * - ff_hot
      - 1.62 V
      - 63.7 us (2 ms)
-     - 70.8 us (0.9 V, 2 ms)
+     - 71.3 us (0.9 V, 2 ms)
    * - ff_hot
      - 1.98 V
-     - 61.0 us (2 ms)
+     - 60.9 us (2 ms)
      - 60.0 us (0.3 V, 2 ms)
 
-Through a dip to about 0.95 to 1.0 V at ss_cold and 1.62 V the loop keeps
-a few nanoamperes, the latch is not re-armed, and the loop comes back on
-its own, which is the slowest case. A second sweep of dips to 0.8, 0.9,
-0.95, 1.0, 1.05 and 1.1 V for 50 us, 200 us and 2 ms settles within
-82.5 us (ss_cold, 1.62 V, 50 us at 0.95 V, same record), and within
-13.2 us of 1.62 V after the 1 ms ramp. The own rows
-``restart_outage``, ``restart_dip``, ``restart_dip_shallow`` and
-``restart_dip_edge`` hold a 20 us outage, a 2 ms dip to 0.5 V, a 20 us dip
-to 0.9 V and a 2 ms dip to 1.0 V to 100 us at every corner. A dip makes the
-loop overshoot as a restart does, up to 8.24 times the final value after
-a 20 us dip to 0.3 V at ff_hot and 1.98 V (same record), which stands with
-``overshoot_restart`` in ``signoff/pending``.
+After the 10 us ramp back the switches' gate drive is the dip's depth
+under the returned supply, and they and the string must outrun the N3 copy while
+the loop recovers, so the kick fires only after dips below a level that
+depends on the corner. Just above that level the loop keeps a few
+nanoamperes and comes back on its own, which is the slowest case. The
+level, found to 1 mV for 200 us and 2 ms dips, is given in the next table
+with the worst settling at it and 1 mV above it (``make brownout``,
+``python3 -m measure.edge``, same record). Every level tried in the search
+settles within 76.3 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 26 25 25
+
+   * - Corner
+     - VDD
+     - Highest dip level that fires the kick, 200 us / 2 ms
+     - Settling there
+     - Settling 1 mV above
+   * - tt
+     - 1.62 V
+     - 0.970 / 0.972 V
+     - 44.9 us
+     - 71.0 us
+   * - tt
+     - 1.98 V
+     - 1.021 / 1.021 V
+     - 49.1 us
+     - 50.2 us
+   * - ss_cold
+     - 1.62 V
+     - 1.007 / 1.010 V
+     - 51.8 us
+     - 76.3 us
+   * - ss_cold
+     - 1.98 V
+     - 1.069 / 1.069 V
+     - 48.7 us
+     - 50.2 us
+   * - ff_hot
+     - 1.62 V
+     - 0.895 / 0.897 V
+     - 40.2 us
+     - 71.8 us
+   * - ff_hot
+     - 1.98 V
+     - 0.949 / 0.950 V
+     - 52.1 us
+     - 51.0 us
+
+A second sweep of dips to 0.8, 0.9, 0.95, 1.0, 1.05 and 1.1 V for 50 us,
+200 us and 2 ms settles within 71.3 us (ff_hot, 1.62 V, 2 ms at 0.9 V,
+same record), and after every 1 ms ramp the outputs have settled before
+the supply reaches 1.62 V. The own rows ``restart_outage``,
+``restart_dip``, ``restart_dip_shallow``, ``restart_dip_edge`` and
+``restart_dip_rearm`` hold a 20 us outage, a 2 ms dip to 0.5 V, a 20 us
+dip to 0.9 V and 2 ms dips to 1.0 and 0.97 V to 100 us at every corner.
+A dip makes the loop overshoot as a restart does, up to 8.24 times the
+final value after a 20 us dip to 0.3 V at ff_hot and 1.98 V (same
+record), which stands with ``overshoot_restart`` in ``signoff/pending``.
 
 2.2 Trim
 --------
@@ -691,7 +744,7 @@ whole extracted IP).
      - 7.17 to 7.28 %
      - 0.784
      - 1.290
-     - 0.0000027 %
+     - 0.0000004 %
    * - ss_cold
      - 7.18 to 7.29 %
      - 0.784
@@ -701,7 +754,7 @@ whole extracted IP).
      - 7.17 to 7.27 %
      - 0.784 to 0.785
      - 1.289 to 1.290
-     - 0.0000003 %
+     - 0.0000017 %
 
 A step of one fourteenth is 7.14 %. Every step is positive, so the trim is
 monotonic. At the reset code ``isnk0`` and ``isrc0`` lie within 0.46 % of
@@ -733,22 +786,22 @@ signoff/spuribias.toml``, whole extracted IP).
      - Every output (10 %)
      - Codes chosen (code: samples)
    * - tt
-     - 3.22 %
-     - 4.42 %
-     - 1: 2, 2: 5, 3: 16, 4: 7
+     - 3.66 %
+     - 7.08 %
+     - 1: 2, 2: 7, 3: 20, 4: 1
    * - ss
-     - 3.99 %
-     - 5.47 %
-     - 0: 2, 1: 5, 2: 17, 3: 6
+     - 3.98 %
+     - 6.73 %
+     - 0: 2, 1: 6, 2: 21, 3: 1
    * - ff
-     - 3.45 %
-     - 6.07 %
-     - 2: 2, 3: 3, 4: 13, 5: 8, 6: 4
+     - 3.72 %
+     - 4.84 %
+     - 2: 1, 3: 6, 4: 12, 5: 10, 6: 1
 
 Half a step is one 28th of a part's code-3 current, 3.6 % at 100 nA and
 4.3 % at 121 nA, so the trimmed ``isnk0`` stays under 4.5 % while the
 code-3 current stays under 126 nA. The other outputs carry their own
-mismatch against ``isnk0``, up to 6.1 %. Two ss samples take code 0, the
+mismatch against ``isnk0``, up to 7.1 %. Two ss samples take code 0, the
 bottom of the range, and the ff samples reach code 6, one step short of the
 top, so little range is left for a wider spread.
 
@@ -770,30 +823,30 @@ run at 0 and 70 C (``make trimmed-drift``, recorded with every sample in
      - isnk0 at 70 C
      - Every output at 70 C
    * - tt
-     - 7.30 %
-     - 8.47 %
-     - 9.59 %
-     - 10.21 %
+     - 7.17 %
+     - 10.90 %
+     - 8.89 %
+     - 10.54 %
    * - ss
-     - 7.26 %
-     - 8.62 %
+     - 6.85 %
+     - 10.61 %
      - 9.19 %
-     - 10.22 %
+     - 10.73 %
    * - ff
-     - 5.96 %
-     - 9.31 %
-     - 8.50 %
-     - 9.69 %
+     - 5.52 %
+     - 7.44 %
+     - 8.40 %
+     - 9.09 %
 
 The trim removes the process and mismatch error at 27 C only. The current
-still rises by 8 to 9 % from 0 to 70 C (section 8), so at 70 C 11 to 24
+still rises by 8 to 9 % from 0 to 70 C (section 8), so at 70 C 16 to 19
 of the 30 samples of each process lie more than 4.5 % above 100 nA, and
-one output of a trimmed part can reach 10.2 %. A system that needs the
+one output of a trimmed part can reach 10.9 %. A system that needs the
 4.5 % over temperature must trim at its operating temperature. At the
 crossing corners, ff at 0 C and ss at 70 C, a code was also searched at
 that temperature. At ff and 0 C it brings every sample within 4.5 %
-(worst 3.65 %, codes 2 to 7). At ss and 70 C it also brings every sample
-within 4.5 % (worst 4.11 %, codes 0 to 2), and two samples take code 0,
+(worst 3.39 %, codes 3 to 6). At ss and 70 C it also brings every sample
+within 4.5 % (worst 4.39 %, codes 0 to 2), and three samples take code 0,
 the bottom of the range, so a part at the high end of the ss spread that
 runs at 70 C is at the edge of the trim's reach.
 
@@ -1372,12 +1425,12 @@ the Monte Carlo figures of the ``mismatch`` bench.
      - 0.0493
    * - Monte Carlo, 30 samples
      - schematic, tt
-     - 0.0575
-     - 0.0627
+     - 0.0548
+     - 0.0553
    * - Monte Carlo, 30 samples
      - whole extracted IP, tt
-     - 0.0592
-     - 0.0577
+     - 0.0477
+     - 0.0490
 
 In the trim leg, PL is the device on ``pg``, PC the eleven always-on
 cascode units (one common shift of sigma over the square root of 11) and
@@ -1385,11 +1438,11 @@ PT the seven steered units. PT takes one common shift of one unit's sigma
 for all seven, which overstates its term, because at the reset code three
 of them add to the output and four take from it. A sigma estimated from 30
 samples has a standard error of about 13 %. The root sum of squares lies
-15 to 19 % below the whole extracted IP's run and 17 to 21 % below the
-schematic run's, within two standard errors of each. On the previous
-revision, whose start-up had fewer devices, the extracted run read 0.0461
-and 0.0445 while the budget's terms were the same, a difference of about
-two standard errors between two sets of 30 draws. The other devices (cascodes,
+within 1 % of the whole extracted IP's run and 11 to 13 % below the
+schematic run's, within one standard error of each. The draws change
+whenever a device is added anywhere in the IP: with the start-up of the
+previous revision the extracted run read 0.0592 and 0.0577 while the
+budget's terms were the same, about two standard errors from this one. The other devices (cascodes,
 cascode-gate branches and the cascode bias) added 0.0009 in quadrature in a
 one-off run of the same method with the earlier N3/N4 units of W = 1 um and
 the earlier, larger core cascodes, and the budget above leaves them out.
@@ -1600,7 +1653,7 @@ output follows VDD through its load diode, so capacitance to VSS, or to
 ``nc``, which its filter holds to VSS, counts. The source output is held
 near VSS by its load diode, so capacitance to VDD, to the n-well and to
 ``pc`` counts. Adding 1.5 fF to the counting side raised the figure by
-9.18 %/V on the sink and 9.23 %/V on the source, and 10 fF on the other
+9.17 %/V on the sink and 9.22 %/V on the source, and 10 fF on the other
 side changed it by at most 0.2 %/V. The contributions were found by
 ``.ac`` runs at tt, 1.62 V and 27 C on the schematic, each removing or
 adding one capacitance (``make supply-capacitance``, bench
@@ -1624,26 +1677,26 @@ which the extraction supplies (section 10).
      - 0.68 fF
      - 4.2 %/V
    * - Sink, NSC0 overlap to ``nc`` and gate-edge junction, the rest
-     - 0.89 fF
-     - 5.5 %/V
+     - 0.88 fF
+     - 5.4 %/V
    * - Sink, total (bench ``supply_ac``)
-     - 3.48 fF
-     - 21.5 %/V
+     - 3.46 fF
+     - 21.4 %/V
    * - Source, PSC0 drain junction to the n-well, area and perimeter
-     - 1.86 fF
+     - 1.85 fF
      - 11.5 %/V
    * - Source, pin to VSS
      - 0.003 fF
      - 0.0 %/V
    * - Source, PSC0 gate-edge junction and overlap to ``pc``, the rest
-     - 1.90 fF
-     - 11.7 %/V
+     - 2.07 fF
+     - 12.8 %/V
    * - Source, total (bench ``supply_ac``)
-     - 3.76 fF
-     - 23.2 %/V
+     - 3.92 fF
+     - 24.2 %/V
 
-On the whole extracted IP the same bench reads 24.1 to 24.8 %/V on the
-sinks and 29.4 to 30.1 %/V on the sources at tt and 1.62 V (``signoff run
+On the whole extracted IP the same bench reads 24.1 to 24.7 %/V on the
+sinks and 30.2 to 30.9 %/V on the sources at tt and 1.62 V (``signoff run
 signoff/spuribias.toml``), because the drawn output nets add their wiring
 to the counting side, 0.3 to 0.5 fF on a sink (to VSS and ``nc``) and
 about 1 fF on a source (to VDD and ``pc``). The sink cannot meet 10 %/V
@@ -1654,7 +1707,7 @@ its operating point, and PSC0 (W = 8, L = 0.5 um) 3.00 fF and 0.59 fF, so
 on the source PSC0 makes almost all of the figure. A smaller PSC0 would
 lower it, but needs a larger gate drive and takes drain voltage from PS0,
 which keeps 44 mV at ss_cold (section 6). No smaller cascode has been run
-against the rows. The stretch row therefore stays missed at 30.3 %/V
+against the rows. The stretch row therefore stays missed at 31.1 %/V
 (ss_cold, 1.62 V, whole extracted IP), bound by the load's own pin on the
 sinks. With the 9 pF filter on ``nb`` of the previous revision the worst
 figure was 29.0 %/V, at ff_hot and 1.62 V (bench ``supply_ac``, whole
@@ -1667,15 +1720,15 @@ figure only a little, through the ripple that ``nb`` still passes at
 
 Own row ``supply_peak`` holds the largest sensitivity of ``isnk0`` and
 ``isrc0`` over 100 Hz to 1 MHz, relative to the DC output, to 25 %/V at
-every corner and both supply ends. The worst figure is 30.3 %/V, on the
+every corner and both supply ends. The worst figure is 31.1 %/V, on the
 source at ss_cold and 1.62 V at 1 MHz (``signoff run
 signoff/spuribias.toml``, bench ``supply_ac``, whole extracted IP). At
 every corner and supply the 1 MHz figure is the largest in the band, so
 the row is missed for the reason of section 7.1 and stands in
 ``signoff/pending``. The hump between 1 and 300 kHz reaches at most
-21.0 %/V, on the sink at ss_cold and 1.62 V near 20 kHz. Outside the
-locked corners the hump reaches 22.3 %/V at ss with low res and cap and
-at ff and 0 C, and the 1 MHz figure 32.4 %/V at ff and 0 C (``make
+21.1 %/V, on the sink at ss_cold and 1.62 V near 20 kHz. Outside the
+locked corners the hump reaches 22.5 %/V at ss with low res and cap and
+at ff and 0 C, and the 1 MHz figure 33.4 %/V at ff and 0 C (``make
 crossings``, bench ``supply_ac``, recorded in ``runs/crossings_cap.txt``
 and ``runs/crossings.txt``). The
 sensitivity at the three corners at 1.62 V, where it is highest, is shown
@@ -1703,24 +1756,24 @@ the sink and the source at ss_cold and 1.62 V (same run).
      - ``pg``: its capacitance to VSS (NU1's drain and the wiring, 41 fF)
        draws ripple into the loop's slow node, which XPL passes to the
        trim leg; 20 dB a decade
-     - 0.41 to 17.1 %/V
+     - 0.41 to 17.2 %/V
      - 0.52 to 17.4 %/V
    * - 10 to 200 kHz
      - ``nb``: its 3.6 pF filter against the reference diode's 1 uS, a
        pole near 45 kHz; the sources follow through the leg into ``pb``
-     - 21.0 %/V at 20 kHz, 6.5 %/V at 200 kHz
-     - 20.0 %/V at 16 kHz, 6.1 %/V at 200 kHz
+     - 21.1 %/V at 20 kHz, 6.5 %/V at 200 kHz
+     - 20.1 %/V at 16 kHz, 6.6 %/V at 200 kHz
    * - 200 kHz to 10 MHz
      - the output node's capacitance to the rail that carries the ripple
        (section 7.1); 20 dB a decade
-     - 6.3 to 249 %/V
-     - 8.0 to 297 %/V
+     - 6.2 to 249 %/V
+     - 8.5 to 300 %/V
 
 The hump follows ``pg``'s capacitance to VSS. Its cause was shown by
 adding capacitance from ``pg`` to VSS in the ac analysis alone, on the
 whole extracted IP at ss_cold and 1.62 V (``make pg-hump``, bench
 ``pg_hump``, ``runs/pg_hump.txt``), with the results in the next table.
-The 41.4 fF of the drawn IP are 23.0 fF of wiring (``make
+The 41.5 fF of the drawn IP are 23.1 fF of wiring (``make
 output-capacitance``) and 18.4 fF of drain junctions of NU1 and the
 start-up's injector (``make node-charge``). ``pg`` also has 10.0 fF to
 ``n3g`` and 4.7 fF to ``ng``, both held near VSS.
@@ -1733,17 +1786,17 @@ start-up's injector (``make node-charge``). ``pg`` also has 10.0 fF to
      - Hump, 1 to 300 kHz
      - Peak, 100 Hz to 1 MHz
    * - halved, 20.7 fF taken away
-     - 16.1 to 16.8 %/V
-     - 30.3 %/V
-   * - as drawn, 41.4 fF
-     - 20.0 to 21.0 %/V
-     - 30.3 %/V
+     - 16.2 to 17.0 %/V
+     - 31.1 %/V
+   * - as drawn, 41.5 fF
+     - 20.1 to 21.1 %/V
+     - 31.1 %/V
    * - 30 fF added
-     - 25.8 to 27.1 %/V
-     - 30.3 %/V
+     - 25.8 to 27.2 %/V
+     - 31.1 %/V
    * - 230 fF added
-     - 63.2 to 66.6 %/V
-     - 66.6 %/V
+     - 63.2 to 66.7 %/V
+     - 66.7 %/V
 
 The hump grows by about 0.2 %/V per fF of ``pg`` to VSS, and with the
 old 230 fF back it would pass the 1 MHz figure by far. The slope is
@@ -1873,8 +1926,8 @@ given in the next table, each with its reason.
        bias on ``pc`` runs
      - Without a start-up the loop can rest at zero current, and after a
        short outage or a dip it can sit near zero with the latch released.
-       The latch draws at most 0.28 nA once released (design notes 3.1 to
-       3.7).
+       The latch draws at most 0.53 nA once released (design notes 3.1 to
+       3.8).
    * - Slope factor
      - n squared in the current, equation (5)
      - a of N3/N4 to the first power, and rho of the pair
@@ -1916,11 +1969,11 @@ ff_hot).
        2 mV
      - 96.2 nA (ff_hot), 3.20 mV (ff_hot, 70 C), missed
    * - ``spuribias_startup``
-     - 2 708 um2
-     - 311 fF
+     - 3 932 um2
+     - 429 fF
      - ``startup_kick``, at least 300 nA, and ``startup_release``, at most
        1 nA
-     - 642 nA, 0.28 nA
+     - 642 nA, 0.53 nA
    * - ``spuribias_cascode``
      - 5 264 um2
      - 508 fF
@@ -1934,7 +1987,7 @@ ff_hot).
      - 0.992 (ss_cold)
    * - ``spuribias`` (top level, ``signoff/spuribias_top.toml``)
      - 36 899 um2
-     - 2 988 fF
+     - 3 106 fF
      - ``output_spread``, spread of the six outputs, at most 2 %
      - 0.10 % (ff_hot)
 
@@ -1950,9 +2003,9 @@ P4 and P5 each stand as two W = 1.25 um units one above the other in the
 slot of a W = 5 um unit.
 
 In the start-up, the NMOS row holds the injector pair and the N3 copy,
-each between dummies, then the inverters and the two w capacitors, and the
-PMOS row the hold, the four string units and a dummy, then the switch, the
-inverters and the y capacitor. The hold stands first in its row, beside
+each between dummies, then the inverters and the seven w capacitors, and
+the PMOS row the hold, the four string units and a dummy, then the two
+switch units, the inverters and the y capacitor. The hold stands first in its row, beside
 the ``pc`` pin, so that ``pc``'s track stays short and clear of the
 latch's nodes, whose capacitance from ``pc`` would raise the 1 MHz figure
 (design note 3.7).
@@ -2058,16 +2111,16 @@ to ``nc`` or ``pc``.
      - 5.728 fF
      - 6.289 fF
    * - ``pg``
-     - 23.0 fF
+     - 23.1 fF
      - 98.4 fF
-     - 50.9 fF
+     - 50.4 fF
 
 The sinks keep at most 0.24 fF to VSS and the sources at most 0.77 fF to
 VDD. ``po`` has 12.3 fF in all against the 5 fF of wiring that its
 schematic once carried to VSS, but only 0.24 fF of it goes to VSS, and
 most of the rest lies inside the kit's device cells (design note 6.4).
-``pg``'s wiring to VSS, 23.0 fF, is within the 60 fF that the node may
-carry to VSS with its junctions (41.4 fF in all, section 7.2).
+``pg``'s wiring to VSS, 23.1 fF, is within the 60 fF that the node may
+carry to VSS with its junctions (41.5 fF in all, section 7.2).
 
 The planted layout fault of the core, a wire across one N4 unit in the
 core's script alone, is caught by the core's LVS. The pictures below are

@@ -218,6 +218,71 @@ begins at 300 us and falls over 10 us, where ``restart`` began it at
 and 5.44 (``make brownout``, ``runs/brownout.txt``). Notes that name
 ``restart`` name the bench of their revision.
 
+3.8 Slow recovery just above the re-arm level
+---------------------------------------------
+
+Through a 2 ms dip to 0.97 V at ss_cold and 1.62 V the loop kept about
+1.8 nA, 2 % of its current, and ``pc`` stayed about 0.95 V under the
+supply, so the hold kept w up and the latch stayed released. w follows the
+supply down into a dip, so after the 10 us ramp back the switch's gate
+drive was only the dip's depth under 1.62 V, about 0.6 V, and the coupling
+of the switch's gate and then the hold lifted w by 0.07 V through the ramp
+and by 5 mV/us after it. The switch passed 40 nA at the end of the ramp
+and 25 nA 5 us later, against the N3 copy's 24 nA on the loop's
+recovering ``n3g``. y peaked at 0.2 to 0.4 V, the kick did not fire, and
+the loop came back on its own from about 3 nA in 102.7 us (bench
+``brownout``, whole extracted IP; at 0.968 V the kick fired and the
+outputs settled in 60.8 us). ``make brownout`` stepped the dips by 50 mV
+and fell on no case over 100 us.
+
+The bench now also writes ``pg``, and its post step prints ``kick_v``, how
+far the core's PMOS gate drive rose above its final value after the dip.
+``make brownout`` finds with it, to 1 mV, the highest dip level that still
+fires the kick for 200 us and 2 ms dips at every corner and supply end
+(``python3 -m measure.edge``), and records the settling there and 1 mV
+above. Own row ``restart_dip_rearm`` holds the 2 ms dip to 0.97 V. Each
+change below was judged by that level and the settling 1 mV above it at
+ss_cold, 1.62 V, 2 ms (schematic, one-off searches; 0.978 V and 96.2 us
+before the change).
+
+1. The switch as one pfet_01v8_lvt of W = 8, L = 1 um: 1.015 V and
+   72.6 us, and at most 73.6 us at every corner and supply end, but the
+   start-up drew 3.4 nA at ff_hot and 1.98 V once the loop ran, against the
+   1 nA of ``startup_idle``. An lvt PMOS passes only about 50 times more at
+   0.55 V of gate drive at ss_cold than at none at ff_hot.
+2. The N3 copy at twice and at once the N3 current, with strings of eight
+   and sixteen units to keep the release point: 0.978 V and 100.7 us, and
+   0.971 V and 115.6 us. The longer strings pass less at the ramp's end.
+3. Lower thresholds where y acts: the first inverter's NMOS as an
+   nfet_01v8_lvt (no change), the kick's first inverter with a wide NMOS
+   and a long PMOS (0.977 V, 96.9 us), the y capacitor halved (0.978 V,
+   96.2 us). Near the level y's peak falls by about 0.1 V a millivolt of
+   dip, so a lower threshold moves the level by a millivolt or two.
+4. w held still on its own: the hold at L = 16 um (0.993 V, 85.4 us), four
+   such in series (0.996 V, 83.4 us), four times the w capacitance
+   (0.999 V, 81.6 us); the switch twice as wide alone (0.981 V, 93.9 us),
+   whose larger gate couples w up with the ramp.
+5. Kept: the hold at L = 16 um, seven w capacitors of W = 2, L = 16 um
+   (1.9 pF), and two switch units of W = 2, L = 4 um: 1.017 V and
+   71.6 us. w now rises about 20 mV through the ramp and stays there for
+   10 us, while the switches pass 33 to 42 nA.
+
+On the whole extracted IP the kick now fires after every dip below 0.895
+to 1.069 V, by corner and supply, and 1 mV above that level the outputs
+settle within 76.3 us, at ss_cold and 1.62 V after 200 us at 1.008 V.
+The outages and dips of the first set settle within 71.3 us, after every
+1 ms ramp before the supply reaches 1.62 V, and the 2 ms dip to 0.97 V in
+54.1 us (``make brownout``, ``runs/brownout.txt``). The start-up draws
+0.53 nA at ff_hot and 1.98 V once the loop runs, against 0.28 nA, from
+the second switch unit. The longer hold's gate couples ``pc`` to w, which
+the larger capacitance holds still, and the 1 MHz figure rose from 30.3
+to 31.1 %/V at ss_cold and 1.62 V; the power-up and restart peaks read
+4.25 and 5.46, against 4.22 and 5.44 (``signoff run
+signoff/spuribias.toml``, whole extracted IP), and the dips' peak is
+still 8.24 (same record). All four stand in ``signoff/pending``. The start-up block
+grew from 2 708 to 3 932 um2 with the five added w capacitors at the end
+of its NMOS row, inside the top level's outline.
+
 4. Output mirrors
 =================
 

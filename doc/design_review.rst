@@ -278,8 +278,8 @@ which the last column names.
      - Steps of one fourteenth, (11 + c)/14 from 0.786 to 1.286 with reset
        code 3, leave at most I/28. The trim is judged at 27 C at tt, ss and
        ff with a bound of 4.5 %.
-     - own rows ``trimmed_error`` (worst 3.99 % at ss) and
-       ``trimmed_output_error`` (worst 6.07 % at ff), 30 samples at 27 C
+     - own rows ``trimmed_error`` (worst 3.98 % at ss) and
+       ``trimmed_output_error`` (worst 7.08 % at tt), 30 samples at 27 C
        at tt, ss and ff; ``make trimmed-drift`` (``runs/trimmed_drift.txt``,
        with its code searched there every sample is within 4.5 % at ff,
        0 C, and at ss, 70 C); the ratios read 0.785 and 1.289
@@ -415,7 +415,7 @@ whole extracted IP).
      - the outputs block's layout script and the top level's; each
        output net's extracted capacitance, at most 0.25 fF to VSS on a
        sink and 0.77 fF to VDD on a source (``make output-capacitance``);
-       ``supply_sensitivity`` (30.3 %/V) on the whole extracted IP
+       ``supply_sensitivity`` (31.1 %/V) on the whole extracted IP
    * - 27
      - The supply sensitivity rises through a hump between DC and 1 MHz,
        49.2 %/V on a sink at 40 kHz at ss_cold and 1.62 V, above the
@@ -425,12 +425,12 @@ whole extracted IP).
        ``isrc0`` over 100 Hz to 1 MHz, now by 25 %/V. The hump's cause,
        ``pg``'s capacitance to VSS, was cut from about 230 to 41 fF, and
        the filter on ``nb`` is 3.6 pF (design notes 9.3 and 10.4). The
-       hump is at most 21.0 %/V on the whole extracted IP. The largest
-       figure in the band is the 1 MHz one, 30.3 %/V, so the 25 %/V
+       hump is at most 21.1 %/V on the whole extracted IP. The largest
+       figure in the band is the 1 MHz one, 31.1 %/V, so the 25 %/V
        row stands in ``signoff/pending``.
      - ``supply_peak`` at every corner and both supply ends; ``make
        pg-hump`` (``runs/pg_hump.txt``); the fault that ties the filter's
-       top plates to VSS (34.2 %/V at ss_cold, pending with the row);
+       top plates to VSS (35.5 %/V at ss_cold, pending with the row);
        datasheet section 7.2
    * - 28
      - Start-up is judged only at the reset code, while a part trimmed to
@@ -445,7 +445,7 @@ whole extracted IP).
      - ``startup_trimmed`` and ``startup_margin_trimmed`` at every
        corner, both supply ends and both ramps; the fault that grows the
        filter on ``nb`` to 9 pF in the schematic and the layout, caught
-       by ``startup_margin`` (98.4 us at ss_cold)
+       by ``startup_margin`` (98.6 us at ss_cold)
    * - 29
      - Once the top level is drawn, a fault in a drawn block rebuilds only
        the patched leaf's GDS, so the faults stop reaching the extracted
@@ -590,8 +590,8 @@ on the kept circuit, and the table gives what covers each.
        step and 56 us at a 0.05 us step.
      - medium
      - The step of the fast run is a parameter of the bench. On the kept
-       circuit 2 ms dips to 0.9, 0.95 and 1.0 V at ss_cold and tt, 1.62 V,
-       read within 0.1 us (ss_cold) and 0.7 us (tt) of each other with a
+       circuit 2 ms dips to 0.95, 1.0 and 1.05 V at ss_cold and tt, 1.62 V,
+       read within 0.1 us (ss_cold) and 0.2 us (tt) of each other with a
        0.5 us and a 0.1 us step.
      - the step check of ``make brownout`` (``runs/brownout.txt``)
    * - 39
@@ -603,7 +603,7 @@ on the kept circuit, and the table gives what covers each.
      - low
      - None in the circuit: the loop rides such a dip out. Own row
        ``restart_dip_edge`` holds the 2 ms dip to 1.0 V to 100 us.
-     - ``restart_dip_edge`` (82.2 us at ss_cold, 1.62 V); dips to 0.95
+     - ``restart_dip_edge`` (59.4 us at tt, 1.62 V); dips to 0.95
        and 1.05 V in ``make brownout`` (``runs/brownout.txt``)
    * - 40
      - The outputs overshoot after a dip by more than after the 2 ms
@@ -616,4 +616,10 @@ on the kept circuit, and the table gives what covers each.
        at ff_hot, 1.98 V after 20 us at 0.3 V, stands with
        ``overshoot_restart`` in ``signoff/pending``.
      - ``make brownout`` (``runs/brownout.txt``); ``signoff/pending``
+   * - 41
+     - A 2 ms dip to 0.97 V at ss_cold, 1.62 V left the latch released,
+       and the loop recovered alone in 102.7 us.
+     - low
+     - w held still after the ramp back (design note 3.8).
+     - ``restart_dip_rearm``; the dip-level search of ``make brownout``
 

@@ -89,7 +89,7 @@ set cells {
     switch   pfet_01v8_lvt pmoslvt 2   4    {topc 0 botc 1}
     pinv     pfet_01v8     pmos    0.5 1    {topc 0 botc 1}
     pcap     pfet_01v8     pmos    2   2    {topc 0 botc 1}
-    hold     pfet_01v8_hvt pmoshvt 0.5 4    {topc 0 botc 1}
+    hold     pfet_01v8_hvt pmoshvt 0.5 16   {topc 0 botc 1}
 }
 foreach {key type layer w l contacts} $cells {
     set unit($key) [device sky130_fd_pr__$type w $w l $l nf 1 guard 0 {*}$contacts]
@@ -119,9 +119,9 @@ set y_pmos   6.8
 set y_vdd    9.8      ;# n-tap ring top, VDD rail
 set rail     0.4      ;# half width of the rails
 set x_ring0  -11.8
-set x_ring1  185.9
+set x_ring1  275.9
 set xmin     -12.4
-set xmax     186.5
+set xmax     276.5
 
 # ---- NMOS row ----------------------------------------------------------------
 # injector pair and N3 copies, each between dummies, then the small devices
@@ -130,10 +130,9 @@ set x_sense  {83 98 113 128}
 set x_inv1   139
 set x_inva   143
 set x_inv2   147
-set x_ncap   158
-set x_ncap2  176
+set x_ncaps  {158 176 194 212 230 248 266}
 set x_pcap   158.0
-set x_switch 123
+set x_switch {123 129}
 
 foreach name {DI0 MIb MIa DI1} x $x_inj {
     place $unit([expr {[string match D* $name] ? "inj_d" : "inj"}]) $name $x 0
@@ -144,20 +143,23 @@ foreach name {DS0 MSb MSa DS1} x $x_sense {
 place $unit(ninv) IN1 $x_inv1 0
 place $unit(ninv) INA $x_inva 0
 place $unit(ninv) IN2 $x_inv2 0
-place $unit(ncap) CW  $x_ncap 0
-place $unit(ncap) CW2 $x_ncap2 0
+foreach name {CWa CWb CWc CWd CWe CWf CWg} x $x_ncaps {
+    place $unit(ncap) $name $x 0
+}
 
 # ---- PMOS row ----------------------------------------------------------------
-# the hold and four string units, a dummy, then the switch, inverters and
-# capacitor. The hold stands at the row's start, next to the pc pin, so that
-# pc's track stays short.
+# the hold and four string units, a dummy, then the two switch units,
+# inverters and capacitor. The hold stands at the row's start, next to the pc
+# pin, so that pc's track stays short.
 set x_string {0 21.5 43 64.5 86 107.5}
 set x_hold   [lindex $x_string 0]
 place $unit(hold) IPC $x_hold $y_pmos
 foreach name {MU1 MU2 MU3 MU4 DU1} x [lrange $x_string 1 end] {
     place $unit([expr {[string match D* $name] ? "string_d" : "string"}]) $name $x $y_pmos
 }
-place $unit(switch) MW  $x_switch $y_pmos
+foreach name {MWa MWb} x $x_switch {
+    place $unit(switch) $name $x $y_pmos
+}
 place $unit(pinv)   IP1 $x_inv1 $y_pmos
 place $unit(pinv)   IPA $x_inva $y_pmos
 place $unit(pinv)   IP2 $x_inv2 $y_pmos
@@ -193,8 +195,7 @@ foreach x [list [lindex $x_sense 0] [lindex $x_sense 3]] {
 # sources on VSS
 foreach {x side key} [list [lindex $x_inj 1] -1 inj [lindex $x_sense 1] -1 sense \
                           $x_inv1 -1 ninv $x_inva -1 ninv $x_inv2 -1 ninv \
-                          $x_ncap -1 ncap $x_ncap 1 ncap \
-                          $x_ncap2 -1 ncap $x_ncap2 1 ncap] {
+                          {*}[concat {*}[lmap x $x_ncaps {list $x -1 ncap $x 1 ncap}]]] {
     set xs [expr {$x + $side * $column($key)}]
     rect metal1 [expr {$xs - $stub}] [expr {$y_vss - $rail}] \
         [expr {$xs + $stub}] [expr {$stub - $half($key)}]
@@ -229,8 +230,8 @@ set x_yn [expr {[lindex $x_sense 2] + $column(sense)}]
 via1  $x_yn 0
 riser $x_yn 0 $y_y
 
-# capacitor gate on w
-foreach x [list $x_ncap $x_ncap2] {
+# capacitor gates on w
+foreach x $x_ncaps {
     via1  $x $gate(ncap)
     riser $x $gate(ncap) $y_w
 }
@@ -244,7 +245,7 @@ foreach x [list [lindex $x_string 5]] {
 }
 
 # sources on VDD
-foreach {x side key} [list $x_switch -1 switch \
+foreach {x side key} [list [lindex $x_switch 0] -1 switch [lindex $x_switch 1] -1 switch \
                           $x_inva -1 pinv $x_inv2 -1 pinv $x_hold -1 hold \
                           $x_pcap -1 pcap $x_pcap 1 pcap] {
     set xs [expr {$x + $side * $column($key)}]
@@ -271,19 +272,22 @@ foreach slot {1 4} {
     mcon $x $y_ptop
 }
 
-# switch drain to the first string unit on su0, on m3 along the row
+# switch drains to the first string unit on su0, on m3 along the row
 set x_su0a [expr {[lindex $x_string 1] - $column(string)}]
-set x_su0b [expr {$x_switch + $column(switch)}]
-foreach x [list $x_su0a $x_su0b] {
+set x_su0b [expr {[lindex $x_switch 0] + $column(switch)}]
+set x_su0c [expr {[lindex $x_switch 1] + $column(switch)}]
+foreach x [list $x_su0a $x_su0b $x_su0c] {
     via1 $x $y_pmos
     via2 $x $y_pmos
 }
-rect metal3 [expr {$x_su0a - 0.19}] [expr {$y_pmos - 0.2}] [expr {$x_su0b + 0.19}] [expr {$y_pmos + 0.2}]
+rect metal3 [expr {$x_su0a - 0.19}] [expr {$y_pmos - 0.2}] [expr {$x_su0c + 0.19}] [expr {$y_pmos + 0.2}]
 
-# switch gate on w, last string unit's drain on y
+# switch gates on w, last string unit's drain on y
 set y_gp [expr {$y_pmos + $gate(switch)}]
-via1  $x_switch $y_gp
-riser $x_switch $y_gp $y_w
+foreach x $x_switch {
+    via1  $x $y_gp
+    riser $x $y_gp $y_w
+}
 set x_yp [expr {[lindex $x_string 4] + $column(string)}]
 via1  $x_yp $y_pmos
 riser $x_yp $y_pmos $y_y
@@ -324,7 +328,7 @@ foreach {x gate_track drain_track} [list $x_inv1 $y_y $y_w $x_inva $y_y $y_yb \
 # ---- m3 tracks ---------------------------------------------------------------
 foreach {y x0 x1} [list $y_pg $xmin $x_pg \
                        $y_n3g $xmin $x_n3g \
-                       $y_w $x_switch $x_ncap2 \
+                       $y_w [lindex $x_switch 0] [lindex $x_ncaps end] \
                        $y_kick $x_kick [expr {$x_inv2 + $column(ninv)}] \
                        $y_yb [expr {$x_inva + $column(ninv)}] $x_inv2 \
                        $y_y $x_yp $x_pcap \

@@ -206,10 +206,28 @@ def code_settle(folder):
                 for output in OUTPUTS]
 
 
+# The injector pulls pg towards VSS while the kick lasts, so the core's PMOS
+# gate drive VDD - pg rises above its final value. A loop that recovers on
+# its own approaches that drive from below.
+def _kick_drive(folder, name):
+    raw = read_raw(folder / name)
+    with _reading(name):
+        time, vstim = _vector(raw, "time"), _vector(raw, "vstim")
+        drive = vstim - _vector(raw, "pg")
+
+        # from the supply's lowest point after its first rise
+        up = np.flatnonzero(vstim >= VDD_MIN)
+        if len(up) == 0:
+            raise ValueError(f"stimulus never reaches {VDD_MIN:.6g} V")
+        low = up[0] + int(np.argmin(vstim[up[0]:]))
+        return ("kick_v", float(np.max(drive[low:]) - final_value(time, drive)))
+
+
 def brownout(folder):
     names = ("brownout_slow.raw", "brownout_fast.raw")
     ratios = [figure for figure in _ramp_overshoot(folder, names) if figure[0] == "peak_ratio"]
-    return _ramp_settling(folder, names, _return_crossing) + ratios
+    kicks = [_kick_drive(folder, name) for name in names]
+    return _ramp_settling(folder, names, _return_crossing) + ratios + kicks
 
 
 def step(folder):

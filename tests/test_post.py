@@ -449,9 +449,11 @@ def test_code_settle_never_settles(tmp_path, capsys, monkeypatch):
 # brownout
 # -----------------------------------------------------------------------------
 
-def _brownout_file(path, ramp, taus, low=0.5, finals=FINALS, toff=50e-6, kick=0.0):
+def _brownout_file(path, ramp, taus, low=0.5, finals=FINALS, toff=50e-6, kick=0.0, drive_over=0.0):
     # up in 10 us, down to low over 10 us from 300 us, toff there, back over ramp;
-    # the return overshoots by kick and decays with tau
+    # the return overshoots by kick and decays with tau. The gate drive VDD - pg
+    # overshoots 0.3 V on the power-up, sits at 0.9 V through the dip and comes
+    # back to 1.1 V from below, or from drive_over above it.
     back_from = 310e-6 + toff
     time = np.linspace(0.0, back_from + ramp + 500e-6, 40001)
     up = 1.8 * np.clip(time / 10e-6, 0.0, 1.0)
@@ -466,6 +468,11 @@ def _brownout_file(path, ramp, taus, low=0.5, finals=FINALS, toff=50e-6, kick=0.
         decay = np.exp(-np.maximum(time - restart_at, 0.0) / tau)
         second = final * (1.0 - decay) if kick == 0.0 else final * (1.0 + kick * decay)
         vectors[output] = np.where(time < restart_at, sag, second)
+    decay = np.exp(-np.maximum(time - restart_at, 0.0) / 5e-6)
+    drive = np.where(time < 300e-6, 1.1 + 0.3 * np.exp(-np.maximum(time - 10e-6, 0.0) / 5e-6),
+                     np.where(time < restart_at, 0.9,
+                              1.1 + (drive_over if drive_over else -0.2) * decay))
+    vectors["pg"] = vstim - drive
     write_raw(path, vectors)
 
 
@@ -495,6 +502,18 @@ def test_brownout_overshoot(tmp_path, capsys):
     assert min(ratios[6:]) > 1.3
 
 
+def test_brownout_kick(tmp_path, capsys):
+    # The power-up's overshoot of the gate drive is not counted. The slow
+    # ramp's loop comes back on its own, and the fast ramp's kick lifts the
+    # drive 0.25 V above its final value.
+    _brownout_file(tmp_path / "brownout_slow.raw", 1e-3, TAUS, 0.9, toff=2e-3)
+    _brownout_file(tmp_path / "brownout_fast.raw", 10e-6, TAUS, 0.9, toff=2e-3, drive_over=0.25)
+    kicks = _values(_run("brownout", tmp_path, capsys), "kick_v")
+    assert len(kicks) == 2
+    assert abs(kicks[0]) < 1e-3
+    assert kicks[1] == pytest.approx(0.25, abs=2e-3)
+
+
 def test_brownout_stuck_output(tmp_path, capsys):
     # one source left at a few pA after the dip, on the slow ramp only
     finals = FINALS.copy()
@@ -516,6 +535,15 @@ def test_brownout_dip_above_the_minimum(tmp_path, capsys):
 def test_brownout_missing_ramp(tmp_path, capsys):
     _brownout_file(tmp_path / "brownout_slow.raw", 1e-3, TAUS)
     post_fails("brownout", tmp_path, capsys, "brownout_fast.raw")
+
+
+def test_brownout_without_pg(tmp_path, capsys):
+    # a deck that does not write pg cannot tell whether the kick fired
+    _brownout_file(tmp_path / "brownout_slow.raw", 1e-3, TAUS)
+    _brownout_file(tmp_path / "brownout_fast.raw", 10e-6, TAUS)
+    text = (tmp_path / "brownout_fast.raw").read_text()
+    (tmp_path / "brownout_fast.raw").write_text(text.replace("\tpg\t", "\tpgx\t"))
+    post_fails("brownout", tmp_path, capsys, "pg")
 
 
 # -----------------------------------------------------------------------------

@@ -44,7 +44,7 @@ The function of each block is given in the next table.
 ## 2. Trim
 
 Untrimmed, the current of a part spreads with process and mismatch, over
-84.9 to 121.4 nA in 30 samples at each extreme corner (`make
+88.2 to 121.2 nA in 30 samples at each extreme corner (`make
 mismatch-corners`, bench `powerup`, ss_cold and ff_hot, whole extracted
 IP, `runs/mismatch_corners.txt`). The trim scales the leg that feeds the output
 mirrors, and with it all six outputs, to (11 + code) / 14 of the current
@@ -89,11 +89,11 @@ whole extracted IP).
 | trim_step | each step 5.5 to 9 % of the code-3 current, on `isnk0` and `isrc0` | 7.17 to 7.29 % | ff_hot, ss_cold | `trim` |
 | trim_range_code0 | code 0 at most 0.82 of code 3 | 0.785 | ff_hot | `trim` |
 | trim_range_code7 | code 7 at least 1.25 of code 3 | 1.289 | ff_hot | `trim` |
-| trim_reset | within 1 % of the held code 3 | 0.0000027 % | tt | `trim` |
+| trim_reset | within 1 % of the held code 3 | 0.0000017 % | ff_hot | `trim` |
 | trim_logic | no failure of the register's self-checking testbench | 0 of 931 checks | RTL | `trim_logic` |
 | trim_logic_reset | no X or Z output with reset asserted before any `load` | 0 | RTL | `trim_logic_reset` |
-| trimmed_error | `isnk0` of a part trimmed at 27 C within 4.5 % of 100 nA | 3.99 % | ss, 30 samples | `trimmed` |
-| trimmed_output_error | every output of a trimmed part within 10 % of 100 nA | 6.07 % | ff, 30 samples | `trimmed` |
+| trimmed_error | `isnk0` of a part trimmed at 27 C within 4.5 % of 100 nA | 3.98 % | ss, 30 samples | `trimmed` |
+| trimmed_output_error | every output of a trimmed part within 10 % of 100 nA | 7.08 % | tt, 30 samples | `trimmed` |
 | model_trim_agreement | model against circuit at codes 0 and 7, at most 5 % | 4.07 % | ff_hot, 70 C | `model` |
 | flow_setup_slack_slow, _fast | no negative setup slack, `load` at 50 MHz | 8.06 ns, 9.16 ns | slow, fast Liberty | `flow` |
 | flow_hold_slack_slow, _fast | no negative hold slack | 0.528 ns, 0.159 ns | slow, fast Liberty | `flow` |
@@ -105,12 +105,12 @@ in Icarus Verilog and have no corner, so they are judged once, as is the
 flow, which reads its own slow, fast and tt Liberty files. The `trimmed`
 bench steps each of 30 mismatch samples a process through the eight codes
 at 27 C and keeps the code that brings `isnk0` nearest 100 nA. Held at that
-code, a trimmed part drifts to 9.59 % on `isnk0` and 10.2 % on its worst
-output at 70 C, and at most 7.30 % and 9.3 % at 0 C (`make trimmed-drift`,
+code, a trimmed part drifts to 9.19 % on `isnk0` and 10.7 % on its worst
+output at 70 C, and at most 7.17 % and 10.9 % at 0 C (`make trimmed-drift`,
 bench `trimmed`, tt, ss and ff, whole extracted IP,
 `runs/trimmed_drift.txt`), so the 4.5 % holds at the trim temperature
 only. Trimmed at ss and 70 C, every sample of 30 comes within 4.5 %
-(worst 4.11 %), two of them at code 0, the bottom of the range (datasheet
+(worst 4.39 %), three of them at code 0, the bottom of the range (datasheet
 section 2.4). A load with the code unchanged costs 0.66 pJ, and
 the register's leakage is 0.015 % of the IP's power (bench `flow`, tt
 Liberty, routed layout with the flow's parasitics). Datasheet sections 2.2 to
@@ -146,31 +146,32 @@ the supply sensitivity behind it.
 | iout_typical | 70 to 140 nA | 101.65 nA | tt | extracted | `powerup` |
 | iout | 70 to 140 nA | 95.9 nA | ff_hot, 1.62 V | extracted | `powerup` |
 | startup_time | at most 100 us | 64.6 us | ff_hot, 1.62 V | extracted | `powerup` |
-| stability | at most 50 us | 19.0 us | ss_cold | extracted | `step` |
+| stability | at most 50 us | 18.9 us | ss_cold | extracted | `step` |
 | line_regulation | at most 2 %/V | 0.42 %/V | ss_cold | extracted | `line` |
-| supply_sensitivity | at most 40 %/V | 30.3 %/V | ss_cold, 1.62 V | extracted | `supply_ac` |
-| supply_sensitivity_stretch | at most 10 %/V | 30.3 %/V, missed | ss_cold, 1.62 V | extracted | `supply_ac` |
+| supply_sensitivity | at most 40 %/V | 31.1 %/V | ss_cold, 1.62 V | extracted | `supply_ac` |
+| supply_sensitivity_stretch | at most 10 %/V | 31.1 %/V, missed | ss_cold, 1.62 V | extracted | `supply_ac` |
 | drift | at most 20 % | 8.7 % | tt, 1.62 V | extracted | `drift` |
 | drift_stretch | at most 10 % | 8.7 % | tt, 1.62 V | extracted | `drift` |
-| mismatch_sink | sigma/mean at most 0.08 | 0.059 | tt, 30 samples | extracted | `mismatch` |
-| mismatch_source | sigma/mean at most 0.08 | 0.058 | tt, 30 samples | extracted | `mismatch` |
+| mismatch_sink | sigma/mean at most 0.08 | 0.048 | tt, 30 samples | extracted | `mismatch` |
+| mismatch_source | sigma/mean at most 0.08 | 0.049 | tt, 30 samples | extracted | `mismatch` |
 | power | at most 2 uW | 1.15 uW | tt | extracted | `power` |
 | weak_inversion_law | at most 5 % | 2.3 % | tt | extracted | `laws` |
 | strong_inversion_law | at most 5 % | 2.7 % (N4) | tt | extracted | `laws` |
 | model_agreement | at most 5 % | 3.7 % | ff_hot, 70 C | extracted | `model` |
 | pmos_mirror_overdrive (own row) | at least 0.2 V | 0.238 V | ss_cold | extracted | `inversion` |
-| startup_idle (own row) | at most 1 nA | 0.28 nA | ff_hot, 1.98 V | extracted | `startup_idle` |
+| startup_idle (own row) | at most 1 nA | 0.53 nA | ff_hot, 1.98 V | extracted | `startup_idle` |
 | restart_time (own row) | at most 100 us after a 2 ms outage at 0 V | 63.7 us | ff_hot, 1.62 V | extracted | `brownout` |
-| restart_outage (own row) | at most 100 us after a 20 us outage at 0 V | 61.4 us | ff_hot, 1.62 V | extracted | `brownout` |
-| restart_dip (own row) | at most 100 us after a 2 ms dip to 0.5 V | 60.5 us | ff_hot, 1.62 V | extracted | `brownout` |
-| restart_dip_shallow (own row) | at most 100 us after a 20 us dip to 0.9 V | 78.6 us | ss_cold, 1.62 V | extracted | `brownout` |
-| restart_dip_edge (own row) | at most 100 us after a 2 ms dip to 1.0 V | 82.2 us | ss_cold, 1.62 V | extracted | `brownout` |
-| supply_peak (own row) | at most 25 %/V over 100 Hz to 1 MHz | 30.3 %/V, missed | ss_cold, 1.62 V | extracted | `supply_ac` |
+| restart_outage (own row) | at most 100 us after a 20 us outage at 0 V | 61.2 us | ff_hot, 1.62 V | extracted | `brownout` |
+| restart_dip (own row) | at most 100 us after a 2 ms dip to 0.5 V | 60.4 us | ff_hot, 1.62 V | extracted | `brownout` |
+| restart_dip_shallow (own row) | at most 100 us after a 20 us dip to 0.9 V | 67.7 us | tt, 1.62 V | extracted | `brownout` |
+| restart_dip_edge (own row) | at most 100 us after a 2 ms dip to 1.0 V | 59.4 us | tt, 1.62 V | extracted | `brownout` |
+| restart_dip_rearm (own row) | at most 100 us after a 2 ms dip to 0.97 V | 54.1 us | ss_cold, 1.62 V | extracted | `brownout` |
+| supply_peak (own row) | at most 25 %/V over 100 Hz to 1 MHz | 31.1 %/V, missed | ss_cold, 1.62 V | extracted | `supply_ac` |
 | startup_trimmed (own row) | at most 100 us, codes 0 and 7 loaded 40 us after 1.62 V | 67.9 us | ff_hot, 1.62 V, code 0 | extracted | `startup_trimmed` |
 | power_target (own row) | at most 1.2 uW | 1.15 uW | tt | extracted | `power` |
 | startup_margin, _restart, _trimmed (own rows) | at most 70 us | 64.6, 63.7, 67.9 us | ff_hot, 1.62 V | extracted | `powerup`, `brownout`, `startup_trimmed` |
-| overshoot_powerup (own row) | peak at most 1.5 times the final value | 4.22, missed | ff_hot, 1.98 V | extracted | `powerup` |
-| overshoot_restart (own row) | peak at most 1.5 times the final value | 5.44, missed | tt, 1.98 V | extracted | `brownout` |
+| overshoot_powerup (own row) | peak at most 1.5 times the final value | 4.25, missed | ff_hot, 1.98 V | extracted | `powerup` |
+| overshoot_restart (own row) | peak at most 1.5 times the final value | 5.46, missed | tt, 1.98 V | extracted | `brownout` |
 | code_settle (own row) | at most 30 us to 1 % after a load from code 3 to 0 or 7 | 25.1 us | ff_hot, code 0 | extracted | `code_settle` |
 | pair_vds_match (own row, `signoff/spuribias_core.toml`) | N1's VDS within 2 mV of N2's | 3.20 mV, missed | ff_hot, 70 C | extracted core | `core_alone` |
 
@@ -181,17 +182,19 @@ units were widened to W = 1.5 um, the first of three recorded attempts
 bounds it is given in datasheet section 7. The own row `restart_time` (bench
 `brownout`) drops the supply to 0 V for 2 ms and brings it back over 1 ms and
 over 10 us, timed like `startup_time`. The own rows `restart_outage`,
-`restart_dip`, `restart_dip_shallow` and `restart_dip_edge` (same bench) do the same
-after a 20 us outage and after dips to 0.5, 0.9 and 1.0 V, which leave the
-loop's nodes part charged and the start-up's latch powered. The latch is
-re-armed through its hold on `pc` whenever the loop has stopped, and
-through a dip to about 1.0 V the loop keeps a few nA and comes back on its
-own, which is the slowest case (datasheet section 2.1, `make brownout`,
-`runs/brownout.txt`). The own row `supply_peak` bounds the largest sensitivity
+`restart_dip`, `restart_dip_shallow`, `restart_dip_edge` and
+`restart_dip_rearm` (same bench) do the same after a 20 us outage and after
+dips to 0.5, 0.9, 1.0 and 0.97 V, which leave the loop's nodes part charged
+and the start-up's latch powered. The latch is re-armed through its hold on
+`pc` whenever the loop has stopped, and its kick fires after every dip
+below a level of 0.895 to 1.069 V, by corner and supply. Just above that
+level the loop keeps a few nA and comes back on its own, the slowest case,
+within 76.3 us at ss_cold and 1.62 V (datasheet section 2.1, `make
+brownout`, which finds the level to 1 mV, `runs/brownout.txt`). The own row `supply_peak` bounds the largest sensitivity
 of `isnk0` and `isrc0` between 100 Hz and 1 MHz. The loop passes a hump of
 supply ripple there, which `pg`'s capacitance to VSS sets. With that
 capacitance cut to 41 fF (`make output-capacitance` and `make
-node-charge`) and 3.6 pF on `nb`, the hump stays at 21.0 %/V (bench
+node-charge`) and 3.6 pF on `nb`, the hump stays at 21.1 %/V (bench
 `supply_ac`, ss_cold, 1.62 V, whole extracted IP), under the 1 MHz figure
 at every corner (datasheet section 7.2,
 `doc/design_notes.rst` notes 9.3 and 10.4). The rows of the margin at
@@ -222,11 +225,11 @@ outputs stay near zero at tt and ss_cold and `restart_dip` fails, N1 with
 moves the circuit 16.8 to 23.3 % from the model and fails
 `model_agreement`, the trim register reset to code 4 fails
 `trim_reset` and `trim_logic` (section 2), the filter on `nb` grown to
-9 pF fails `startup_margin` at 98.4 us and `code_settle` at 46.5 us, both
+9 pF fails `startup_margin` at 98.6 us and `code_settle` at 46.5 us, both
 at ss_cold, and P4 and P5 with their second unit shorted raise the power
 to 1.25 uW at tt and fail `power_target` (`signoff run
 signoff/spuribias.toml`, faults, whole extracted IP). The top plates of
-the `nb` filter tied to VSS raise the peak to 34.2 %/V, but `supply_peak`
+the `nb` filter tied to VSS raise the peak to 35.5 %/V, but `supply_peak`
 fails without the fault too, so the fault stands in `signoff/pending`
 with its row. Each fault in a drawn block patches its schematic and its layout script and
 rebuilds the top level, whose GDS depends on the leaf GDS files.
@@ -239,8 +242,8 @@ crossing found line regulation at 2.38 %/V at ff and 0 C, which the second
 N1 cascode mends (`doc/design_notes.rst`, note 1.3). `runs/mismatch_corners.txt`
 holds 30 mismatch samples of the power-up at ss_cold and at ff_hot, with the
 least and greatest current and the settling time of each. On the whole
-extracted IP every sample started, within 92.3 to 121.4 nA at ss_cold and
-84.9 to 108.4 nA at ff_hot, and settled within 65.6 us.
+extracted IP every sample started, within 96.5 to 121.2 nA at ss_cold and
+88.2 to 108.1 nA at ff_hot, and settled within 64.3 us.
 `runs/laws_corners.txt` holds the device laws at every corner and
 temperature. The weak-inversion figure passes 5 % at ss_cold (7.6 to 8.7 %)
 and at ff_hot and 70 C (5.38 %), where its row does not bind.
@@ -277,10 +280,10 @@ netlist, worst over tt, ss_cold and ff_hot) are given below.
 | Block | Area | Wiring | Own row | Worst |
 |---|---|---|---|---|
 | `spuribias_core` | 10 900 um² | 1 193 fF | `loop_current`, 70 to 140 nA; `pair_vds_match`, at most 2 mV | 96.2 nA (ff_hot); 3.20 mV (ff_hot, 70 C), missed |
-| `spuribias_startup` | 2 708 um² | 311 fF | `startup_kick`, at least 300 nA, and `startup_release`, at most 1 nA | 642 nA, 0.28 nA |
+| `spuribias_startup` | 3 932 um² | 429 fF | `startup_kick`, at least 300 nA, and `startup_release`, at most 1 nA | 642 nA, 0.53 nA |
 | `spuribias_cascode` | 5 264 um² | 508 fF | `cascode_headroom`, at least 0.05 V | 0.115 V (ss_cold) |
 | `spuribias_outputs` | 10 759 um² | 755 fF | `outputs_ratio`, each output over a 100 nA input leg, 0.97 to 1.02 | 0.992 (ss_cold) |
-| `spuribias` (top level, `signoff/spuribias_top.toml`) | 36 899 um² | 2 988 fF | `output_spread`, spread of the six outputs, at most 2 % | 0.10 % (ff_hot) |
+| `spuribias` (top level, `signoff/spuribias_top.toml`) | 36 899 um² | 3 106 fF | `output_spread`, spread of the six outputs, at most 2 % | 0.10 % (ff_hot) |
 
 In the core, the 20 pair units form a common centroid of 4 rows of 5, with
 the four N2 units in the two inner positions of the two middle rows, a dummy
@@ -347,7 +350,7 @@ The commands below are run from the project's root.
 | `make mismatch-corners` | records 30 mismatch samples of the power-up at ss_cold and ff_hot in `runs/mismatch_corners.txt` |
 | `make temperature-range` | records `isnk0` and `isrc0` from -40 to 125 C at tt on the whole extracted IP, and the junction currents behind the rise above 85 C on the schematic, in `runs/temperature_range.txt` |
 | `make node-charge` | records the capacitance, level and charge time of each node that charges at power-up, at ss_cold and tt, on the schematic, in `runs/node_charge.txt` |
-| `make brownout` | records the settling and the peak after short outages and dips with a 1 ms and a 10 us ramp back, at every corner and both supply ends, with a finer set of dips and a check of the fast ramp's time step, on the whole extracted IP, in `runs/brownout.txt` |
+| `make brownout` | records the settling and the peak after short outages and dips with a 1 ms and a 10 us ramp back, at every corner and both supply ends, with a finer set of dips, a check of the fast ramp's time step and, to 1 mV, the dip level at which the kick stops firing, on the whole extracted IP, in `runs/brownout.txt` |
 | `make pg-hump` | records the supply hump at ss_cold and 1.62 V with `pg`'s capacitance to VSS halved and raised, on the whole extracted IP, in `runs/pg_hump.txt` |
 | `make trimmed-drift` | records 30 trimmed samples of each process at 0, 27 and 70 C, and the code search at ff, 0 C and ss, 70 C, in `runs/trimmed_drift.txt` |
 | `make flow` | places and routes the trim register with the stock OpenROAD flow under `build/flow/` and prints its slack, violations, leakage and energy per load |
