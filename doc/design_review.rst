@@ -620,6 +620,6 @@ on the kept circuit, and the table gives what covers each.
      - A 2 ms dip to 0.97 V at ss_cold, 1.62 V left the latch released,
        and the loop recovered alone in 102.7 us.
      - low
-     - w held still after the ramp back (design note 3.8).
-     - ``restart_dip_rearm``; the dip-level search of ``make brownout``
+     - w held still after the ramp (design note 3.8).
+     - ``restart_dip_rearm``; ``make brownout``
 

@@ -363,7 +363,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
 `SIGNOFF OPEN`, with the rows of `signoff/pending`, and every other
 configuration in `signoff/` ends in `SIGNOFF PASS`. On an eight-core machine
 whose Debian packages were already installed, `.ci/run` in a clean clone,
-with its virtual environment built afresh, took 913 s with the machine to
+with its virtual environment built afresh, took 1036 s with the machine to
 itself.
 
 ## 6. Tools
