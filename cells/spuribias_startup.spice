@@ -17,8 +17,8 @@
 * whole of w's distance under the supply: after a dip to 1.0 V about 0.6 V,
 * where the switch and the string must still outrun the N3 copy while the
 * loop recovers. Low threshold for the same reason, and two units of W = 2,
-* L = 4 um, whose leakage, which the N3 copy sinks once the loop runs, stays
-* near 0.4 nA at ff, 70 C.
+* L = 4 um, whose leakage, which the N3 copy sinks once the loop runs, is
+* about 0.5 nA at ff, 70 C.
 XMWa su0  w   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWb su0  w   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

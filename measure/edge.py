@@ -51,19 +51,20 @@ def read_figures(text):
         name, equals, value = line.partition("=")
         if not equals:
             raise EdgeError(f"post log line '{line}' is not NAME = VALUE")
-        figures.setdefault(name.strip(), []).append(float(value))
+        try:
+            figures.setdefault(name.strip(), []).append(float(value))
+        except ValueError:
+            raise EdgeError(f"post log line '{line}' has no number") from None
     return figures
 
 
 def summarise(figures):
-    """Worst settling of each ramp, the fast ramp's kick_v and the worst peak."""
+    """Worst settling of each ramp, and whether the fast ramp fired the kick."""
     settles, kicks = figures.get("settle_us", []), figures.get("kick_v", [])
-    peaks = figures.get("peak_ratio", [])
-    if len(settles) != 12 or len(kicks) != 2 or len(peaks) != 12:
-        raise EdgeError(f"post log has {len(settles)} settle_us, {len(kicks)} kick_v "
-                        f"and {len(peaks)} peak_ratio figures, not 12, 2 and 12")
-    return {"slow_us": max(settles[:6]), "fast_us": max(settles[6:]),
-            "kick_v": kicks[1], "peak": max(peaks), "fires": kicks[1] > KICK_V}
+    if len(settles) != 12 or len(kicks) != 2:
+        raise EdgeError(f"post log has {len(settles)} settle_us and {len(kicks)} kick_v "
+                        f"figures, not 12 and 2")
+    return {"slow_us": max(settles[:6]), "fast_us": max(settles[6:]), "fires": kicks[1] > KICK_V}
 
 
 def bisect(fires, low, high):

@@ -19,7 +19,6 @@ def test_summary_of_a_kick():
     summary = summarise(figures)
     assert summary["slow_us"] == 0.0
     assert summary["fast_us"] == 60.5
-    assert summary["kick_v"] == pytest.approx(0.31)
     assert summary["fires"]
 
 
@@ -34,6 +33,8 @@ def test_summary_without_a_kick():
 def test_post_error_is_no_figure():
     with pytest.raises(EdgeError, match="not NAME = VALUE"):
         read_figures("post brownout: brownout_slow.raw: stimulus never falls back below 1.62 V\n")
+    with pytest.raises(EdgeError, match="has no number"):
+        read_figures("post brownout: figure kick_v came out = nan or inf\n")
 
 
 def test_missing_figures():

@@ -190,7 +190,8 @@ and the start-up's latch powered. The latch is re-armed through its hold on
 below a level of 0.895 to 1.069 V, by corner and supply. Just above that
 level the loop keeps a few nA and comes back on its own, the slowest case,
 within 76.3 us at ss_cold and 1.62 V (datasheet section 2.1, `make
-brownout`, which finds the level to 1 mV, `runs/brownout.txt`). The own row `supply_peak` bounds the largest sensitivity
+brownout`, which finds the level to 1 mV, whole extracted IP,
+`runs/brownout.txt`). The own row `supply_peak` bounds the largest sensitivity
 of `isnk0` and `isrc0` between 100 Hz and 1 MHz. The loop passes a hump of
 supply ripple there, which `pg`'s capacitance to VSS sets. With that
 capacitance cut to 41 fF (`make output-capacitance` and `make
